@@ -1,0 +1,59 @@
+Berg-Tank main: tank frequency over DIV frequency, whole circuit
+.include circuits/bt_vco.spice
+.param code=4 vc=0.6 icm=0.6
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 100u
+rref vdd iref 1meg
+
+* CONTROLS
+ven en_drive 0 {vdd}
+ren en_drive en 50
+vtest test_drive 0 0
+rtest test_drive test 50
+vctl ctl 0 {vc}
+rctl ctl vctrl 1k
+vb2 b2_drive 0 {vdd*floor(code/4)}
+rb2 b2_drive b2 1k
+vb1 b1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rb1 b1_drive b1 1k
+vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
+rb0 b0_drive b0 1k
+
+* DEVICE AND ITS LOADS
+xdut vdd vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
+clop lop 0 50f
+clon lon 0 50f
+cdiv div 0 20f
+cdivg divg 0 5f
+campp ampp 0 1p
+campn ampn 0 1p
+
+.ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
+
+.control
+save v(xdut.tp) v(xdut.tn)
+op
+let cm = (v(xdut.tp)+v(xdut.tn))/2
+set cmv = "$&cm"
+alterparam icm = $cmv
+reset
+
+save v(xdut.tp) v(xdut.tn) v(div)
+tran 5p 150n 0 5p
+let vd = v(xdut.tp)-v(xdut.tn)
+let vdiv = v(div)-0.5
+
+* eight DIV periods and the tank periods inside them
+meas tran div_start when vdiv=0 rise=1 from=90n
+meas tran div_stop when vdiv=0 rise=9 from=90n
+meas tran tank_start when vd=0 rise=1 from=div_start
+meas tran tank_stop when vd=0 rise=129 from=div_start
+let f_tank_mhz = 128/(tank_stop-tank_start)/1e6
+let f_div_mhz = 8/(div_stop-div_start)/1e6
+let divide_ratio = f_tank_mhz/f_div_mhz
+print f_tank_mhz f_div_mhz divide_ratio
+.endc
+.end

@@ -1,0 +1,91 @@
+Berg-Tank start-up: enable to 90% of final amplitude, kicks of +1 and -1 mV
+.include circuits/bt_vco.spice
+.param code=4 vc=0.6 icm=0.6 kick=1
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 100u
+rref vdd iref 1meg
+
+* CONTROLS
+* EN rises at 1 ns with a 100 ps edge
+ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
+ren en_drive en 50
+vtest test_drive 0 0
+rtest test_drive test 50
+vctl ctl 0 {vc}
+rctl ctl vctrl 1k
+vb2 b2_drive 0 {vdd*floor(code/4)}
+rb2 b2_drive b2 1k
+vb1 b1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rb1 b1_drive b1 1k
+vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
+rb0 b0_drive b0 1k
+
+* DEVICE AND ITS LOADS
+xdut vdd vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
+clop lop 0 50f
+clon lon 0 50f
+cdiv div 0 20f
+cdivg divg 0 5f
+campp ampp 0 1p
+campn ampn 0 1p
+
+.ic v(xdut.tp)={icm+kick*0.0005} v(xdut.tn)={icm-kick*0.0005}
+
+.control
+save v(xdut.tp) v(xdut.tn)
+op
+let cm = (v(xdut.tp)+v(xdut.tn))/2
+set cmv = "$&cm"
+alterparam icm = $cmv
+
+set settles = ( )
+set phases = ( )
+set periods = ( )
+foreach k 1 -1
+  alterparam kick = $k
+  reset
+  save v(xdut.tp) v(xdut.tn)
+  tran 5p 300n 0 5p
+  let vd = v(xdut.tp)-v(xdut.tn)
+
+  * final amplitude once the bias has settled
+  meas tran vd_max max vd from=270n to=300n
+  meas tran vd_min min vd from=270n to=300n
+  let threshold = 0.9*(vd_max-vd_min)/2
+  set threshold_text = "$&threshold"
+  meas tran t_up when vd=$threshold_text rise=1
+  meas tran t_down when vd=-$threshold_text fall=1
+  if t_down lt t_up
+    let settle = t_down-1n
+  else
+    let settle = t_up-1n
+  end
+
+  * tank phase late in the run
+  meas tran t_cross when vd=0 rise=1 from=280n
+  meas tran t_next when vd=0 rise=2 from=280n
+  let period = t_next-t_cross
+  set settles = ( $settles "$&settle" )
+  set phases = ( $phases "$&t_cross" )
+  set periods = ( $periods "$&period" )
+  destroy all
+end
+
+* the two kicks must leave the tank half a period apart
+let shift = ($phases[2]-$phases[1])/$periods[1]
+let shift = shift-floor(shift)
+if $settles[2] gt $settles[1]
+  let t_settle_ns = 1e9*$settles[2]
+else
+  let t_settle_ns = 1e9*$settles[1]
+end
+if (shift gt 0.25) and (shift lt 0.75)
+  print shift t_settle_ns
+else
+  echo "kicks of +1 and -1 mV gave the same phase (shift $&shift of a period), no figure"
+end
+.endc
+.end

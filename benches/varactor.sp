@@ -1,0 +1,77 @@
+Berg-Tank varactor: large-signal capacitance against VCTRL
+.param vc=0.2 icm=0.6 amp=0.57
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 100u
+rref vdd iref 1meg
+ven en_drive 0 {vdd}
+ren en_drive en 50
+vctl ctl 0 {vc}
+rctl ctl vctrl 1k
+
+* TANK SIGNAL
+* differential sine of the typical tank amplitude, 2.44 GHz, 5 Ohm a side
+vtp tp_drive 0 sin({icm} {amp/2} 2.44g)
+vtn tn_drive 0 sin({icm} {-amp/2} 2.44g)
+rtp tp_drive tp 5
+rtn tn_drive tn 5
+
+* BIAS AND VARACTOR
+xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec bt_bias
+xvaractor tp tn vctrl vb vss bt_varactor
+
+* bias outputs sink into diodes, as in the blocks
+xdiode1 ibuf ibuf vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+xdiode2 idiv1 idiv1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+xdiode3 idiv2 idiv2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+xdiode4 ic2c ic2c vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+xdiode5 irec irec vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+
+.control
+set capacitances = ( )
+foreach v 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
+  alterparam vc = $v
+  reset
+  save v(tp) v(tn) i(vtp)
+  tran 2p 300n 280n 2p
+  linearize v(tp) v(tn) i(vtp)
+
+  * fundamental of drive and current over 40 periods, C = Im(I/V)/w
+  let omega = 2*pi*2.44e9
+  let window = (time ge 282n) and (time lt 282n+40/2.44e9)
+  let weight = mean(window)
+  let vd = v(tp)-v(tn)
+  let current = -i(vtp)
+  let v_cos = 2*mean(vd*cos(omega*time)*window)/weight
+  let v_sin = 2*mean(vd*sin(omega*time)*window)/weight
+  let i_cos = 2*mean(current*cos(omega*time)*window)/weight
+  let i_sin = 2*mean(current*sin(omega*time)*window)/weight
+  let c_ff = 1e15*(i_cos*v_sin-i_sin*v_cos)/(v_cos^2+v_sin^2)/omega
+  echo "vctrl $v V: C = $&c_ff fF"
+  set capacitances = ( $capacitances "$&c_ff" )
+  destroy all
+end
+
+* sign of every 0.1 V step
+let dc_dv_sign = 1
+let step_min_ff = 1e6
+let index = 1
+foreach c $capacitances
+  if index gt 1
+    let step = $c-previous
+    if step lt step_min_ff
+      let step_min_ff = step
+    end
+  end
+  let previous = $c
+  let index = index+1
+end
+if step_min_ff le 0
+  let dc_dv_sign = -1
+end
+let swing_ff = $capacitances[9]-$capacitances[1]
+print dc_dv_sign step_min_ff swing_ff
+.endc
+.end

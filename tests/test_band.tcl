@@ -1,0 +1,240 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root scripts band.tcl]
+set cases [file join $root tests cases]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_band_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# HELPERS
+
+# Runs band.tcl from the project root, or from another folder if one is given.
+proc run {folder arguments {directory ""}} {
+    global env
+    if {$folder eq ""} {
+        unset -nocomplain env(SIGNOFF_DIR)
+    } else {
+        set env(SIGNOFF_DIR) $folder
+    }
+    set saved [pwd]
+    cd [expr {$directory eq "" ? $::root : $directory}]
+    set error_file [file join $::scratch stderr.txt]
+    set channel [open |[list [info nameofexecutable] $::script {*}$arguments 2> $error_file] r]
+    set output [read $channel]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    cd $saved
+    unset -nocomplain env(SIGNOFF_DIR)
+    set channel [open $error_file r]
+    set error_text [string trim [read $channel]]
+    close $channel
+    return [list $status $output $error_text]
+}
+
+# Figures rounded to 1e-6, or the reason the run is not clean
+proc figures {folder {arguments {}} {directory ""}} {
+    lassign [run $folder $arguments $directory] status output error_text
+    if {$status != 0 || $error_text ne ""} {
+        return "status $status: $error_text"
+    }
+    set result {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            return "bad line: $line"
+        }
+        lappend result $name [format %.6f $value]
+    }
+    return $result
+}
+
+# "failed: reason" when the run fails cleanly with no figure printed
+proc failure {folder {arguments {}}} {
+    lassign [run $folder $arguments] status output error_text
+    if {$status == 0 || $output ne "" || $error_text eq ""} {
+        return "status $status, stdout \"$output\", stderr \"$error_text\""
+    }
+    return "failed: $error_text"
+}
+
+proc write_case {name rows} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set channel [open [file join $folder band.txt] w]
+    puts $channel "# code vctrl freq_mhz amp_v"
+    foreach row $rows {
+        puts $channel $row
+    }
+    close $channel
+    return $folder
+}
+
+proc gap_rows {} {
+    set channel [open [file join $::cases band_gap.txt] r]
+    set rows {}
+    foreach line [split [string trim [read $channel]] \n] {
+        if {[string index $line 0] ne "#"} {
+            lappend rows $line
+        }
+    }
+    close $channel
+    return $rows
+}
+
+proc replace_row {rows code control row} {
+    set index [lsearch -glob $rows "$code $control *"]
+    if {$row eq ""} {
+        return [lreplace $rows $index $index]
+    }
+    return [lreplace $rows $index $index $row]
+}
+
+# Codes reach 2371.25 to 2515 MHz in unequal, overlapping ranges, leaving
+# 11.25 MHz uncovered at the bottom of the band and 8.5 MHz at the top. Code 2
+# lies inside code 3, so a nested range must not pull the covered edge back.
+set unequal_ranges {
+    0 {2515.0 2502.5 2490.0} {0.61 0.62 0.64}
+    1 {2492.0 2475.0 2458.0} {0.58 0.59 0.60}
+    2 {2450.0 2441.0 2430.0} {0.55 0.57 0.56}
+    3 {2460.0 2440.0 2420.0} {0.50 0.52 0.53}
+    4 {2421.0 2415.5 2410.0} {0.47 0.4625 0.48}
+    5 {2412.0 2403.5 2395.0} {0.71 0.7375 0.72}
+    6 {2399.0 2389.5 2380.0} {0.66 0.67 0.68}
+    7 {2385.0 2378.0 2371.25} {0.63 0.64 0.65}
+}
+set unequal_figures {f_low_mhz 2371.250000 f_high_mhz 2515.000000 uncovered_mhz 19.750000 amp_min_v 0.462500 amp_max_v 0.737500}
+
+proc unequal_rows {{reverse_codes 0} {reverse_controls 0}} {
+    set rows {}
+    foreach {code frequencies amplitudes} $::unequal_ranges {
+        if {$reverse_codes} {
+            set code [expr {7 - $code}]
+        }
+        if {$reverse_controls} {
+            set frequencies [lreverse $frequencies]
+            set amplitudes [lreverse $amplitudes]
+        }
+        foreach control {0.2 0.6 1.0} frequency $frequencies amplitude $amplitudes {
+            lappend rows "$code $control $frequency $amplitude"
+        }
+    }
+    return $rows
+}
+
+# KNOWN ANSWERS
+
+test band-1.1 {hand-made table with a 20.5 MHz gap held by a mid-control row} -body {
+    figures $cases band_gap.txt
+} -result {f_low_mhz 2300.000000 f_high_mhz 2545.000000 uncovered_mhz 20.500000 amp_min_v 0.387500 amp_max_v 0.812500}
+
+test band-1.2 {closing the gap gives exactly zero uncovered} -body {
+    figures [write_case closed [replace_row [gap_rows] 4 0.6 "4 0.6 2380.0 0.70"]]
+} -result {f_low_mhz 2300.000000 f_high_mhz 2545.000000 uncovered_mhz 0.000000 amp_min_v 0.387500 amp_max_v 0.812500}
+
+test band-1.3 {uncovered exactly zero, printed as 0} -body {
+    lassign [run [write_case zero [replace_row [gap_rows] 4 0.6 "4 0.6 2380.0 0.70"]] {}] status output
+    regexp -line -inline {^uncovered_mhz = .*$} $output
+} -result {{uncovered_mhz = 0}}
+
+test band-1.4 {default file band.txt in SIGNOFF_DIR} -body {
+    figures [write_case default [gap_rows]]
+} -result {f_low_mhz 2300.000000 f_high_mhz 2545.000000 uncovered_mhz 20.500000 amp_min_v 0.387500 amp_max_v 0.812500}
+
+test band-1.5 {current folder when SIGNOFF_DIR is unset} -body {
+    figures "" {} [write_case current [gap_rows]]
+} -result {f_low_mhz 2300.000000 f_high_mhz 2545.000000 uncovered_mhz 20.500000 amp_min_v 0.387500 amp_max_v 0.812500}
+
+# ORDER INDEPENDENCE
+
+test band-2.1 {unequal ranges, both band edges short} -body {
+    figures [write_case unequal [unequal_rows]]
+} -result $unequal_figures
+
+test band-2.2 {unequal ranges, rows in reverse order} -body {
+    figures [write_case reversed [lreverse [unequal_rows]]]
+} -result $unequal_figures
+
+test band-2.3 {unequal ranges, rows shuffled} -body {
+    expr {srand(7)}
+    set rows [unequal_rows]
+    set shuffled {}
+    while {[llength $rows] > 0} {
+        set index [expr {int(rand() * [llength $rows])}]
+        lappend shuffled [lindex $rows $index]
+        set rows [lreplace $rows $index $index]
+    }
+    figures [write_case shuffled $shuffled]
+} -result $unequal_figures
+
+test band-2.4 {unequal ranges, codes and controls reversed} -body {
+    figures [write_case mirrored [unequal_rows 1 1]]
+} -result $unequal_figures
+
+# DEAD ROWS
+
+test band-3.1 {a dead row drops its whole code from coverage} -body {
+    figures [write_case dead_coverage [replace_row [gap_rows] 5 0.6 "5 0.6 0 0"]]
+} -result {f_low_mhz 2300.000000 f_high_mhz 2545.000000 uncovered_mhz 35.000000 amp_min_v 0.000000 amp_max_v 0.812500}
+
+test band-3.2 {a dead row never sets the lowest frequency} -body {
+    figures [write_case dead_low [replace_row [gap_rows] 7 1.0 "7 1.0 0 0"]]
+} -result {f_low_mhz 2322.000000 f_high_mhz 2545.000000 uncovered_mhz 20.500000 amp_min_v 0.000000 amp_max_v 0.812500}
+
+test band-3.3 {no row oscillates} -body {
+    set rows {}
+    foreach code {0 1 2 3 4 5 6 7} {
+        foreach control {0.2 0.6 1.0} {
+            lappend rows "$code $control 0 0"
+        }
+    }
+    failure [write_case all_dead $rows]
+} -match glob -result {failed: *no row oscillates*}
+
+# BAD INPUT
+
+test band-4.1 {missing file} -body {
+    failure [file join $scratch nowhere]
+} -match glob -result {failed: *cannot read*}
+
+test band-4.2 {garbled number} -body {
+    failure [write_case garbled [replace_row [gap_rows] 3 0.6 "3 0.6 24x7.5 0.3875"]]
+} -match glob -result {failed: *24x7.5*not a number*}
+
+test band-4.3 {line with a column missing} -body {
+    failure [write_case short_line [replace_row [gap_rows] 3 0.6 "3 0.6 2447.5"]]
+} -match glob -result {failed: *expected code, vctrl*}
+
+test band-4.4 {23 rows} -body {
+    failure [write_case missing_row [replace_row [gap_rows] 6 1.0 {}]]
+} -match glob -result {failed: *23 rows, 24 are needed*}
+
+test band-4.5 {duplicated row} -body {
+    failure [write_case duplicate [linsert [gap_rows] 10 "2 0.6 2472.0 0.47"]]
+} -match glob -result {failed: *code 2 at vctrl 0.6 appears twice*}
+
+test band-4.6 {duplicate standing in for a missing row} -body {
+    failure [write_case swapped [replace_row [gap_rows] 6 1.0 "6 0.6 2351.0 0.80"]]
+} -match glob -result {failed: *code 6 at vctrl 0.6 appears twice*}
+
+test band-4.7 {control outside the sweep} -body {
+    failure [write_case control [replace_row [gap_rows] 2 0.6 "2 0.4 2472.0 0.47"]]
+} -match glob -result {failed: *vctrl 0.4 is not one of*}
+
+test band-4.8 {code outside the bank} -body {
+    failure [write_case code [replace_row [gap_rows] 2 0.6 "8 0.6 2472.0 0.47"]]
+} -match glob -result {failed: *code 8 is outside*}
+
+test band-4.9 {frequency without amplitude} -body {
+    failure [write_case half_dead [replace_row [gap_rows] 2 0.6 "2 0.6 2472.0 0"]]
+} -match glob -result {failed: *disagree on oscillation*}
+
+test band-4.10 {control within tolerance is accepted} -body {
+    figures [write_case tolerance [replace_row [gap_rows] 2 0.6 "2 0.6000004 2472.0 0.47"]]
+} -result {f_low_mhz 2300.000000 f_high_mhz 2545.000000 uncovered_mhz 20.500000 amp_min_v 0.387500 amp_max_v 0.812500}
+
+file delete -force $scratch
+cleanupTests
