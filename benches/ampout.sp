@@ -39,11 +39,11 @@ foreach a 0 0.3 0.6
   alterparam amp = $a
   reset
   save v(ampp) v(ampn)
-  tran 10p 400n 0 10p
+  tran 10p 120n 0 10p
   let out = v(ampp)-v(ampn)
-  meas tran out_avg avg out from=380n to=400n
-  meas tran out_early avg out from=280n to=300n
-  echo "tank $a V peak: AMPP - AMPN = $&out_avg V, moved $&out_early V to $&out_avg V over the last 100 ns"
+  meas tran out_avg avg out from=100n to=120n
+  meas tran out_early avg out from=80n to=100n
+  echo "tank $a V peak: AMPP - AMPN = $&out_avg V, moved $&out_early V to $&out_avg V over the last 20 ns"
   set outputs = ( $outputs "$&out_avg" )
   destroy all
 end

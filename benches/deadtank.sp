@@ -27,7 +27,7 @@ crefclk refclk 0 10f
 vrst rst_drive 0 pwl(0 0 20n 0 20.5n {vdd})
 rrst rst_drive rst_n 50
 crst rst_n 0 10f
-vtest test_drive 0 pwl(0 0 197.5n 0 198n {vdd})
+vtest test_drive 0 pwl(0 0 72.5n 0 73n {vdd})
 rtest test_drive test 50
 
 * DEVICE AND ITS LOADS
@@ -74,10 +74,10 @@ rsvalid svalid 0 100k
 
 .control
 save v(xdut.tp) v(xdut.tn) v(div) v(divg) v(sout) v(svalid)
-tran 5p 800n 0 5p
+tran 5p 650n 0 5p
 let vd = v(xdut.tp)-v(xdut.tn)
-meas tran tank_max max vd from=200n to=800n
-meas tran divg_max max v(divg) from=200n to=800n
+meas tran tank_max max vd from=100n to=650n
+meas tran divg_max max v(divg) from=100n to=650n
 
 * one complete frame, sampled mid-bit
 meas tran frame_start when v(svalid)=0.6 rise=1

@@ -10,7 +10,7 @@ rref vdd iref 1meg
 
 * CONTROLS
 * EN falls after the first frame and TEST rises again without RST_N
-ven en_drive 0 pwl(0 {vdd} 750n {vdd} 750.5n 0)
+ven en_drive 0 pwl(0 {vdd} 650n {vdd} 650.5n 0)
 ren en_drive en 50
 vctl ctl 0 {vc}
 rctl ctl vctrl 1k
@@ -28,7 +28,7 @@ crefclk refclk 0 10f
 vrst rst_drive 0 pwl(0 0 20n 0 20.5n {vdd})
 rrst rst_drive rst_n 50
 crst rst_n 0 10f
-vtest test_drive 0 pwl(0 0 172.5n 0 173n {vdd} 747.5n {vdd} 748n 0 822.5n 0 823n {vdd})
+vtest test_drive 0 pwl(0 0 72.5n 0 73n {vdd} 647.5n {vdd} 648n 0 672.5n 0 673n {vdd})
 rtest test_drive test 50
 
 * DEVICE AND ITS LOADS
@@ -81,7 +81,7 @@ alterparam icm = $cmv
 reset
 
 save v(sout) v(svalid)
-tran 5p 1400n 0 5p
+tran 5p 1250n 0 5p
 
 * two complete frames, sampled mid-bit
 set counts = ( )

@@ -48,12 +48,12 @@ foreach k 1 -1
   alterparam kick = $k
   reset
   save v(xdut.tp) v(xdut.tn)
-  tran 5p 300n 0 5p
+  tran 5p 200n 0 5p
   let vd = v(xdut.tp)-v(xdut.tn)
 
   * final amplitude once the bias has settled
-  meas tran vd_max max vd from=270n to=300n
-  meas tran vd_min min vd from=270n to=300n
+  meas tran vd_max max vd from=170n to=200n
+  meas tran vd_min min vd from=170n to=200n
   let threshold = 0.9*(vd_max-vd_min)/2
   set threshold_text = "$&threshold"
   meas tran t_up when vd=$threshold_text rise=1
@@ -65,8 +65,8 @@ foreach k 1 -1
   end
 
   * tank phase late in the run
-  meas tran t_cross when vd=0 rise=1 from=280n
-  meas tran t_next when vd=0 rise=2 from=280n
+  meas tran t_cross when vd=0 rise=1 from=180n
+  meas tran t_next when vd=0 rise=2 from=180n
   let period = t_next-t_cross
   set settles = ( $settles "$&settle" )
   set phases = ( $phases "$&t_cross" )

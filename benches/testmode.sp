@@ -22,14 +22,15 @@ rb0 b0_drive b0 1k
 
 * TESTER
 * REFCLK rises at 10 ns + k 25 ns. TEST rises halfway between two edges, so
-* the first edge that samples it (E1) is at 210 ns and the frame ends at 760 ns.
+* the first edge that samples it (E1) is at 85 ns, the window runs from E3 at
+* 135 ns to E11 at 335 ns and the frame ends at E23, 635 ns.
 vrefclk refclk_drive 0 pulse(0 {vdd} 10n 0.5n 0.5n 12n 25n)
 rrefclk refclk_drive refclk 50
 crefclk refclk 0 10f
 vrst rst_drive 0 pwl(0 0 20n 0 20.5n {vdd})
 rrst rst_drive rst_n 50
 crst rst_n 0 10f
-vtest test_drive 0 pwl(0 0 197.5n 0 198n {vdd})
+vtest test_drive 0 pwl(0 0 72.5n 0 73n {vdd})
 rtest test_drive test 50
 
 * DEVICE AND ITS LOADS
@@ -82,12 +83,12 @@ alterparam icm = $cmv
 reset
 
 save v(xdut.tp) v(xdut.tn) v(sout) v(svalid)
-tran 5p 800n 0 5p
+tran 5p 650n 0 5p
 let vd = v(xdut.tp)-v(xdut.tn)
 
-* tank frequency inside the window, E3 to E11
-meas tran tank_start when vd=0 rise=1 from=260n
-meas tran tank_stop when vd=0 rise=401 from=260n
+* tank frequency inside the window
+meas tran tank_start when vd=0 rise=1 from=135n
+meas tran tank_stop when vd=0 rise=401 from=135n
 let f_tank_mhz = 400/(tank_stop-tank_start)/1e6
 let expected_count = f_tank_mhz*1e6*200e-9/16
 

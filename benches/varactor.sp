@@ -35,12 +35,12 @@ foreach v 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   alterparam vc = $v
   reset
   save v(tp) v(tn) i(vtp)
-  tran 2p 300n 280n 2p
+  tran 8p 200n 180n 8p
   linearize v(tp) v(tn) i(vtp)
 
   * fundamental of drive and current over 40 periods, C = Im(I/V)/w
   let omega = 2*pi*2.44e9
-  let window = (time ge 282n) and (time lt 282n+40/2.44e9)
+  let window = (time ge 182n) and (time lt 182n+40/2.44e9)
   let weight = mean(window)
   let vd = v(tp)-v(tn)
   let current = -i(vtp)

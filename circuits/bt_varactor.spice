@@ -1,0 +1,15 @@
+.subckt bt_varactor tp tn vctrl vb vss
+
+* COUPLING CAPACITORS
+* Bottom plates face the tank, where their parasitic only adds to the fixed capacitance.
+xcouple_p gate_p tp cap_cmim w=41u l=41u
+xcouple_n gate_n tn cap_cmim w=41u l=41u
+
+* GATE RETURN TO VB
+xreturn_p gate_p vb vss rhigh w=0.5u l=100u
+xreturn_n gate_n vb vss rhigh w=0.5u l=100u
+
+* INVERSION-MODE VARACTORS
+xvar_p vctrl gate_p vctrl vctrl sg13_lv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.36p ps=165.7u pd=153.1u
+xvar_n vctrl gate_n vctrl vctrl sg13_lv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.36p ps=165.7u pd=153.1u
+.ends bt_varactor
