@@ -1,6 +1,6 @@
 Berg-Tank dead tank: EN low and TEST high must give count 0 and PASS 0
 .include circuits/bt_vco.spice
-.param code=4 vc=0.6
+.param code=4 vc=0.6 icm=0.6
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -70,9 +70,16 @@ rsvalid svalid 0 100k
 .model counter d_cosim simulation="$ROOT/build/cosim/bt_counter_cosim.so" delay=10p
 
 * the tank starts from a 1 mV kick, which a disabled core must not grow
-.ic v(xdut.tp)=0.0005 v(xdut.tn)=-0.0005
+.ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
 .control
+save v(xdut.tp) v(xdut.tn)
+op
+let cm = (v(xdut.tp)+v(xdut.tn))/2
+set cmv = "$&cm"
+alterparam icm = $cmv
+reset
+
 save v(xdut.tp) v(xdut.tn) v(div) v(divg) v(sout) v(svalid)
 tran 5p 650n 0 5p
 let vd = v(xdut.tp)-v(xdut.tn)

@@ -42,13 +42,13 @@ alterparam icm = $cmv
 reset
 
 save v(xdut.tp) v(xdut.tn) v(div)
-tran 5p 125n 0 5p
+tran 5p 135n 0 5p
 let vd = v(xdut.tp)-v(xdut.tn)
 let vdiv = v(div)-0.5
 
 * eight DIV periods and the tank periods inside them
-meas tran div_start when vdiv=0 rise=1 from=70n
-meas tran div_stop when vdiv=0 rise=9 from=70n
+meas tran div_start when vdiv=0 rise=1 from=65n
+meas tran div_stop when vdiv=0 rise=9 from=65n
 meas tran tank_start when vd=0 rise=1 from=div_start
 meas tran tank_stop when vd=0 rise=129 from=div_start
 let f_tank_mhz = 128/(tank_stop-tank_start)/1e6

@@ -59,13 +59,14 @@ let dc_dv_sign = 1
 let step_min_ff = 1e6
 let index = 1
 foreach c $capacitances
+  let present = $c
   if index gt 1
-    let step = $c-previous
+    let step = present-previous
     if step lt step_min_ff
       let step_min_ff = step
     end
   end
-  let previous = $c
+  let previous = present
   let index = index+1
 end
 if step_min_ff le 0
