@@ -87,8 +87,11 @@ tran 5p 1250n 0 5p
 set counts = ( )
 set passes = ( )
 foreach frame 1 2
-  meas tran frame_start when v(svalid)=0.6 rise=$frame
-  meas tran frame_stop when v(svalid)=0.6 fall=$frame
+  * a measure that finds nothing keeps its old value, so each frame has its own names
+  meas tran frame_start_$frame when v(svalid)=0.6 rise=$frame
+  meas tran frame_stop_$frame when v(svalid)=0.6 fall=$frame
+  let frame_start = frame_start_$frame
+  let frame_stop = frame_stop_$frame
   let frame_cycles = (frame_stop-frame_start)/25e-9
   if abs(frame_cycles-9) gt 0.5
     echo "frame $frame of $&frame_cycles cycles is not complete"

@@ -27,7 +27,27 @@ Every block is drawn from the kit's devices (sg13_lv MOS, cap_cmim, rppd, rhigh 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI check run of commit b72a28e (`bash .ci/run` on a clean clone, 2026-12-25), on schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, although the specification holds the band, amplitude and pushing rows to extracted netlists. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. That run ended SIGNOFF FAIL, because the own-row misses named below and the stale-test error were not yet on the pending list. They are listed now, so the verdict expected from the same figures is SIGNOFF OPEN.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Lowest frequency reached | at most 2360 MHz | 2278.3 MHz | ff_hot | met, schematic |
+| Highest frequency reached | at least 2523.5 MHz | 2643.5 MHz | ss_hot | met, schematic |
+| Uncovered part of 2360 to 2523.5 MHz | 0 MHz | 0 MHz | every corner | met, schematic |
+| Tank amplitude, least | at least 0.35 V | 0.406 V | ss_hot | met, schematic |
+| Tank amplitude, greatest | at most 0.9 V | 0.880 V | ff_cold | met, schematic |
+| Tank amplitude, 10 mismatch samples | 0.35 to 0.9 V | 0.644 to 0.721 V | tt | met, schematic |
+| Start-up to 90% of final amplitude | at most 150 ns | 22.4 ns | ss_hot | met, schematic |
+| Supply pushing, 1.08 to 1.32 V | at most 120 MHz/V | 86.6 MHz/V | tt | met, schematic |
+| Test-mode count error, counter in d_cosim | at most 1 count | 0.75 | ss_cold | met, schematic |
+| Total power | at most 10.5 mW | 7.22 mW | tt | met, schematic |
+| Tank frequency over DIV frequency | 15.99 to 16.01 | 16.000 | every corner | met, schematic |
+| Model agreement, counter bench and reset, flow | | | | not built yet |
+| Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | | | not built yet |
+
+Own rows of the configuration (not locked) were met in the same run for the dead tank (count 0, PASS 0, every corner), the still dividers with a static tank (every corner), the amplitude output slope (0.30 V/V or more) and the inductor (Q 9.994 at 2.44 GHz, 19.7 GHz self-resonance). They missed for the varactor's sign of dC/dVCTRL at ff_hot, the core tail headroom at ss_cold and the amplitude output's rise at small amplitude at ff_hot. The stale-test case and every other miss are listed with their best figures in `signoff/pending`, and the notes in `doc/` give their causes.
+
+The CI check took about 80 minutes on 8 cores, against an aim of 30. The longest runs are the band bench (24 transients of the whole circuit at each corner) and the test-mode and stale-test runs.
 
 ## Commands
 

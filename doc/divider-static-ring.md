@@ -10,4 +10,4 @@ The clock devices idle at a multiple of the bias diode current, and in a static 
 
 ## Fix
 
-The hold pairs were cut from 12 um to 8 um, which takes the static loop gain at ss_cold from 2.25 to 1.98. The buffer loads were raised from 2.82 um to 4.2 um long for more clock swing, so that the dividers still divide at 2.7 GHz and 0.35 V at every corner. The margin to the ring is only a few percent, so the `divdead` rows run at every corner.
+The hold pairs were cut from 12 um to 8 um, which takes the static loop gain at ss_cold from 2.25 to 1.98. The buffer loads were raised from 2.82 um to 4.2 um long for more clock swing, so that the dividers still divide at 2.7 GHz and 0.35 V at every corner. The margin to the ring is only a few percent, so the `divdead` rows run at every corner. Both dividers held still and DIV showed no edge at all five corners, and the main bench divided by 16 at all five (CI check run of commit b72a28e).

@@ -10,4 +10,4 @@ The pair L was chosen for headroom at ss_cold, and the widths that would reach 1
 
 ## Status
 
-Start-up and amplitude meet their rows at every corner with this pair (band and startup benches), so these figures are kept as plan budgets rather than rows. The pair is revisited together with the tail headroom.
+Start-up and amplitude meet their rows at every corner with this pair (band and startup benches, CI check run of commit b72a28e), so these figures are kept as plan budgets rather than rows. The pair is revisited together with the tail headroom.

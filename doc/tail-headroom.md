@@ -10,4 +10,4 @@ The pair takes Vsg + Vgs of about 1.0 V at that corner even with the PMOS well f
 
 ## Status
 
-While the tank oscillates the tail node averages 0.28 to 0.31 V, so the tail current recovers and amplitude and start-up meet their rows at ss_cold. Both rows stay in `signoff/pending` with their best figures. The next attempt is a wider NMOS pair, which lowers Vgs at the cost of pair capacitance, together with a tail unit at lower inversion.
+While the tank oscillates the tail node averages 0.28 to 0.31 V, so the tail current recovers, and amplitude and start-up meet their rows at ss_cold (band and startup benches, CI check run of commit b72a28e). The node voltage while oscillating is from a block-level run. Both rows stay in `signoff/pending` with their best figures. The next attempt is a wider NMOS pair, which lowers Vgs at the cost of pair capacitance, together with a tail unit at lower inversion.
