@@ -23,7 +23,8 @@ R10 to R13. Where a fix is not built yet, the case stands in
      - high
      - Inversion-mode varactor with its gate returned to a VB of about 0.1 V
        from a PMOS replica, so capacitance rises with VCTRL at every corner.
-     - ``varactor`` bench, row ``varactor_slope`` at every corner
+     - ``varactor`` bench, row ``varactor_slope`` at every corner (misses at
+       ff_hot, pending)
    * - R2
      - The tank budget left out the varactor minimum, the bank's off state
        and the pair, so code 0 could not reach 2523.5 MHz at slow corners.
@@ -44,7 +45,7 @@ R10 to R13. Where a fix is not built yet, the case stands in
      - Pair L from a DC sweep at ss_cold, tail node at 100 mV or less,
        core current cut to 1.6 mA.
      - ``headroom`` bench at ss_cold, rows ``headroom_tail`` and
-       ``headroom_margin``
+       ``headroom_margin`` (both miss, pending)
    * - R5
      - With a fixed tail, Rp spreads with temperature and code so far that
        amplitude leaves 0.35 to 0.9 V at the crossing corners.
@@ -97,7 +98,8 @@ R10 to R13. Where a fix is not built yet, the case stands in
      - high
      - The REFCLK side clears the count and the DIV-domain synchronisers
        asynchronously until each window is about to open.
-     - ``staletest`` bench at tt
+     - ``staletest`` bench at tt (its run stops before the second frame,
+       pending)
    * - R12
      - Band, amplitude and pushing rows are judged on schematics, so tank
        wiring that is never drawn can move the top of the band below
@@ -112,4 +114,5 @@ R10 to R13. Where a fix is not built yet, the case stands in
      - medium
      - A row on the settled AMPP - AMPN with the tank quiet and at two
        amplitudes, with its stated load.
-     - ``ampout`` bench at every corner
+     - ``ampout`` bench at every corner (the rise at 0.3 V misses at ff_hot,
+       pending)
