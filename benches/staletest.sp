@@ -72,6 +72,11 @@ rsvalid svalid 0 100k
 
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
+* At reltol 1e-4 the run stops with a timestep too small when the second frame
+* starts, after the disabled tank has decayed. The figures are counts, so the
+* bench runs at 1e-3.
+.options reltol=1e-3
+
 .control
 save v(xdut.tp) v(xdut.tn)
 op

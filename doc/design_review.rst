@@ -98,8 +98,7 @@ R10 to R13. Where a fix is not built yet, the case stands in
      - high
      - The REFCLK side clears the count and the DIV-domain synchronisers
        asynchronously until each window is about to open.
-     - ``staletest`` bench at tt (its run stops before the second frame,
-       pending)
+     - ``staletest`` bench at tt
    * - R12
      - Band, amplitude and pushing rows are judged on schematics, so tank
        wiring that is never drawn can move the top of the band below

@@ -27,7 +27,7 @@ Every block is drawn from the kit's devices (sg13_lv MOS, cap_cmim, rppd, rhigh 
 
 ## Results
 
-Figures from the CI check run of commit b72a28e (`bash .ci/run` on a clean clone, 2026-12-25), on schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, although the specification holds the band, amplitude and pushing rows to extracted netlists. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. That run ended SIGNOFF FAIL, because the own-row misses named below and the stale-test error were not yet on the pending list. They are listed now, so the verdict expected from the same figures is SIGNOFF OPEN.
+Figures from the CI check run of commit b72a28e (`bash .ci/run` on a clean clone, 2026-12-25), on schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, although the specification holds the band, amplitude and pushing rows to extracted netlists. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. That run ended SIGNOFF FAIL, because the own-row misses named below were not yet on the pending list, the stale-test bench stopped with a timestep error (since fixed, see doc/stale-test-run.md) and one inductor row lacked its reason. The misses are listed now, so the verdict expected from the same figures is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ Figures from the CI check run of commit b72a28e (`bash .ci/run` on a clean clone
 | Model agreement, counter bench and reset, flow | | | | not built yet |
 | Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | | | not built yet |
 
-Own rows of the configuration (not locked) were met in the same run for the dead tank (count 0, PASS 0, every corner), the still dividers with a static tank (every corner), the amplitude output slope (0.30 V/V or more) and the inductor (Q 9.994 at 2.44 GHz, 19.7 GHz self-resonance). They missed for the varactor's sign of dC/dVCTRL at ff_hot, the core tail headroom at ss_cold and the amplitude output's rise at small amplitude at ff_hot. The stale-test case and every other miss are listed with their best figures in `signoff/pending`, and the notes in `doc/` give their causes.
+Own rows of the configuration (not locked) were met in the same run for the dead tank (count 0, PASS 0, every corner), the test after a good one on a dead tank without RST_N (count 0, PASS 0, tt, from a later run of that bench alone), the still dividers with a static tank (every corner), the amplitude output slope (0.30 V/V or more) and the inductor (Q 9.994 at 2.44 GHz, 19.7 GHz self-resonance). They missed for the varactor's sign of dC/dVCTRL at ff_hot, the core tail headroom at ss_cold and the amplitude output's rise at small amplitude at ff_hot. Every miss is listed with their best figures in `signoff/pending`, and the notes in `doc/` give their causes.
 
 The CI check took about 80 minutes on 8 cores, against an aim of 30. The longest runs are the band bench (24 transients of the whole circuit at each corner) and the test-mode and stale-test runs.
 
