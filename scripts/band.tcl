@@ -7,15 +7,8 @@ set codes {0 1 2 3 4 5 6 7}
 set controls {0.2 0.6 1.0}
 set control_tolerance 1e-6
 
-proc fail {message} {
-    puts stderr "band: $message"
-    exit 1
-}
-
-proc finite_number {text} {
-    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-            && abs(double($text)) < 1e300}]
-}
+set script_name band
+source [file join [file dirname [file normalize [info script]]] measure_common.tcl]
 
 # INPUT FILE
 if {[llength $argv] > 1} {

@@ -2,15 +2,8 @@ set target_hz 2.44e9
 set pi [expr {acos(-1.0)}]
 set omega [expr {2.0 * $pi * $target_hz}]
 
-proc fail {message} {
-    puts stderr "ind_q: $message"
-    exit 1
-}
-
-proc finite_number {text} {
-    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-            && abs(double($text)) < 1e300}]
-}
+set script_name ind_q
+source [file join [file dirname [file normalize [info script]]] measure_common.tcl]
 
 proc read_text {path} {
     if {![file readable $path]} {

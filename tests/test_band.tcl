@@ -7,33 +7,13 @@ set cases [file join $root tests cases]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_band_[pid]]
 file delete -force $scratch
 file mkdir $scratch
+source [file join $root tests run_script.tcl]
 
 # HELPERS
 
 # Runs band.tcl from the project root, or from another folder if one is given.
 proc run {folder arguments {directory ""}} {
-    global env
-    if {$folder eq ""} {
-        unset -nocomplain env(SIGNOFF_DIR)
-    } else {
-        set env(SIGNOFF_DIR) $folder
-    }
-    set saved [pwd]
-    cd [expr {$directory eq "" ? $::root : $directory}]
-    set error_file [file join $::scratch stderr.txt]
-    set channel [open |[list [info nameofexecutable] $::script {*}$arguments 2> $error_file] r]
-    set output [read $channel]
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    cd $saved
-    unset -nocomplain env(SIGNOFF_DIR)
-    set channel [open $error_file r]
-    set error_text [string trim [read $channel]]
-    close $channel
-    return [list $status $output $error_text]
+    return [run_script $::script $folder $arguments $directory]
 }
 
 # Figures rounded to 1e-6, or the reason the run is not clean

@@ -7,6 +7,7 @@ set thin_netlist [file join $root tests cases ind_thin_substrate.spice]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_ind_q_[pid]]
 file delete -force $scratch
 file mkdir $scratch
+source [file join $root tests run_script.tcl]
 
 set pi [expr {acos(-1.0)}]
 set omega [expr {2.0 * $pi * 2.44e9}]
@@ -14,24 +15,7 @@ set omega [expr {2.0 * $pi * 2.44e9}]
 # HELPERS
 
 proc run {arguments} {
-    global env
-    set env(SIGNOFF_DIR) $::scratch
-    set saved [pwd]
-    cd $::root
-    set error_file [file join $::scratch stderr.txt]
-    set channel [open |[list [info nameofexecutable] $::script {*}$arguments 2> $error_file] r]
-    set output [read $channel]
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    cd $saved
-    unset env(SIGNOFF_DIR)
-    set channel [open $error_file r]
-    set error_text [string trim [read $channel]]
-    close $channel
-    return [list $status $output $error_text]
+    return [run_script $::script $::scratch $arguments]
 }
 
 # Figures as a dict, or an error if the run is not clean
