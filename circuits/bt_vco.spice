@@ -2,9 +2,7 @@
 
 * TANK
 xind tp tn vss bt_ind
-xcore tp tn vbt b2 b1 b0 vdd vss bt_core
-xbank tp tn b2 b1 b0 vdd vss bt_bank
-xvaractor tp tn vctrl vb vss bt_varactor
+xtank tp tn vctrl vb vbt b2 b1 b0 vdd vss bt_tank
 
 * BIAS
 xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec bt_bias
