@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/cosim/bt_counter_cosim.so
 RTL := rtl/bt_counter.sv rtl/bt_counter_cosim.sv
 
-.PHONY: all cosim main test tests signoff clean
+.PHONY: all cosim layout main test tests signoff clean
 
 all: main
 
@@ -19,6 +19,16 @@ $(COSIM): $(RTL)
 		|| { cat vlnggen.log; exit 1; }
 	test -s $(COSIM)
 
+layout: build/layout/bt_tank.gds
+
+# the kit's magicrc loads the device generators; the script takes the output folder last
+build/layout/bt_tank.gds: layout/bt_tank.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/bt_tank.tcl build/layout < /dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -40 build/layout/magic.log; exit 1; }
+	test -s build/layout/bt_tank.gds
+
 main: $(COSIM)
 	signoff sim signoff/berg_tank.toml main --corner tt
 
@@ -30,7 +40,7 @@ tests:
 	tclsh tests/all.tcl
 
 # every configuration is run whole, even when an earlier one fails
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
