@@ -58,8 +58,8 @@ proc place {gencell name x y parameters} {
 }
 
 # multi-finger MOS centred on (x, y), gates strapped on Metal2 at both ends
-proc mos {type name x y w l nf} {
-    place $type $name $x $y [list w $w l $l nf $nf guard 0 conn_gates 1]
+proc mos {type name x y w l nf args} {
+    place $type $name $x $y [list w $w l $l nf $nf guard 0 conn_gates 1 {*}$args]
     set pitch [expr {$l + 0.38}]
     set left [expr {$x - $nf * $pitch / 2.0}]
     set right [expr {$x + $nf * $pitch / 2.0}]
@@ -437,7 +437,7 @@ foreach unit $bank_order {
     set yg [gate_y $switch 1]
     track m3 [dict get $switch left] [expr {$yg - 0.175}] [dict get $switch right] [expr {$yg + 0.175}]
     set xl [dict get $on_line_x $bit]
-    stack [expr {$xl - 0.2}] [expr {$yg - 0.175}] [expr {$xl + 0.2}] [expr {$yg + 0.175}] 3 5
+    stack [expr {$xl - 0.25}] [expr {$yg - 0.175}] [expr {$xl + 0.25}] [expr {$yg + 0.175}] 3 5
     ptap_strip [expr {[dict get $switch left] - 0.3}] [expr {$y + 3.55}] [expr {[dict get $switch right] + 0.3}] [expr {$y + 4.05}]
     ptap_strip [expr {[dict get $switch left] - 0.3}] [expr {$y - 4.05}] [expr {[dict get $switch right] + 0.3}] [expr {$y - 3.55}]
 
@@ -464,7 +464,7 @@ set bank_top [expr {$bank_y0 + ($row - 1) * $unit_pitch}]
 foreach bit {b0 b1 b2} {
     set k [string index $bit 1]
     set xn [dict get $n_line_x $bit]
-    set y_low [expr {-2.5 - 0.6 * $k}]
+    set y_low [expr {-2.5 - 0.65 * $k}]
     foreach side {-1 1} {
         set xa [expr {$side * $xn}]
         rect m3 [expr {$xa - 0.2}] [expr {$y_low - 0.2}] [expr {$xa + 0.2}] [expr {$bank_top + 0.2}]
@@ -522,7 +522,8 @@ set return_piece [expr {$return_l / 4.0}]
 set y_return [expr {$y_tap + 3.5}]
 foreach side {-1 1} {
     set xv [expr {$side * $var_x}]
-    set device [mos sg13_lv_pmos varactor_$side $xv $y_var $var_w $var_l $var_nf]
+    # long gates take full-length source and drain vias, which would crowd the gate straps
+    set device [mos sg13_lv_pmos varactor_$side $xv $y_var $var_w $var_l $var_nf viasrc 90 viadrn 90]
     stripe_vias $device d [expr {$y_var - 2.6}] [expr {$y_var + 2.6}]
     stripe_vias $device s [expr {$y_var - 2.6}] [expr {$y_var + 2.6}]
     gate_via $device -1
@@ -603,7 +604,7 @@ foreach bit {b0 b1 b2} {
     set y_pin [expr {$cell_y + 1.685}]
 
     # code input to both inverters and the pass switch gate
-    set y_code [expr {-0.5 - 0.6 * $k}]
+    set y_code [expr {-0.5 - 0.65 * $k}]
     set x_pass [expr {-14.0 - 3.0 * $k}]
     foreach xa [list [expr {$cx + 0.4675}] [expr {$cx + 1.9075}]] {
         rect via1 [expr {$xa - 0.1}] [expr {$y_pin - 0.1}] [expr {$xa + 0.1}] [expr {$y_pin + 0.1}]
@@ -624,8 +625,9 @@ foreach bit {b0 b1 b2} {
 
     # bank inverter to driver on Metal1, and down to the outer columns
     rect m1 [expr {$cx + 1.44 + 0.9}] [expr {$cell_y + 1.6}] [expr {$cx + 2.88 + 0.4}] [expr {$cell_y + 1.8}]
-    set xn [expr {$cx + 2.7}]
-    set y_n [expr {-2.5 - 0.6 * $k}]
+    set xn [expr {$cx + 3.0}]
+    rect m1 [expr {$cx + 2.8}] [expr {$cell_y + 1.55}] [expr {$cx + 3.2}] [expr {$cell_y + 1.85}]
+    set y_n [expr {-2.5 - 0.65 * $k}]
     rect via1 [expr {$xn - 0.1}] [expr {$cell_y + 1.6}] [expr {$xn + 0.1}] [expr {$cell_y + 1.8}]
     rect m2 [expr {$xn - 0.1}] [expr {$y_n - 0.2}] [expr {$xn + 0.1}] [expr {$cell_y + 1.85}]
     rect via2 [expr {$xn - 0.1}] [expr {$y_n - 0.15}] [expr {$xn + 0.1}] [expr {$y_n + 0.15}]
@@ -650,7 +652,7 @@ foreach bit {b0 b1 b2} {
     stack [expr {$xs - 0.2}] [expr {$y_switch - 0.15}] [expr {$xs + 0.2}] [expr {$y_switch + 0.15}] 2 3
     rect m3 [expr {$xs - 0.2}] [expr {$y_switch - 0.15}] [expr {$xs + 0.2}] 4.9
     set xs [expr {$x_pass + 0.755}]
-    stack [expr {$xs - 0.2}] [expr {$y_switch - 0.15}] [expr {$xs + 0.2}] [expr {$y_switch + 0.15}] 2 4
+    stack [expr {$xs - 0.25}] [expr {$y_switch - 0.15}] [expr {$xs + 0.25}] [expr {$y_switch + 0.15}] 2 4
     rect m4 [expr {$xs - 0.2}] [expr {$y_switch - 0.15}] [expr {$xs + 0.2}] [expr {$y_gate + 0.2}]
     rect via3 [expr {$xs - 0.15}] [expr {$y_gate - 0.15}] [expr {$xs + 0.15}] [expr {$y_gate + 0.15}]
     set yb [expr {$y_switch - 0.72}]
@@ -660,7 +662,7 @@ foreach bit {b0 b1 b2} {
 
     # off: drain up to the gate line, gate up to the core inverter, source down to the rail
     set xs [expr {$x_off - 0.755}]
-    stack [expr {$xs - 0.2}] [expr {$y_switch - 0.15}] [expr {$xs + 0.2}] [expr {$y_switch + 0.15}] 2 4
+    stack [expr {$xs - 0.25}] [expr {$y_switch - 0.15}] [expr {$xs + 0.25}] [expr {$y_switch + 0.15}] 2 4
     rect m4 [expr {$xs - 0.2}] [expr {$y_switch - 0.15}] [expr {$xs + 0.2}] [expr {$y_gate + 0.2}]
     rect via3 [expr {$xs - 0.15}] [expr {$y_gate - 0.15}] [expr {$xs + 0.15}] [expr {$y_gate + 0.15}]
     set yt [expr {$y_switch + 0.47}]
