@@ -236,22 +236,25 @@ proc pair_row {type y w l nf order source dummy_reach} {
             if {$letter ne "D" && $type eq "sg13_lv_nmos" && $side == 1} {
                 set letter [expr {$letter eq "A" ? "B" : "A"}]
             }
-            set device [mos $type ${type}_${letter}_${index}_$side $xc $y $w $l $fingers]
+            # Drains take the inner (odd) stripes, so the tank sees no outer diffusion.
+            # Their vias cover only the third under their own track.
+            set vias [dict get {A {viasrc -30 viadrn 30} B {viasrc +30 viadrn 30} D {viasrc 30 viadrn 30}} $letter]
+            set device [mos $type ${type}_${letter}_${index}_$side $xc $y $w $l $fingers {*}$vias]
             switch $letter {
                 A {
-                    stripe_vias $device d [expr {$y + 1.0}] [expr {$y + 2.2}]
-                    gate_via $device 1
+                    stripe_vias $device s [expr {$y + 1.0}] [expr {$y + 2.2}]
+                    gate_via $device -1
                 }
                 B {
-                    stripe_vias $device d [expr {$y - 2.2}] [expr {$y - 1.0}]
-                    gate_via $device -1
+                    stripe_vias $device s [expr {$y - 2.2}] [expr {$y - 1.0}]
+                    gate_via $device 1
                 }
                 D {
                     dummy_short $device $dummy_reach
-                    stripe_vias $device d [expr {$y - 0.6}] [expr {$y + 0.6}]
+                    stripe_vias $device s [expr {$y - 0.6}] [expr {$y + 0.6}]
                 }
             }
-            stripe_vias $device s [expr {$y - 0.6}] [expr {$y + 0.6}]
+            stripe_vias $device d [expr {$y - 0.6}] [expr {$y + 0.6}]
             set cursor [expr {$cursor + $span + $gap}]
             incr index
         }
@@ -259,24 +262,23 @@ proc pair_row {type y w l nf order source dummy_reach} {
     return [expr {$cursor}]
 }
 
+# Tracks from the top: tp (B gates), tp (A drains), source, tn (B drains), tn (A gates),
+# so the two tank nets never run side by side.
 proc pair_tracks {y half source_bar} {
     global strap_x
     set yg [expr {5.0 / 2.0 + 0.22}]
-    track m3 -$half [expr {$y + $yg - 0.175}] $half [expr {$y + $yg + 0.175}]   ;# tn, A gates
-    track m3 -$half [expr {$y + 1.0}] $half [expr {$y + 2.2}]                   ;# tp, A drains
+    track m3 -$half [expr {$y + $yg - 0.175}] $half [expr {$y + $yg + 0.175}]
+    track m3 -$half [expr {$y + 1.0}] $half [expr {$y + 2.2}]
     track m3 [expr {-$source_bar - 0.6}] [expr {$y - 0.6}] [expr {$source_bar + 0.6}] [expr {$y + 0.6}]
-    track m3 -$half [expr {$y - 2.2}] $half [expr {$y - 1.0}]                   ;# tn, B drains
-    track m3 -$half [expr {$y - $yg - 0.175}] $half [expr {$y - $yg + 0.175}]   ;# tp, B gates
+    track m3 -$half [expr {$y - 2.2}] $half [expr {$y - 1.0}]
+    track m3 -$half [expr {$y - $yg - 0.175}] $half [expr {$y - $yg + 0.175}]
     foreach side {-1 1} {
         set xs [expr {$side * $strap_x}]
         rect m4 [expr {$xs - 1.1}] [expr {$y - $yg - 0.175}] [expr {$xs + 1.1}] [expr {$y + $yg + 0.175}]
-        if {$side < 0} {
-            set spans [list [expr {$y + 1.0}] [expr {$y + 2.2}] [expr {$y - $yg - 0.175}] [expr {$y - $yg + 0.175}]]
-        } else {
-            set spans [list [expr {$y - 2.2}] [expr {$y - 1.0}] [expr {$y + $yg - 0.175}] [expr {$y + $yg + 0.175}]]
-        }
+        set spans [list [expr {$y - $side * 1.0}] [expr {$y - $side * 2.2}] \
+            [expr {$y - $side * ($yg - 0.175)}] [expr {$y - $side * ($yg + 0.175)}]]
         foreach {y1 y2} $spans {
-            rect via3 [expr {$xs - 1.05}] [expr {$y1 + 0.05}] [expr {$xs + 1.05}] [expr {$y2 - 0.05}]
+            rect via3 [expr {$xs - 1.05}] [expr {min($y1,$y2) + 0.05}] [expr {$xs + 1.05}] [expr {max($y1,$y2) - 0.05}]
         }
         stack [expr {$xs - 1.1}] [expr {$y - 1.1}] [expr {$xs + 1.1}] [expr {$y + 1.1}] 4 7
         set xa [expr {$side * $source_bar}]
@@ -420,7 +422,8 @@ foreach unit $bank_order {
         continue
     }
     lassign $unit bit index
-    set switch [mos sg13_lv_nmos switch_${row} 0.0 $y [dict get $switch_dev w] [dict get $switch_dev l] [dict get $switch_dev nf]]
+    set switch [mos sg13_lv_nmos switch_${row} 0.0 $y [dict get $switch_dev w] [dict get $switch_dev l] \
+        [dict get $switch_dev nf] viadrn -30 viasrc +30]
     stripe_vias $switch d [expr {$y + 1.0}] [expr {$y + 2.2}]
     stripe_vias $switch s [expr {$y - 2.2}] [expr {$y - 1.0}]
     set edge [expr {[dict get $switch right] + 0.1}]
