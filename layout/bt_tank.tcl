@@ -83,6 +83,15 @@ proc stripe_vias {device kind y1 y2} {
     }
 }
 
+# Metal1 under vias that reach past shortened contacts
+proc stripe_m1 {device kind y1 y2} {
+    set first [expr {$kind eq "d" ? 0 : 1}]
+    for {set k $first} {$k <= [dict get $device nf]} {incr k 2} {
+        set xs [stripe_x $device $k]
+        rect m1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
+    }
+}
+
 proc gate_y {device side} {
     return [expr {[dict get $device y] + $side * ([dict get $device w] / 2.0 + 0.22)}]
 }
@@ -239,13 +248,15 @@ proc pair_row {type y w l nf order source dummy_reach} {
             # Drains take the inner (odd) stripes, so the tank sees no outer diffusion.
             # Their vias cover only the third under their own track.
             set vias [dict get {A {viasrc -30 viadrn 30} B {viasrc +30 viadrn 30} D {viasrc 30 viadrn 30}} $letter]
-            set device [mos $type ${type}_${letter}_${index}_$side $xc $y $w $l $fingers {*}$vias]
+            set device [mos $type ${type}_${letter}_${index}_$side $xc $y $w $l $fingers diffcov 50 {*}$vias]
             switch $letter {
                 A {
+                    stripe_m1 $device s [expr {$y + 0.78}] [expr {$y + 2.28}]
                     stripe_vias $device s [expr {$y + 1.0}] [expr {$y + 2.2}]
                     gate_via $device -1
                 }
                 B {
+                    stripe_m1 $device s [expr {$y - 2.28}] [expr {$y - 0.78}]
                     stripe_vias $device s [expr {$y - 2.2}] [expr {$y - 1.0}]
                     gate_via $device 1
                 }
@@ -423,7 +434,9 @@ foreach unit $bank_order {
     }
     lassign $unit bit index
     set switch [mos sg13_lv_nmos switch_${row} 0.0 $y [dict get $switch_dev w] [dict get $switch_dev l] \
-        [dict get $switch_dev nf] viadrn -30 viasrc +30]
+        [dict get $switch_dev nf] viadrn -30 viasrc +30 diffcov 50]
+    stripe_m1 $switch d [expr {$y + 0.78}] [expr {$y + 2.28}]
+    stripe_m1 $switch s [expr {$y - 2.28}] [expr {$y - 0.78}]
     stripe_vias $switch d [expr {$y + 1.0}] [expr {$y + 2.2}]
     stripe_vias $switch s [expr {$y - 2.2}] [expr {$y - 1.0}]
     set edge [expr {[dict get $switch right] + 0.1}]
