@@ -59,12 +59,22 @@ proc place {gencell name x y parameters} {
 
 # multi-finger MOS centred on (x, y), gates strapped on Metal2 at both ends
 proc mos {type name x y w l nf args} {
-    place $type $name $x $y [list w $w l $l nf $nf guard 0 conn_gates 1 {*}$args]
     set pitch [expr {$l + 0.38}]
     set left [expr {$x - $nf * $pitch / 2.0}]
     set right [expr {$x + $nf * $pitch / 2.0}]
-    foreach side {1 -1} {
+    set sides {1 -1}
+    if {[dict exists $args strap]} {
+        set sides [dict get $args strap]
+        set args [dict remove $args strap]
+        lappend args viagate 0
+    }
+    place $type $name $x $y [list w $w l $l nf $nf guard 0 conn_gates 1 {*}$args]
+    foreach side $sides {
         set yg [expr {$y + $side * ($w / 2.0 + 0.22)}]
+        if {[dict exists $args viagate]} {
+            rect m1 $left [expr {$yg - 0.125}] $right [expr {$yg + 0.125}]
+            rect via1 [expr {$left + 0.05}] [expr {$yg - 0.1}] [expr {$right - 0.05}] [expr {$yg + 0.1}]
+        }
         rect m2 $left [expr {$yg - 0.145}] $right [expr {$yg + 0.145}]
     }
     return [dict create x $x y $y w $w l $l nf $nf pitch $pitch left $left right $right]
@@ -247,25 +257,28 @@ proc pair_row {type y w l nf order source dummy_reach} {
             }
             # Drains take the inner (odd) stripes, so the tank sees no outer diffusion.
             # Their vias cover only the third under their own track.
-            set vias [dict get {A {viasrc -30 viadrn 30} B {viasrc +30 viadrn 30} D {viasrc 30 viadrn 30}} $letter]
+            # Only the gate end on the device's own track is strapped, so neither tank
+            # track runs over the other device's gate.
+            set vias [dict get {A {viasrc -30 viadrn 30 strap -1} B {viasrc +30 viadrn 30 strap 1} \
+                D {viasrc 30 viadrn 30 strap {}}} $letter]
             set device [mos $type ${type}_${letter}_${index}_$side $xc $y $w $l $fingers diffcov 50 {*}$vias]
             switch $letter {
                 A {
                     stripe_m1 $device s [expr {$y + 0.78}] [expr {$y + 2.28}]
-                    stripe_vias $device s [expr {$y + 1.0}] [expr {$y + 2.2}]
+                    stripe_vias $device s [expr {$y + 1.3}] [expr {$y + 2.2}]
                     gate_via $device -1
                 }
                 B {
                     stripe_m1 $device s [expr {$y - 2.28}] [expr {$y - 0.78}]
-                    stripe_vias $device s [expr {$y - 2.2}] [expr {$y - 1.0}]
+                    stripe_vias $device s [expr {$y - 2.2}] [expr {$y - 1.3}]
                     gate_via $device 1
                 }
                 D {
                     dummy_short $device $dummy_reach
-                    stripe_vias $device s [expr {$y - 0.6}] [expr {$y + 0.6}]
+                    stripe_vias $device s [expr {$y - 0.5}] [expr {$y + 0.5}]
                 }
             }
-            stripe_vias $device d [expr {$y - 0.6}] [expr {$y + 0.6}]
+            stripe_vias $device d [expr {$y - 0.5}] [expr {$y + 0.5}]
             set cursor [expr {$cursor + $span + $gap}]
             incr index
         }
@@ -279,22 +292,24 @@ proc pair_tracks {y half source_bar} {
     global strap_x
     set yg [expr {5.0 / 2.0 + 0.22}]
     track m3 -$half [expr {$y + $yg - 0.175}] $half [expr {$y + $yg + 0.175}]
-    track m3 -$half [expr {$y + 1.0}] $half [expr {$y + 2.2}]
-    track m3 [expr {-$source_bar - 0.6}] [expr {$y - 0.6}] [expr {$source_bar + 0.6}] [expr {$y + 0.6}]
-    track m3 -$half [expr {$y - 2.2}] $half [expr {$y - 1.0}]
+    track m3 -$half [expr {$y + 1.3}] $half [expr {$y + 2.2}]
+    track m3 [expr {-$source_bar - 0.6}] [expr {$y - 0.5}] [expr {$source_bar + 0.6}] [expr {$y + 0.5}]
+    track m3 -$half [expr {$y - 2.2}] $half [expr {$y - 1.3}]
     track m3 -$half [expr {$y - $yg - 0.175}] $half [expr {$y - $yg + 0.175}]
     foreach side {-1 1} {
         set xs [expr {$side * $strap_x}]
-        rect m4 [expr {$xs - 1.1}] [expr {$y - $yg - 0.175}] [expr {$xs + 1.1}] [expr {$y + $yg + 0.175}]
-        set spans [list [expr {$y - $side * 1.0}] [expr {$y - $side * 2.2}] \
+        set ya [expr {$y - $side * 0.75}]
+        set yb [expr {$y - $side * ($yg + 0.175)}]
+        rect m4 [expr {$xs - 1.1}] [expr {min($ya,$yb)}] [expr {$xs + 1.1}] [expr {max($ya,$yb)}]
+        set spans [list [expr {$y - $side * 1.3}] [expr {$y - $side * 2.2}] \
             [expr {$y - $side * ($yg - 0.175)}] [expr {$y - $side * ($yg + 0.175)}]]
         foreach {y1 y2} $spans {
             rect via3 [expr {$xs - 1.05}] [expr {min($y1,$y2) + 0.05}] [expr {$xs + 1.05}] [expr {max($y1,$y2) - 0.05}]
         }
-        stack [expr {$xs - 1.1}] [expr {$y - 1.1}] [expr {$xs + 1.1}] [expr {$y + 1.1}] 4 7
+        stack [expr {$xs - 1.1}] [expr {min($ya,$yb)}] [expr {$xs + 1.1}] [expr {max($ya,$yb)}] 4 7
         set xa [expr {$side * $source_bar}]
         set xb [expr {$side * ($source_bar + 0.6)}]
-        rect via3 [expr {min($xa,$xb) + 0.05}] [expr {$y - 0.55}] [expr {max($xa,$xb) - 0.05}] [expr {$y + 0.55}]
+        rect via3 [expr {min($xa,$xb) + 0.05}] [expr {$y - 0.45}] [expr {max($xa,$xb) - 0.05}] [expr {$y + 0.45}]
     }
 }
 
