@@ -102,6 +102,17 @@ proc stripe_m1 {device kind y1 y2} {
     }
 }
 
+# Contacts drawn over one end of a stripe, from a short centred contact to the
+# finger end, so drain and source Metal1 run side by side for only about 1 um.
+proc end_contacts {device kind contact y1 y2} {
+    set first [expr {$kind eq "d" ? 0 : 1}]
+    for {set k $first} {$k <= [dict get $device nf]} {incr k 2} {
+        set xs [stripe_x $device $k]
+        rect $contact [expr {$xs - 0.08}] $y1 [expr {$xs + 0.08}] $y2
+        rect m1 [expr {$xs - 0.13}] [expr {$y1 - 0.05}] [expr {$xs + 0.13}] [expr {$y2 + 0.05}]
+    }
+}
+
 proc gate_y {device side} {
     return [expr {[dict get $device y] + $side * ([dict get $device w] / 2.0 + 0.22)}]
 }
@@ -259,17 +270,24 @@ proc pair_row {type y w l nf order source dummy_reach} {
             # Their vias cover only the third under their own track.
             # Only the gate end on the device's own track is strapped, so neither tank
             # track runs over the other device's gate.
-            set vias [dict get {A {viasrc -30 viadrn 30 strap -1} B {viasrc +30 viadrn 30 strap 1} \
+            set vias [dict get {A {viasrc -30 viadrn 20 strap -1} B {viasrc +30 viadrn 20 strap 1} \
                 D {viasrc 30 viadrn 30 strap {}}} $letter]
-            set device [mos $type ${type}_${letter}_${index}_$side $xc $y $w $l $fingers diffcov 50 {*}$vias]
+            set cover [expr {$letter eq "D" ? 50 : 20}]
+            set device [mos $type ${type}_${letter}_${index}_$side $xc $y $w $l $fingers diffcov $cover {*}$vias]
+            set contact [expr {$type eq "sg13_lv_nmos" ? "ndiffc" : "pdiffc"}]
+            set reach [expr {$w / 2.0 - 0.2}]
             switch $letter {
                 A {
-                    stripe_m1 $device s [expr {$y + 0.78}] [expr {$y + 2.28}]
+                    end_contacts $device s $contact [expr {$y - 0.45}] [expr {$y + $reach}]
+                    end_contacts $device d $contact [expr {$y - $reach}] [expr {$y + 0.45}]
+                    stripe_m1 $device d [expr {$y - 0.5}] [expr {$y + 0.55}]
                     stripe_vias $device s [expr {$y + 1.3}] [expr {$y + 2.2}]
                     gate_via $device -1
                 }
                 B {
-                    stripe_m1 $device s [expr {$y - 2.28}] [expr {$y - 0.78}]
+                    end_contacts $device s $contact [expr {$y - $reach}] [expr {$y + 0.45}]
+                    end_contacts $device d $contact [expr {$y - 0.45}] [expr {$y + $reach}]
+                    stripe_m1 $device d [expr {$y - 0.55}] [expr {$y + 0.5}]
                     stripe_vias $device s [expr {$y - 2.2}] [expr {$y - 1.3}]
                     gate_via $device 1
                 }
@@ -449,9 +467,10 @@ foreach unit $bank_order {
     }
     lassign $unit bit index
     set switch [mos sg13_lv_nmos switch_${row} 0.0 $y [dict get $switch_dev w] [dict get $switch_dev l] \
-        [dict get $switch_dev nf] viadrn -30 viasrc +30 diffcov 50]
-    stripe_m1 $switch d [expr {$y + 0.78}] [expr {$y + 2.28}]
-    stripe_m1 $switch s [expr {$y - 2.28}] [expr {$y - 0.78}]
+        [dict get $switch_dev nf] viadrn -30 viasrc +30 diffcov 20]
+    set reach [expr {[dict get $switch_dev w] / 2.0 - 0.2}]
+    end_contacts $switch d ndiffc [expr {$y - 0.45}] [expr {$y + $reach}]
+    end_contacts $switch s ndiffc [expr {$y - $reach}] [expr {$y + 0.45}]
     stripe_vias $switch d [expr {$y + 1.0}] [expr {$y + 2.2}]
     stripe_vias $switch s [expr {$y - 2.2}] [expr {$y - 1.0}]
     set edge [expr {[dict get $switch right] + 0.1}]
