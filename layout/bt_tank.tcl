@@ -559,9 +559,9 @@ set var_nf [dict get $varactor_dev nf]
 set var_span [expr {$var_nf * ($var_l + 0.38)}]
 set var_x [expr {$var_span / 2.0 + 13.4}]
 set var_half [expr {$var_x + $var_span / 2.0 + 0.6}]
-rect nwell [expr {-$var_half - 0.5}] [expr {$y_var - $var_w / 2.0 - 1.6}] [expr {$var_half + 0.5}] [expr {$y_var + $var_w / 2.0 + 1.6}]
+rect nwell [expr {-$var_half - 0.5}] [expr {$y_var - $var_w / 2.0 - 1.6}] [expr {$var_half + 0.5}] [expr {$y_var + $var_w / 2.0 + 2.2}]
 track m3 [expr {-$var_half}] [expr {$y_var - 1.05}] $var_half [expr {$y_var + 1.05}]
-set y_tap [expr {$y_var + $var_w / 2.0 + 0.85}]
+set y_tap [expr {$y_var + $var_w / 2.0 + 1.6}]
 ntap_strip [expr {-$var_half}] [expr {$y_tap - 0.25}] $var_half [expr {$y_tap + 0.25}]
 rect m1 [expr {-$var_half}] [expr {$y_tap - 0.25}] $var_half [expr {$y_tap + 0.25}]
 stack [expr {-$var_half}] [expr {$y_tap - 0.25}] [expr {-$var_half + 0.6}] [expr {$y_tap + 0.25}] 1 3
@@ -573,7 +573,7 @@ set y_return [expr {$y_tap + 3.5}]
 foreach side {-1 1} {
     set xv [expr {$side * $var_x}]
     # Half-length contacts and short vias keep the gate node off the vctrl metal.
-    set device [mos sg13_lv_pmos varactor_$side $xv $y_var $var_w $var_l $var_nf viasrc 40 viadrn 40 diffcov 50]
+    set device [mos sg13_lv_pmos varactor_$side $xv $y_var $var_w $var_l $var_nf viasrc 40 viadrn 40 diffcov 50 strap -1]
     stripe_vias $device d [expr {$y_var - 1.05}] [expr {$y_var + 1.05}]
     stripe_vias $device s [expr {$y_var - 1.05}] [expr {$y_var + 1.05}]
     gate_via $device -1
