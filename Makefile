@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/cosim/bt_counter_cosim.so
 RTL := rtl/bt_counter.sv rtl/bt_counter_cosim.sv
 
-.PHONY: all cosim main test tests signoff clean
+.PHONY: all cosim main test tests signoff crossings crossing-runs clean
 
 all: main
 
@@ -38,6 +38,24 @@ signoff: $(COSIM)
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# CROSSINGS
+# Run once outside CI; the figures are recorded in doc/crossings.md.
+CROSSING_CORNERS := ff_slow_passives ss_fast_passives ss_cold_high_supply ff_hot_low_supply
+CROSSING_BENCHES := edges main startup varactor
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+crossings: $(COSIM)
+	rm -rf build/crossings
+	$(MAKE) crossing-runs
+	@grep -h '^[a-z]* [a-z_]*: \|^row ' $(CROSSING_LOGS)
+
+crossing-runs: $(CROSSING_LOGS)
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	signoff sim sweeps/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
 
 clean:
 	rm -rf build

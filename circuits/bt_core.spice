@@ -25,11 +25,11 @@ xpass_b2 vbt b2 gate_b2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xoff_b2 gate_b2 b2_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * TAIL
-* Sections of 41, 2, 4 and 8 units against the 3 diode units in bt_bias. A unit
+* Sections of 40, 2.5, 5 and 10 units against the 3 diode units in bt_bias. A unit
 * is 12u/0.2u in 4 fingers at IREF / 3, near IC 0.5, which keeps the vbt line
 * under 2 pF.
-xtail_base tail vbt vss vss sg13_lv_nmos w=492u l=0.2u ng=164 as=130.4p ad=93.48p ps=824.9u pd=554.3u
-xtail_b0 tail gate_b0 vss vss sg13_lv_nmos w=24u l=0.2u ng=8 as=6.36p ad=4.56p ps=40.24u pd=27.04u
-xtail_b1 tail gate_b1 vss vss sg13_lv_nmos w=48u l=0.2u ng=16 as=12.72p ad=9.12p ps=80.48u pd=54.08u
-xtail_b2 tail gate_b2 vss vss sg13_lv_nmos w=96u l=0.2u ng=32 as=25.44p ad=18.24p ps=160.96u pd=108.16u
+xtail_base tail vbt vss vss sg13_lv_nmos w=480u l=0.2u ng=160 as=127.2p ad=91.2p ps=804.8u pd=540.8u
+xtail_b0 tail gate_b0 vss vss sg13_lv_nmos w=30u l=0.2u ng=10 as=7.95p ad=5.7p ps=50.3u pd=33.8u
+xtail_b1 tail gate_b1 vss vss sg13_lv_nmos w=60u l=0.2u ng=20 as=15.9p ad=11.4p ps=100.6u pd=67.6u
+xtail_b2 tail gate_b2 vss vss sg13_lv_nmos w=120u l=0.2u ng=40 as=31.8p ad=22.8p ps=201.2u pd=135.2u
 .ends bt_core

@@ -7,18 +7,18 @@ xshift ibias vsink vss rhigh w=0.5u l=6u
 xdiode vsink vsink vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INPUT COUPLING
-xcin_p tp gp cap_cmim w=6u l=6u
-xcin_n tn gn cap_cmim w=6u l=6u
+xcin_p tp gp cap_cmim w=12u l=12u
+xcin_n tn gn cap_cmim w=12u l=12u
 xbias_p gp ibias vss rhigh w=0.5u l=14u
 xbias_n gn ibias vss rhigh w=0.5u l=14u
 
 * PEAK FOLLOWERS
-xfollow_p vdd gp ampp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xfollow_n vdd gn ampp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfollow_p vdd gp ampp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.2p ad=3.4p ps=13.76u pd=20.68u
+xfollow_n vdd gn ampp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.2p ad=3.4p ps=13.76u pd=20.68u
 xsink_p ampp vsink vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * REPLICA
-xreplica_p vdd ibias ampn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreplica_n vdd ibias ampn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreplica_p vdd ibias ampn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.2p ad=3.4p ps=13.76u pd=20.68u
+xreplica_n vdd ibias ampn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.2p ad=3.4p ps=13.76u pd=20.68u
 xsink_n ampn vsink vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bt_rect

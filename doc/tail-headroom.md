@@ -2,12 +2,25 @@
 
 ## What failed
 
-At ss, 1.08 V and -40 C the DC operating point leaves the core tail node at 0.081 V with code 7 and 0.102 V with code 0, while the tail needs a Vdsat of about 0.103 V. The tail is therefore 22 mV into triode at code 7, and the tail node exceeds the 100 mV budget by 1.6 mV at code 0. The `headroom_tail` and `headroom_margin` rows miss (headroom bench, ss_cold).
+At ss, 1.08 V and -40 C the DC operating point leaves the core tail node at 0.103 V with code 0 and 0.078 V with code 7, while the tail's saturation voltage is 0.103 V. The tail is 25 mV into triode at code 7, and the tail node is 3 mV above the 100 mV budget at code 0. The `headroom_tail` and `headroom_margin` rows miss (headroom bench, ss_cold, after the tail was re-proportioned to the wider bank).
 
 ## Cause
 
-The pair takes Vsg + Vgs of about 1.0 V at that corner even with the PMOS well forward-biased by 0.3 V. A unit near IC 0.5 with L = 0.2 um cannot saturate below about 0.1 V at -40 C, and a lower inversion level would widen the tail past the 2 pF budget of the VBT line.
+The two rows pull against each other. The tail node is set by the pair, VDD - (Vsg + Vgs), and it falls as the code adds tail current: 26 mV between codes 0 and 7 here, and at least about 19 mV even with both pairs in weak inversion, since each pair's Vgs moves by n Ut ln(57.5/40). The tail's saturation voltage does not fall below about 0.09 V at -40 C however wide the tail is made, because it approaches a few Ut in weak inversion: a DC sweep of one tail unit at 33 uA gave 0.103, 0.096 and 0.092 V for 12, 24 and 48 um at L = 0.2 um (ss, -40 C). Both rows would need the code-7 node above about 0.09 V and the code-0 node below 0.1 V, a window of about 10 mV for a spread of 19 mV or more.
+
+## Attempts
+
+Each attempt was run with `signoff sim signoff/berg_tank.toml headroom --corner ss_cold`.
+
+| Attempt | Change | tail_v (code 0) | margin_min_v (code 7) |
+|---|---|---|---|
+| 0 | first cut | 0.1016 V | -0.022 V |
+| 1 | tail re-proportioned to the wider bank (base 40 units, sections 2.5, 5 and 10) | 0.1033 V | -0.0252 V |
+| 2 | as 1, NMOS pair 110 um to 220 um | 0.1265 V | -0.0015 V |
+| 3 | as 2, tail units and the bias diode twice as wide | 0.1302 V | +0.0098 V |
+
+Attempt 3 saturates the tail but raises the node further, and it doubles the NMOS pair's capacitance on the tank (about 0.15 pF, which the band plan cannot carry) and the tail's gate line (past its 2 pF budget). Attempt 1 is kept in the design.
 
 ## Status
 
-While the tank oscillates the tail node averages 0.28 to 0.31 V, so the tail current recovers, and amplitude and start-up meet their rows at ss_cold (band and startup benches, CI check run of commit b72a28e). The node voltage while oscillating is from a block-level run. Both rows stay in `signoff/pending` with their best figures. The next attempt is a wider NMOS pair, which lowers Vgs at the cost of pair capacitance, together with a tail unit at lower inversion.
+While the tank oscillates the tail node averages 0.28 to 0.31 V, so the tail current recovers, and amplitude and start-up meet their rows at ss_cold. Both rows stay in `signoff/pending` with the figures of attempt 1. A design that could meet both would keep the pair's current density constant across codes, for example NMOS pair slices switched with their own tail sections, so that only the PMOS pair's Vsg moves with the code. It has not been tried.
