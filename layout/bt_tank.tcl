@@ -1,14 +1,14 @@
 # SIZES FROM THE SCHEMATIC (um)
-set bank_mim 10.9            ;# bank unit MIM side
-set fixed_mim 18.0           ;# fixed MIM side
+set bank_mim 12.8            ;# bank unit MIM side
+set fixed_mim 16.6           ;# fixed MIM side
 set couple_mim 41.0          ;# varactor coupling MIM side
 set decap_mim 20.0           ;# pair well decoupling MIM side
-set tail_fingers {base 164 b0 8 b1 16 b2 32}
+set tail_fingers {base 160 b0 10 b1 20 b2 40}
 set tail_finger_w 3.0
 set tail_l 0.2
 set pair_p {w 5.0 l 0.15 nf 48}
 set pair_n {w 5.0 l 0.25 nf 22}
-set switch_dev {w 5.0 l 0.13 nf 8}
+set switch_dev {w 5.0 l 0.13 nf 11}
 set varactor_dev {w 6.0 l 0.5 nf 24}
 set bias_l 17.0              ;# bank unit bias rhigh
 set return_l 100.0           ;# varactor gate return rhigh, drawn in four pieces
@@ -18,7 +18,7 @@ set well_bottom_l 65.0       ;# drawn in two pieces
 # FLOORPLAN (um)
 set strap_x 12.0             ;# TP at -strap_x, TN at +strap_x
 set strap_w 14.0
-set unit_pitch 13.5
+set unit_pitch [expr {$bank_mim + 2.2}]
 set build [lindex $argv end]
 if {![file isdirectory $build]} {set build build/layout}
 
@@ -163,20 +163,31 @@ load bt_tank_build
 # Two rows, each section split in halves mirrored about the axis: b0, b1, b2
 # from the centre outwards, then the base section and a dummy at each end.
 set pitch_tail [expr {$tail_l + 0.38}]
-set base_side [expr {[dict get $tail_fingers base] / 2}]
-set base_upper [expr {2 * ($base_side / 4)}]
-set tail_rows [list [list 18.6 $base_upper] [list 13.0 [expr {$base_side - $base_upper}]]]
 set gap 1.2
-set bar_x {vss 41.0 tail 42.2 vbt 43.4 vdd 44.6}   ;# inner edge of each end bar, 0.6 wide
+set tail_rows {}
+set half_tail 0.0
+foreach {y upper} {18.6 1 13.0 0} {
+    set segments {}
+    set width [expr {$gap / 2.0}]
+    foreach section {b0 b1 b2 base} {
+        set side_fingers [expr {[dict get $tail_fingers $section] / 2}]
+        set fingers [expr {$upper ? $side_fingers / 2 : $side_fingers - $side_fingers / 2}]
+        lappend segments $section $fingers
+        set width [expr {$width + $fingers * $pitch_tail + $gap}]
+    }
+    lappend segments dummy 2
+    set half_tail [expr {max($half_tail, $width + 2 * $pitch_tail)}]
+    lappend tail_rows [list $y $segments]
+}
+
+# end bars, 0.6 wide, just outside the widest row
+set bar_x [dict create vss [expr {$half_tail + 1.3}] tail [expr {$half_tail + 2.5}] \
+    vbt [expr {$half_tail + 3.7}] vdd [expr {$half_tail + 4.9}]]
 proc bar {net} {global bar_x; return [dict get $bar_x $net]}
 
 set row_index 0
 foreach row $tail_rows {
-    lassign $row y base_fingers
-    set segments [list b0 [expr {[dict get $tail_fingers b0] / 4}] \
-        b1 [expr {[dict get $tail_fingers b1] / 4}] \
-        b2 [expr {[dict get $tail_fingers b2] / 4}] \
-        base $base_fingers dummy 2]
+    lassign $row y segments
     set w $tail_finger_w
     foreach side {-1 1} {
         set cursor [expr {$gap / 2.0}]
@@ -223,12 +234,13 @@ foreach row $tail_rows {
 
 # substrate ties between and around the tail and pair rows
 set tie_rows {10.3 15.8 21.4 29.6}
+set tie_x [expr {$half_tail + 1.0}]
 foreach yt $tie_rows {
-    ptap_strip -40.4 [expr {$yt - 0.25}] 40.4 [expr {$yt + 0.25}]
-    rect m1 -40.4 [expr {$yt - 0.25}] 40.4 [expr {$yt + 0.25}]
+    ptap_strip -$tie_x [expr {$yt - 0.25}] $tie_x [expr {$yt + 0.25}]
+    rect m1 -$tie_x [expr {$yt - 0.25}] $tie_x [expr {$yt + 0.25}]
 }
 foreach side {-1 1} {
-    rect m1 [expr {$side * 39.8}] 10.05 [expr {$side * 40.4}] 29.85
+    rect m1 [expr {$side * ($tie_x - 0.6)}] 10.05 [expr {$side * $tie_x}] 29.85
 }
 
 # section gate lines under the array
@@ -365,8 +377,9 @@ set decap_x -30.0
 set decap_y 55.0
 place cap_cmim decap $decap_x $decap_y [list w $decap_mim l $decap_mim]
 set decap_left [expr {$decap_x - $decap_mim / 2.0 - 0.6}]
-rect m5 -45.2 [expr {$decap_y - $decap_mim / 2.0 - 0.6}] $decap_left [expr {$decap_y - $decap_mim / 2.0 + 1.4}]
-rect via4 -45.15 [expr {$decap_y - $decap_mim / 2.0 - 0.55}] -44.65 [expr {$decap_y - $decap_mim / 2.0 + 1.35}]
+set xv [expr {-[bar vdd] - 0.6}]
+rect m5 $xv [expr {$decap_y - $decap_mim / 2.0 - 0.6}] $decap_left [expr {$decap_y - $decap_mim / 2.0 + 1.4}]
+rect via4 [expr {$xv + 0.05}] [expr {$decap_y - $decap_mim / 2.0 - 0.55}] [expr {$xv + 0.55}] [expr {$decap_y - $decap_mim / 2.0 + 1.35}]
 set plate_left [expr {$decap_x - $decap_mim / 2.0 + 0.2}]
 set jumper_y [expr {$decap_y + $decap_mim / 2.0 - 4.5}]
 rect m7 -44.5 $jumper_y [expr {$plate_left + 2.1}] [expr {$jumper_y + 2.5}]
@@ -442,7 +455,7 @@ proc plate_via {x y side} {
 set bank_y0 76.0
 set bank_order {dummy {b2 1} {b1 1} {b2 2} {b0 1} {b2 3} {b1 2} {b2 4} dummy}
 set on_line_x {b0 -0.8 b1 0.0 b2 0.8}
-set n_line_x {b0 46.0 b1 46.8 b2 47.6}
+set n_line_x [dict create b0 [expr {[bar vdd] + 1.4}] b1 [expr {[bar vdd] + 2.2}] b2 [expr {[bar vdd] + 3.0}]]
 set row 0
 foreach unit $bank_order {
     set y [expr {$bank_y0 + $row * $unit_pitch}]
@@ -479,8 +492,9 @@ foreach unit $bank_order {
     foreach {x1 y1 y2} [list -5.4 [expr {$y + 1.0}] [expr {$y + 2.2}] 4.6 [expr {$y - 2.2}] [expr {$y - 1.0}]] {
         stack $x1 $y1 [expr {$x1 + 0.8}] $y2 3 5
     }
-    rect m5 [expr {-$plate_half - 0.1}] [expr {$y + 1.0}] -4.6 [expr {$y + 2.2}]
-    rect m5 4.6 [expr {$y - 2.2}] [expr {$plate_half + 0.1}] [expr {$y - 1.0}]
+    set plate_edge [expr {$strap_x - $plate_half}]
+    rect m5 [expr {-$plate_edge - 0.1}] [expr {$y + 1.0}] -4.6 [expr {$y + 2.2}]
+    rect m5 4.6 [expr {$y - 2.2}] [expr {$plate_edge + 0.1}] [expr {$y - 1.0}]
 
     # gate to the bit's Metal5 line
     gate_via $switch 1
@@ -493,7 +507,8 @@ foreach unit $bank_order {
 
     # bias resistors from each switch node to the bit's inverted code
     foreach side {-1 1} {
-        lassign [rhigh_flat bias_${row}_$side [expr {$side * 28.6}] $y $bias_l] x_left x_right
+        set xr [expr {$strap_x + $plate_half + 0.6 + ($bias_l + 2.9) / 2.0}]
+        lassign [rhigh_flat bias_${row}_$side [expr {$side * $xr}] $y $bias_l] x_left x_right
         set inner [expr {$side < 0 ? $x_right : $x_left}]
         set outer [expr {$side < 0 ? $x_left : $x_right}]
         head $inner $y 1 5
@@ -525,7 +540,7 @@ foreach bit {b0 b1 b2} {
 # FIXED CAPACITORS
 # Each bottom plate crosses the axis on Metal5 to the other strap.
 set fixed_half [expr {$fixed_mim / 2.0 + 0.6}]
-set fixed_p_y [expr {$bank_top + 9.25 + 1.6 + $fixed_half}]
+set fixed_p_y [expr {$bank_top + $bank_mim / 2.0 + 0.6 + 3.2 + 1.8 + $fixed_half}]
 set fixed_n_y [expr {$fixed_p_y + 2 * $fixed_half + 5.8}]
 mim fixed_p -$strap_x $fixed_p_y $fixed_mim
 plate_via -$strap_x $fixed_p_y $fixed_mim
@@ -724,8 +739,10 @@ foreach bit {b0 b1 b2} {
 }
 
 # rails out to the end bars, vbt line to the pass drains
-rect m1 -41.6 [expr {$cell_y - 0.22}] 41.6 [expr {$cell_y + 0.22}]
-rect m1 -45.2 [expr {$cell_y + 3.56}] 45.2 [expr {$cell_y + 4.0}]
+set xr [expr {[bar vss] + 0.6}]
+rect m1 -$xr [expr {$cell_y - 0.22}] $xr [expr {$cell_y + 0.22}]
+set xr [expr {[bar vdd] + 0.6}]
+rect m1 -$xr [expr {$cell_y + 3.56}] $xr [expr {$cell_y + 4.0}]
 rect m3 [expr {-[bar vbt] - 0.6}] 4.5 -13.0 4.9
 foreach side {-1 1} {
     foreach {net y1 y2} [list vss [expr {$cell_y - 0.22}] [expr {$cell_y + 0.22}] vdd [expr {$cell_y + 3.56}] [expr {$cell_y + 4.0}]] {
