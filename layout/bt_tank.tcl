@@ -17,7 +17,7 @@ set well_bottom_l 65.0       ;# drawn in two pieces
 
 # FLOORPLAN (um)
 set strap_x 12.0             ;# TP at -strap_x, TN at +strap_x
-set strap_w 14.0
+set strap_w 12.0
 set unit_pitch [expr {$bank_mim + 2.2}]
 set build [lindex $argv end]
 if {![file isdirectory $build]} {set build build/layout}
@@ -282,33 +282,33 @@ proc pair_row {type y w l nf order source dummy_reach} {
             # Their vias cover only the third under their own track.
             # Only the gate end on the device's own track is strapped, so neither tank
             # track runs over the other device's gate.
-            set vias [dict get {A {viasrc -30 viadrn 20 strap -1} B {viasrc +30 viadrn 20 strap 1} \
+            set vias [dict get {A {viasrc -30 viadrn 15 strap -1} B {viasrc +30 viadrn 15 strap 1} \
                 D {viasrc 30 viadrn 30 strap {}}} $letter]
-            set cover [expr {$letter eq "D" ? 50 : 20}]
+            set cover [expr {$letter eq "D" ? 50 : 10}]
             set device [mos $type ${type}_${letter}_${index}_$side $xc $y $w $l $fingers diffcov $cover {*}$vias]
             set contact [expr {$type eq "sg13_lv_nmos" ? "ndiffc" : "pdiffc"}]
             set reach [expr {$w / 2.0 - 0.2}]
             switch $letter {
                 A {
-                    end_contacts $device s $contact [expr {$y - 0.45}] [expr {$y + $reach}]
-                    end_contacts $device d $contact [expr {$y - $reach}] [expr {$y + 0.45}]
-                    stripe_m1 $device d [expr {$y - 0.5}] [expr {$y + 0.55}]
+                    end_contacts $device s $contact [expr {$y - 0.2}] [expr {$y + $reach}]
+                    end_contacts $device d $contact [expr {$y - $reach}] [expr {$y + 0.2}]
+                    stripe_m1 $device d [expr {$y - 0.33}] [expr {$y + 0.33}]
                     stripe_vias $device s [expr {$y + 1.3}] [expr {$y + 2.2}]
                     gate_via $device -1
                 }
                 B {
-                    end_contacts $device s $contact [expr {$y - $reach}] [expr {$y + 0.45}]
-                    end_contacts $device d $contact [expr {$y - 0.45}] [expr {$y + $reach}]
-                    stripe_m1 $device d [expr {$y - 0.55}] [expr {$y + 0.5}]
+                    end_contacts $device s $contact [expr {$y - $reach}] [expr {$y + 0.2}]
+                    end_contacts $device d $contact [expr {$y - 0.2}] [expr {$y + $reach}]
+                    stripe_m1 $device d [expr {$y - 0.33}] [expr {$y + 0.33}]
                     stripe_vias $device s [expr {$y - 2.2}] [expr {$y - 1.3}]
                     gate_via $device 1
                 }
                 D {
                     dummy_short $device $dummy_reach
-                    stripe_vias $device s [expr {$y - 0.5}] [expr {$y + 0.5}]
+                    stripe_vias $device s [expr {$y - 0.28}] [expr {$y + 0.28}]
                 }
             }
-            stripe_vias $device d [expr {$y - 0.5}] [expr {$y + 0.5}]
+            stripe_vias $device d [expr {$y - 0.28}] [expr {$y + 0.28}]
             set cursor [expr {$cursor + $span + $gap}]
             incr index
         }
@@ -319,27 +319,31 @@ proc pair_row {type y w l nf order source dummy_reach} {
 # Tracks from the top: tp (B gates), tp (A drains), source, tn (B drains), tn (A gates),
 # so the two tank nets never run side by side.
 proc pair_tracks {y half source_bar} {
-    global strap_x
+    global strap_x strap_w
     set yg [expr {5.0 / 2.0 + 0.22}]
     track m3 -$half [expr {$y + $yg - 0.175}] $half [expr {$y + $yg + 0.175}]
     track m3 -$half [expr {$y + 1.3}] $half [expr {$y + 2.2}]
-    track m3 [expr {-$source_bar - 0.6}] [expr {$y - 0.5}] [expr {$source_bar + 0.6}] [expr {$y + 0.5}]
+    track m3 [expr {-$source_bar - 0.6}] [expr {$y - 0.28}] [expr {$source_bar + 0.6}] [expr {$y + 0.28}]
     track m3 -$half [expr {$y - 2.2}] $half [expr {$y - 1.3}]
     track m3 -$half [expr {$y - $yg - 0.175}] $half [expr {$y - $yg + 0.175}]
+
+    # Each tank half of the row rises to its strap through a Metal4 bar and a
+    # stack as wide as the strap.
     foreach side {-1 1} {
         set xs [expr {$side * $strap_x}]
-        set ya [expr {$y - $side * 0.75}]
-        set yb [expr {$y - $side * ($yg + 0.175)}]
-        rect m4 [expr {$xs - 1.1}] [expr {min($ya,$yb)}] [expr {$xs + 1.1}] [expr {max($ya,$yb)}]
-        set spans [list [expr {$y - $side * 1.3}] [expr {$y - $side * 2.2}] \
-            [expr {$y - $side * ($yg - 0.175)}] [expr {$y - $side * ($yg + 0.175)}]]
-        foreach {y1 y2} $spans {
-            rect via3 [expr {$xs - 1.05}] [expr {min($y1,$y2) + 0.05}] [expr {$xs + 1.05}] [expr {max($y1,$y2) - 0.05}]
+        set x1 [expr {$xs - 4.0}]
+        set x2 [expr {$xs + 4.0}]
+        set y1 [expr {$y - $side * 1.3}]
+        set y2 [expr {$y - $side * ($yg + 0.175)}]
+        foreach {ya yb} [list $y1 [expr {$y - $side * 2.2}] \
+                [expr {$y - $side * ($yg - 0.175)}] $y2] {
+            rect via3 [expr {$x1 + 0.05}] [expr {min($ya,$yb) + 0.05}] [expr {$x2 - 0.05}] [expr {max($ya,$yb) - 0.05}]
         }
-        stack [expr {$xs - 1.1}] [expr {min($ya,$yb)}] [expr {$xs + 1.1}] [expr {max($ya,$yb)}] 4 7
+        set y3 [expr {$y - $side * 5.5}]
+        stack $x1 [expr {min($y1,$y3)}] $x2 [expr {max($y1,$y3)}] 4 7
         set xa [expr {$side * $source_bar}]
         set xb [expr {$side * ($source_bar + 0.6)}]
-        rect via3 [expr {min($xa,$xb) + 0.05}] [expr {$y - 0.45}] [expr {max($xa,$xb) - 0.05}] [expr {$y + 0.45}]
+        rect via3 [expr {min($xa,$xb) + 0.05}] [expr {$y - 0.23}] [expr {max($xa,$xb) - 0.05}] [expr {$y + 0.23}]
     }
 }
 
@@ -434,7 +438,7 @@ rect m2 [expr {$bot_b_in - 0.2}] 56.8 [expr {[bar vss] + 0.6}] 57.2
 stack [bar vss] 56.8 [expr {[bar vss] + 0.6}] 57.2 2 4
 
 # TANK STRAPS
-set strap_bottom [expr {$y_pair_n - 3.0}]
+set strap_bottom [expr {$y_pair_n - 5.6}]
 
 proc mim {name x y side} {
     place cap_cmim $name $x $y [list w $side l $side lmax 75 wmax 75]
@@ -484,17 +488,28 @@ foreach unit $bank_order {
     set reach [expr {[dict get $switch_dev w] / 2.0 - 0.2}]
     end_contacts $switch d ndiffc [expr {$y - 0.45}] [expr {$y + $reach}]
     end_contacts $switch s ndiffc [expr {$y - $reach}] [expr {$y + 0.45}]
-    stripe_vias $switch d [expr {$y + 1.0}] [expr {$y + 2.2}]
-    stripe_vias $switch s [expr {$y - 2.2}] [expr {$y - 1.0}]
+
+    # Drain track above the unit's axis to the left plate, source track below to
+    # the right plate, each doubled on Metal4 outside the switch and tied to the
+    # plate by Via4 arrays under it.
     set edge [expr {[dict get $switch right] + 0.1}]
-    track m3 -5.4 [expr {$y + 1.0}] $edge [expr {$y + 2.2}]
-    track m3 -$edge [expr {$y - 2.2}] 5.4 [expr {$y - 1.0}]
-    foreach {x1 y1 y2} [list -5.4 [expr {$y + 1.0}] [expr {$y + 2.2}] 4.6 [expr {$y - 2.2}] [expr {$y - 1.0}]] {
-        stack $x1 $y1 [expr {$x1 + 0.8}] $y2 3 5
+    set plate_in [expr {$strap_x - $plate_half + 0.3}]
+    set plate_out [expr {$strap_x - $plate_half + 6.0}]
+    foreach dir {1 -1} kind {d s} {
+        set y1 [expr {min($y + $dir * 1.0, $y + $dir * 2.2)}]
+        set y2 [expr {max($y + $dir * 1.0, $y + $dir * 2.2)}]
+        stripe_vias $switch $kind $y1 $y2
+        set x1 [expr {min(-$dir * $plate_out, $dir * $edge)}]
+        set x2 [expr {max(-$dir * $plate_out, $dir * $edge)}]
+        rect m3 $x1 $y1 $x2 $y2
+        set x1 [expr {min(-$dir * $plate_out, -$dir * $edge)}]
+        set x2 [expr {max(-$dir * $plate_out, -$dir * $edge)}]
+        rect m4 $x1 $y1 $x2 $y2
+        rect via3 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+        set x1 [expr {min(-$dir * $plate_out, -$dir * $plate_in)}]
+        set x2 [expr {max(-$dir * $plate_out, -$dir * $plate_in)}]
+        rect via4 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
     }
-    set plate_edge [expr {$strap_x - $plate_half}]
-    rect m5 [expr {-$plate_edge - 0.1}] [expr {$y + 1.0}] -4.6 [expr {$y + 2.2}]
-    rect m5 4.6 [expr {$y - 2.2}] [expr {$plate_edge + 0.1}] [expr {$y - 1.0}]
 
     # gate to the bit's Metal5 line
     gate_via $switch 1
@@ -538,19 +553,22 @@ foreach bit {b0 b1 b2} {
 }
 
 # FIXED CAPACITORS
-# Each bottom plate crosses the axis on Metal5 to the other strap.
+# Each bottom plate crosses the axis on a Metal5 lane and rises to an arm of
+# the other strap.
 set fixed_half [expr {$fixed_mim / 2.0 + 0.6}]
 set fixed_p_y [expr {$bank_top + $bank_mim / 2.0 + 0.6 + 3.2 + 1.8 + $fixed_half}]
 set fixed_n_y [expr {$fixed_p_y + 2 * $fixed_half + 5.8}]
+set strap_out [expr {$strap_x + $strap_w / 2.0}]
 mim fixed_p -$strap_x $fixed_p_y $fixed_mim
 plate_via -$strap_x $fixed_p_y $fixed_mim
 set lane [expr {$fixed_p_y + $fixed_half}]
-rect m5 -10.0 [expr {$lane - 0.6}] [expr {$strap_x + 7.0}] [expr {$lane + 4.2}]
-stack [expr {$strap_x - 5.0}] [expr {$lane + 1.4}] [expr {$strap_x + 5.0}] [expr {$lane + 4.2}] 5 7
+rect m5 -10.0 [expr {$lane - 0.6}] $strap_out [expr {$lane + 4.2}]
+stack -2.0 [expr {$lane + 1.4}] $strap_out [expr {$lane + 4.2}] 5 7
 mim fixed_n $strap_x $fixed_n_y $fixed_mim
 plate_via $strap_x $fixed_n_y $fixed_mim
 set lane [expr {$fixed_n_y + $fixed_half}]
-rect m5 [expr {-$strap_x - 7.0}] [expr {$lane - 0.6}] 4.0 [expr {$lane + 4.2}]
+rect m5 -$strap_out [expr {$lane - 0.6}] 4.0 [expr {$lane + 4.2}]
+stack -$strap_out [expr {$lane + 1.4}] 2.0 [expr {$lane + 4.2}] 5 7
 
 # VARACTORS
 set couple_half [expr {$couple_mim / 2.0 + 0.6}]
@@ -562,9 +580,11 @@ foreach side {-1 1} {
     rect m7 [expr {$xs - $strap_w / 2.0}] $strap_bottom [expr {$xs + $strap_w / 2.0}] $strap_top
     mim couple_$side [expr {$side * $couple_x}] $couple_y $couple_mim
     # bottom plate to its strap
-    set y_pad [expr {$side < 0 ? $lane + 1.4 : $couple_y - $couple_half - 4.5}]
-    rect m5 [expr {$xs - 5.0}] $y_pad [expr {$xs + 5.0}] [expr {$couple_y - $couple_half + 0.05}]
-    stack [expr {$xs - 5.0}] $y_pad [expr {$xs + 5.0}] [expr {$couple_y - $couple_half - 1.5}] 5 7
+    set y_pad [expr {$side < 0 ? $lane + 1.4 : $lane + 1.2}]
+    set x1 [expr {$xs - $strap_w / 2.0}]
+    set x2 [expr {$xs + $strap_w / 2.0}]
+    rect m5 $x1 $y_pad $x2 [expr {$couple_y - $couple_half + 0.05}]
+    stack $x1 $y_pad $x2 [expr {$couple_y - $couple_half - 1.5}] 5 7
 }
 
 set y_var [expr {$couple_y + $couple_half + 7.0}]
@@ -575,22 +595,23 @@ set var_span [expr {$var_nf * ($var_l + 0.38)}]
 set var_x [expr {$var_span / 2.0 + 13.4}]
 set var_half [expr {$var_x + $var_span / 2.0 + 0.6}]
 rect nwell [expr {-$var_half - 0.5}] [expr {$y_var - $var_w / 2.0 - 1.6}] [expr {$var_half + 0.5}] [expr {$y_var + $var_w / 2.0 + 2.2}]
-track m3 [expr {-$var_half}] [expr {$y_var - 1.05}] $var_half [expr {$y_var + 1.05}]
+track m3 [expr {-$var_half}] [expr {$y_var - 0.55}] $var_half [expr {$y_var + 0.55}]
 set y_tap [expr {$y_var + $var_w / 2.0 + 1.6}]
 ntap_strip [expr {-$var_half}] [expr {$y_tap - 0.25}] $var_half [expr {$y_tap + 0.25}]
 rect m1 [expr {-$var_half}] [expr {$y_tap - 0.25}] $var_half [expr {$y_tap + 0.25}]
 stack [expr {-$var_half}] [expr {$y_tap - 0.25}] [expr {-$var_half + 0.6}] [expr {$y_tap + 0.25}] 1 3
-rect m3 [expr {-$var_half}] [expr {$y_var + 1.05}] [expr {-$var_half + 0.6}] [expr {$y_tap + 0.25}]
+rect m3 [expr {-$var_half}] [expr {$y_var + 0.55}] [expr {-$var_half + 0.6}] [expr {$y_tap + 0.25}]
 
 # return resistors, four pieces a side in series
 set return_piece [expr {$return_l / 4.0}]
 set y_return [expr {$y_tap + 3.5}]
 foreach side {-1 1} {
     set xv [expr {$side * $var_x}]
-    # Half-length contacts and short vias keep the gate node off the vctrl metal.
-    set device [mos sg13_lv_pmos varactor_$side $xv $y_var $var_w $var_l $var_nf viasrc 40 viadrn 40 diffcov 50 strap -1]
-    stripe_vias $device d [expr {$y_var - 1.05}] [expr {$y_var + 1.05}]
-    stripe_vias $device s [expr {$y_var - 1.05}] [expr {$y_var + 1.05}]
+    # Short contacts and vias keep the gate node off the vctrl metal. The inversion
+    # layer under the long gates dominates the varactor's series resistance anyway.
+    set device [mos sg13_lv_pmos varactor_$side $xv $y_var $var_w $var_l $var_nf viasrc 20 viadrn 20 diffcov 20 strap -1]
+    stripe_vias $device d [expr {$y_var - 0.55}] [expr {$y_var + 0.55}]
+    stripe_vias $device s [expr {$y_var - 0.55}] [expr {$y_var + 0.55}]
     gate_via $device -1
     set yg [gate_y $device -1]
 
