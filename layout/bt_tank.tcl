@@ -440,16 +440,17 @@ stack [bar vss] 56.8 [expr {[bar vss] + 0.6}] 57.2 2 4
 # TANK STRAPS
 set strap_bottom [expr {$y_pair_n - 5.6}]
 
-proc mim {name x y side} {
-    place cap_cmim $name $x $y [list w $side l $side lmax 75 wmax 75]
+proc mim {name x y side {cover 100}} {
+    place cap_cmim $name $x $y [list w $side l $side lmax 75 wmax 75 ccov $cover]
 }
 
 # top plate to the strap over it
-proc plate_via {x y side} {
+proc plate_via {x y side {cover 100}} {
     global strap_x strap_w
     set xs [expr {$x < 0 ? -$strap_x : $strap_x}]
-    set x1 [expr {max($x - $side / 2.0 + 0.3, $xs - $strap_w / 2.0 + 0.1)}]
-    set x2 [expr {min($x + $side / 2.0 - 0.3, $xs + $strap_w / 2.0 - 0.1)}]
+    set half [expr {($side / 2.0 - 0.2) * $cover / 100.0 - 0.1}]
+    set x1 [expr {max($x - $half, $xs - $strap_w / 2.0 + 0.1)}]
+    set x2 [expr {min($x + $half, $xs + $strap_w / 2.0 - 0.1)}]
     rect via6 $x1 [expr {$y - $side / 2.0 + 0.3}] $x2 [expr {$y + $side / 2.0 - 0.3}]
 }
 
@@ -559,13 +560,13 @@ set fixed_half [expr {$fixed_mim / 2.0 + 0.6}]
 set fixed_p_y [expr {$bank_top + $bank_mim / 2.0 + 0.6 + 3.2 + 1.8 + $fixed_half}]
 set fixed_n_y [expr {$fixed_p_y + 2 * $fixed_half + 5.8}]
 set strap_out [expr {$strap_x + $strap_w / 2.0}]
-mim fixed_p -$strap_x $fixed_p_y $fixed_mim
-plate_via -$strap_x $fixed_p_y $fixed_mim
+mim fixed_p -$strap_x $fixed_p_y $fixed_mim 50
+plate_via -$strap_x $fixed_p_y $fixed_mim 50
 set lane [expr {$fixed_p_y + $fixed_half}]
 rect m5 -10.0 [expr {$lane - 0.6}] $strap_out [expr {$lane + 4.2}]
 stack -2.0 [expr {$lane + 1.4}] $strap_out [expr {$lane + 4.2}] 5 7
-mim fixed_n $strap_x $fixed_n_y $fixed_mim
-plate_via $strap_x $fixed_n_y $fixed_mim
+mim fixed_n $strap_x $fixed_n_y $fixed_mim 50
+plate_via $strap_x $fixed_n_y $fixed_mim 50
 set lane [expr {$fixed_n_y + $fixed_half}]
 rect m5 -$strap_out [expr {$lane - 0.6}] 4.0 [expr {$lane + 4.2}]
 stack -$strap_out [expr {$lane + 1.4}] 2.0 [expr {$lane + 4.2}] 5 7
