@@ -57,7 +57,8 @@ proc place {gencell name x y parameters} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]]
 }
 
-# multi-finger MOS centred on (x, y), gates strapped on Metal2 at both ends
+# multi-finger MOS centred on (x, y), gates strapped on Metal2 at both ends or at the
+# listed end only (strap)
 proc mos {type name x y w l nf args} {
     set pitch [expr {$l + 0.38}]
     set left [expr {$x - $nf * $pitch / 2.0}]
@@ -103,7 +104,7 @@ proc stripe_m1 {device kind y1 y2} {
 }
 
 # Contacts drawn over one end of a stripe, from a short centred contact to the
-# finger end, so drain and source Metal1 run side by side for only about 1 um.
+# finger end, so drain and source Metal1 run side by side for about 0.5 um only.
 proc end_contacts {device kind contact y1 y2} {
     set first [expr {$kind eq "d" ? 0 : 1}]
     for {set k $first} {$k <= [dict get $device nf]} {incr k 2} {
@@ -278,10 +279,9 @@ proc pair_row {type y w l nf order source dummy_reach} {
             if {$letter ne "D" && $type eq "sg13_lv_nmos" && $side == 1} {
                 set letter [expr {$letter eq "A" ? "B" : "A"}]
             }
-            # Drains take the inner (odd) stripes, so the tank sees no outer diffusion.
-            # Their vias cover only the third under their own track.
-            # Only the gate end on the device's own track is strapped, so neither tank
-            # track runs over the other device's gate.
+            # Drains take the inner (odd) stripes, so the tank sees no outer diffusion,
+            # and their vias cover only the third under their own track. Each gate is
+            # strapped at the end under its own track only.
             set vias [dict get {A {viasrc -30 viadrn 15 strap -1} B {viasrc +30 viadrn 15 strap 1} \
                 D {viasrc 30 viadrn 30 strap {}}} $letter]
             set cover [expr {$letter eq "D" ? 50 : 10}]
@@ -327,8 +327,8 @@ proc pair_tracks {y half source_bar} {
     track m3 -$half [expr {$y - 2.2}] $half [expr {$y - 1.3}]
     track m3 -$half [expr {$y - $yg - 0.175}] $half [expr {$y - $yg + 0.175}]
 
-    # Each tank half of the row rises to its strap through a Metal4 bar and a
-    # stack as wide as the strap.
+    # Each tank half of the row rises to its strap through an 8 um Metal4 bar
+    # and stack.
     foreach side {-1 1} {
         set xs [expr {$side * $strap_x}]
         set x1 [expr {$xs - 4.0}]
@@ -529,7 +529,6 @@ foreach unit $bank_order {
         set outer [expr {$side < 0 ? $x_left : $x_right}]
         head $inner $y 1 5
         set xa [expr {$inner}]
-        set xb [expr {$side * ($plate_half + $strap_x - 0.1)}]
         set xb [expr {$side * ($strap_x + $plate_half - 0.1)}]
         rect m5 [expr {min($xa,$xb) - 0.2}] [expr {$y - 0.2}] [expr {max($xa,$xb) + 0.2}] [expr {$y + 0.2}]
         head $outer $y 1 2
@@ -558,23 +557,23 @@ foreach bit {b0 b1 b2} {
 # the other strap.
 set fixed_half [expr {$fixed_mim / 2.0 + 0.6}]
 set fixed_p_y [expr {$bank_top + $bank_mim / 2.0 + 0.6 + 3.2 + 1.8 + $fixed_half}]
-set fixed_n_y [expr {$fixed_p_y + 2 * $fixed_half + 5.8}]
+set fixed_n_y [expr {$fixed_p_y + 2 * $fixed_half + 7.2}]
 set strap_out [expr {$strap_x + $strap_w / 2.0}]
 mim fixed_p -$strap_x $fixed_p_y $fixed_mim 50
 plate_via -$strap_x $fixed_p_y $fixed_mim 50
 set lane [expr {$fixed_p_y + $fixed_half}]
-rect m5 -10.0 [expr {$lane - 0.6}] $strap_out [expr {$lane + 4.2}]
-stack -2.0 [expr {$lane + 1.4}] $strap_out [expr {$lane + 4.2}] 5 7
+rect m5 -10.0 [expr {$lane - 0.6}] $strap_out [expr {$lane + 5.6}]
+stack -2.0 [expr {$lane + 1.4}] $strap_out [expr {$lane + 5.6}] 5 7
 mim fixed_n $strap_x $fixed_n_y $fixed_mim 50
 plate_via $strap_x $fixed_n_y $fixed_mim 50
 set lane [expr {$fixed_n_y + $fixed_half}]
-rect m5 -$strap_out [expr {$lane - 0.6}] 4.0 [expr {$lane + 4.2}]
-stack -$strap_out [expr {$lane + 1.4}] 2.0 [expr {$lane + 4.2}] 5 7
+rect m5 -$strap_out [expr {$lane - 0.6}] 4.0 [expr {$lane + 5.6}]
+stack -$strap_out [expr {$lane + 1.4}] 2.0 [expr {$lane + 5.6}] 5 7
 
 # VARACTORS
 set couple_half [expr {$couple_mim / 2.0 + 0.6}]
 set couple_x [expr {$couple_half + 2.9}]
-set couple_y [expr {$lane + 4.2 + 3.5 + $couple_half}]
+set couple_y [expr {$lane + 5.6 + 3.5 + $couple_half}]
 set strap_top [expr {$couple_y - $couple_half - 1.5}]
 foreach side {-1 1} {
     set xs [expr {$side * $strap_x}]
@@ -776,8 +775,10 @@ foreach side {-1 1} {
 rect via3 [expr {-[bar vbt] - 0.55}] 4.55 [expr {-[bar vbt] - 0.05}] 4.85
 
 # PORTS
-port_label tp m7 [expr {-$strap_x - 2.0}] [expr {$strap_bottom + 1.0}] [expr {-$strap_x + 2.0}] [expr {$strap_bottom + 3.0}]
-port_label tn m7 [expr {$strap_x - 2.0}] [expr {$strap_bottom + 1.0}] [expr {$strap_x + 2.0}] [expr {$strap_bottom + 3.0}]
+# the tank pins sit halfway along the straps, where the inductor lands
+set y_tank [expr {($strap_bottom + $strap_top) / 2.0}]
+port_label tp m7 [expr {-$strap_x - 2.0}] [expr {$y_tank - 1.0}] [expr {-$strap_x + 2.0}] [expr {$y_tank + 1.0}]
+port_label tn m7 [expr {$strap_x - 2.0}] [expr {$y_tank - 1.0}] [expr {$strap_x + 2.0}] [expr {$y_tank + 1.0}]
 port_label vctrl m3 -2.0 [expr {$y_var - 1.0}] 2.0 [expr {$y_var + 1.0}]
 port_label vb m2 -1.0 [expr {$vb_y - 0.4}] 1.0 $vb_y
 port_label vbt m4 [expr {-[bar vbt] - 0.6}] 12.0 [expr {-[bar vbt]}] 12.5
