@@ -21,11 +21,11 @@ $(COSIM): $(RTL)
 
 layout: build/layout/bt_tank.gds
 
-# the kit's magicrc loads the device generators; the script takes the output folder last
+# the kit's magicrc loads the device generators
 build/layout/bt_tank.gds: layout/bt_tank.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		layout/bt_tank.tcl build/layout < /dev/null > build/layout/magic.log 2>&1 \
+		layout/bt_tank.tcl < /dev/null > build/layout/magic.log 2>&1 \
 		|| { tail -40 build/layout/magic.log; exit 1; }
 	test -s build/layout/bt_tank.gds
 

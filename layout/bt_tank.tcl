@@ -19,8 +19,7 @@ set well_bottom_l 65.0       ;# drawn in two pieces
 set strap_x 12.0             ;# TP at -strap_x, TN at +strap_x
 set strap_w 12.0
 set unit_pitch [expr {$bank_mim + 2.2}]
-set build [lindex $argv end]
-if {![file isdirectory $build]} {set build build/layout}
+set build build/layout        ;# from the project root
 
 # HELPERS
 proc snap {v} {return [expr {round($v * 200.0) / 200.0}]}
@@ -152,8 +151,8 @@ proc port_label {name layer x1 y1 x2 y2} {
     select clear
 }
 
-
 # START
+# The kit's standard cells are read read-only, so their layers are kept as drawn.
 cellname create bt_tank_build
 load bt_tank_build
 gds readonly true
