@@ -1,4 +1,4 @@
-Berg-Tank band edges: code 0 at control 0.2 V and code 7 at 1.0 V
+Berg-Tank band edges: code 0 at control 0.2 V and code 7 at 1.0 V, with their amplitudes
 .include circuits/bt_vco.spice
 .param code=0 vc=0.2 icm=0.6
 
@@ -35,6 +35,7 @@ campn ampn 0 1p
 
 .control
 set edges = ( )
+set amplitudes = ( )
 foreach code 0 7
   set control = 0.2
   if $code = 7
@@ -52,15 +53,21 @@ foreach code 0 7
   save v(xdut.tp) v(xdut.tn)
   tran 5p 40n 0 5p
   let vd = v(xdut.tp)-v(xdut.tn)
+  meas tran vd_max max vd from=28n to=40n
+  meas tran vd_min min vd from=28n to=40n
+  let amp = (vd_max-vd_min)/2
   meas tran t_first when vd=0 rise=1 from=28n
   meas tran t_last when vd=0 rise=21 from=28n
   let freq = 20/(t_last-t_first)/1e6
-  echo "code $code at $control V: $&freq MHz"
+  echo "code $code at $control V: $&freq MHz, $&amp V peak"
   set edges = ( $edges "$&freq" )
+  set amplitudes = ( $amplitudes "$&amp" )
   destroy all
 end
 let f_high_mhz = $edges[1]
 let f_low_mhz = $edges[2]
-print f_high_mhz f_low_mhz
+let amp_code0_v = $amplitudes[1]
+let amp_code7_v = $amplitudes[2]
+print f_high_mhz f_low_mhz amp_code0_v amp_code7_v
 .endc
 .end

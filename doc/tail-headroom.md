@@ -2,7 +2,7 @@
 
 ## What failed
 
-At ss, 1.08 V and -40 C the DC operating point leaves the core tail node at 0.103 V with code 0 and 0.078 V with code 7, while the tail's saturation voltage is 0.103 V. The tail is 25 mV into triode at code 7, and the tail node is 3 mV above the 100 mV budget at code 0. The `headroom_tail` and `headroom_margin` rows miss (headroom bench, ss_cold, after the tail was re-proportioned to the wider bank).
+At ss, 1.08 V and -40 C the DC operating point leaves the core tail node at 0.103 V with code 0 and about 0.074 V with code 7, while the tail's saturation voltage is 0.103 V. The tail is 29 mV into triode at code 7, and the tail node is 3 mV above the 100 mV budget at code 0. The `headroom_tail` and `headroom_margin` rows miss (headroom bench, ss_cold, after the tail was re-proportioned to the wider bank).
 
 ## Cause
 
@@ -18,9 +18,10 @@ Each attempt was run with `signoff sim signoff/berg_tank.toml headroom --corner 
 | 1 | tail re-proportioned to the wider bank (base 40 units, sections 2.5, 5 and 10) | 0.1033 V | -0.0252 V |
 | 2 | as 1, NMOS pair 110 um to 220 um | 0.1265 V | -0.0015 V |
 | 3 | as 2, tail units and the bias diode twice as wide | 0.1302 V | +0.0098 V |
+| 4 | as 1, tail sections of 3, 6 and 12 units, kept for the amplitude spread (see below) | 0.1034 V | -0.0293 V |
 
-Attempt 3 saturates the tail but raises the node further, and it doubles the NMOS pair's capacitance on the tank (about 0.15 pF, which the band plan cannot carry) and the tail's gate line (past its 2 pF budget). Attempt 1 is kept in the design.
+Attempt 3 saturates the tail but raises the node further, and it doubles the NMOS pair's capacitance on the tank (about 0.15 pF, which the band plan cannot carry) and the tail's gate line (past its 2 pF budget). Attempt 4 is kept in the design, because the larger sections narrow the amplitude spread over codes at ss_hot (code 7 at 1.0 V: 0.390 V with sections of 2.5, 5 and 10 units, 0.421 V with 3, 6 and 12, edges bench at ss_hot), which matters more than a few mV of DC tail headroom that the oscillating tank does not use.
 
 ## Status
 
-While the tank oscillates the tail node averages 0.28 to 0.31 V, so the tail current recovers, and amplitude and start-up meet their rows at ss_cold. Both rows stay in `signoff/pending` with the figures of attempt 1. A design that could meet both would keep the pair's current density constant across codes, for example NMOS pair slices switched with their own tail sections, so that only the PMOS pair's Vsg moves with the code. It has not been tried.
+While the tank oscillates the tail node averages 0.28 to 0.31 V, so the tail current recovers, and amplitude and start-up meet their rows at ss_cold. Both rows stay in `signoff/pending` with the figures of attempt 4. A design that could meet both would keep the pair's current density constant across codes, for example NMOS pair slices switched with their own tail sections, so that only the PMOS pair's Vsg moves with the code. It has not been tried.
