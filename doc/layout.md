@@ -2,11 +2,11 @@
 
 bt_tank is drawn by `layout/bt_tank.tcl`, a Magic script on the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rhigh) with every wire placed by hand. `make layout` runs it in batch with the kit's magicrc and writes `build/layout/bt_tank.mag` and `build/layout/bt_tank.gds`, the file that `signoff/bt_tank.toml` judges. The script flattens the cell, so every port is a label on metal in the top cell.
 
-The sizes that the bank may still change (bank unit MIM, fixed MIM, coupling MIM, switch and tail fingers, resistor lengths) are variables at the top of the script, typed from `circuits/` (bank unit MIM 12.8 um, fixed MIM 16.6 um, tail sections of 160, 10, 20 and 40 fingers). Positions that depend on them are derived, so a new bank size needs only those lines.
+The sizes that the bank may still change (bank unit MIM, fixed MIM, coupling MIM, switch and tail fingers, resistor lengths) are variables at the top of the script, typed from `circuits/` (bank unit MIM 12.8 um, fixed MIM 16.6 um, tail sections of 160, 12, 24 and 48 fingers). Positions that depend on them are derived, so a new bank size needs only those lines.
 
 ## Floorplan
 
-The cell is 96.6 um wide and 334.2 um tall (32284 um2). It is mirror-symmetric about the vertical TP/TN axis, TP on the left and TN on the right. From the bottom:
+The cell is 100.1 um wide and 334.2 um tall (33447 um2). It is mirror-symmetric about the vertical TP/TN axis, TP on the left and TN on the right. From the bottom:
 
 | Block | Height (um) | Contents |
 |---|---|---|
@@ -67,7 +67,7 @@ LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide
 | ff_hot | 1.5227 | 1.6227 | 1.5854 | 37 |
 | ss_hot | 1.6125 | 1.7125 | 1.7067 | 5.8 |
 
-Schematic figures are from `signoff sim signoff/bt_tank.toml tank_cap --corner CORNER --schematic --out build/signoff/tankcap_sch_CORNER`, and extracted figures from `signoff run signoff/bt_tank.toml --only drc,lvs,pex,spec,faults`, which also gave zero DRC errors, an LVS match and 1258 fF of extracted wiring capacitance (bt_tank.wiring_fF). The ss_cold margin is thin: a bank change that adds about 2 fF of wiring at that corner will break the row.
+Schematic figures are from `signoff sim signoff/bt_tank.toml tank_cap --corner CORNER --schematic --out build/signoff/tankcap_sch_CORNER`, and extracted figures from `signoff run signoff/bt_tank.toml --only drc,lvs,pex,spec,faults`, which also gave zero DRC errors, an LVS match and 1284 fF of extracted wiring capacitance (bt_tank.wiring_fF). The ss_cold margin is thin: a bank change that adds about 2 fF of wiring at that corner will break the row.
 
 After every bank change the schematic figures must be taken again and typed into the four rows:
 
@@ -80,7 +80,7 @@ done
 signoff run signoff/bt_tank.toml --only drc,lvs,pex,spec
 ```
 
-The planted fault `tests/faults/bank_feed_via.patch` leaves out the Via4 arrays under the bank plates, which cuts every switch off from its MIMs. It fails lvs (faults check, 13 s).
+The planted fault `tests/faults/bank_feed_via.patch` leaves out the Via4 arrays under the bank plates, which cuts every switch off from its MIMs. It fails lvs (faults check, 8 s).
 
 ## Failures met
 
