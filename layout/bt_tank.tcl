@@ -658,7 +658,8 @@ foreach side {-1 1} {
 }
 rect m2 [expr {$vb_x(-1) - 0.2}] [expr {$vb_y - 0.4}] [expr {$vb_x(1) + 0.2}] $vb_y
 
-# small switch with its own pads; the kit's lone contacts are under the Metal1 and Metal2 minimum areas
+# small switch with pads of its own, since the kit's lone contacts are under the
+# Metal1 and Metal2 minimum areas
 proc small_switch {name x y w} {
     place sg13_lv_nmos $name $x $y [list w $w l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
     foreach side {1 -1} {
