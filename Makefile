@@ -4,7 +4,10 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/cosim/bt_counter_cosim.so
 RTL := rtl/bt_counter.sv rtl/bt_counter_cosim.sv
 
-.PHONY: all cosim layout main test tests signoff crossings crossing-runs clean
+TANK_NETLIST := build/tank/bt_tank.spice
+TANK_SCHEMATIC := circuits/bt_tank.spice circuits/bt_core.spice circuits/bt_bank.spice circuits/bt_varactor.spice
+
+.PHONY: all cosim layout extract main test tests signoff crossings crossing-runs clean
 
 all: main
 
@@ -29,7 +32,17 @@ build/layout/bt_tank.gds: layout/bt_tank.tcl
 		|| { tail -40 build/layout/magic.log; exit 1; }
 	test -s build/layout/bt_tank.gds
 
-main: $(COSIM)
+extract: $(TANK_NETLIST)
+
+# Magic's netlist has a device a finger; the sign-off simulates the merged one
+$(TANK_NETLIST): build/layout/bt_tank.gds layout/extract.toml scripts/merge_fingers.tcl $(TANK_SCHEMATIC)
+	rm -rf build/extracted
+	mkdir -p build/tank
+	signoff extract layout/extract.toml bt_tank > build/tank/extract.log 2>&1 \
+		|| { cat build/tank/extract.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/bt_tank.spice $@ > build/tank/merge.log
+
+main: $(COSIM) extract
 	signoff sim signoff/berg_tank.toml main --corner tt
 
 test: tests signoff
@@ -40,7 +53,7 @@ tests:
 	tclsh tests/all.tcl
 
 # every configuration is run whole, even when an earlier one fails
-signoff: $(COSIM) layout
+signoff: $(COSIM) layout extract
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -62,7 +75,7 @@ crossings: $(COSIM)
 
 crossing-runs: $(CROSSING_LOGS)
 
-build/crossings/%.log:
+build/crossings/%.log: $(COSIM) $(TANK_NETLIST)
 	@mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
