@@ -10,6 +10,7 @@ set pair_p {w 5.0 l 0.15 nf 48}
 set pair_n {w 5.0 l 0.25 nf 22}
 set switch_dev {w 5.0 l 0.13 nf 11}
 set varactor_dev {w 6.0 l 0.5 nf 24}
+set clamp_w 4.0              ;# varactor gate clamp, l 0.13, one finger
 set bias_l 17.0              ;# bank unit bias rhigh
 set return_l 100.0           ;# varactor gate return rhigh, drawn in four pieces
 set well_top_l 25.0
@@ -660,8 +661,8 @@ rect m2 [expr {$vb_x(-1) - 0.2}] [expr {$vb_y - 0.4}] [expr {$vb_x(1) + 0.2}] $v
 
 # small switch with pads of its own, since the kit's lone contacts are under the
 # Metal1 and Metal2 minimum areas
-proc small_switch {name x y w} {
-    place sg13_lv_nmos $name $x $y [list w $w l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
+proc small_switch {name x y w args} {
+    place sg13_lv_nmos $name $x $y [list w $w l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0 {*}$args]
     foreach side {1 -1} {
         set yg [expr {$y + $side * ($w / 2.0 + 0.22)}]
         set ya [expr {$yg - $side * 0.105}]
@@ -674,6 +675,57 @@ proc small_switch {name x y w} {
         rect m2 [expr {min($xs,$xe) - 0.1}] [expr {$y - 0.15}] [expr {max($xs,$xe) + 0.1}] [expr {$y + 0.15}]
     }
 }
+
+# VARACTOR GATE CLAMPS
+# Each clamp stands between its varactor well and the jumper, outer stripe to the
+# jumper's Metal3 and inner stripe up to the vb line. The gate node carries only
+# the drain stripe and a short Metal2 stub, since its capacitance sets Kvco.
+set clamp_y [expr {$y_var + 0.4}]
+set clamp_line_y [expr {$y_tap + 1.3}]
+set jumper_in [expr {$couple_x + $couple_half - 4.9}]
+set clamp_x [expr {$jumper_in - 1.0}]
+foreach side {-1 1} {
+    set xc [expr {$side * $clamp_x}]
+    small_switch clamp_$side $xc $clamp_y $clamp_w diffcov 20
+
+    # Source and drain contacts from opposite ends of the finger, so the gate node
+    # and vb run side by side on Metal1 for about 0.5 um only.
+    set device [dict create nf 1 pitch 0.51 left [expr {$xc - 0.255}]]
+    set reach [expr {$clamp_w / 2.0 - 0.2}]
+    set outer [expr {$side > 0 ? "s" : "d"}]
+    set inner [expr {$side > 0 ? "d" : "s"}]
+    end_contacts $device $outer ndiffc [expr {$clamp_y - $reach}] [expr {$clamp_y + 0.2}]
+    end_contacts $device $inner ndiffc [expr {$clamp_y - 0.2}] [expr {$clamp_y + $reach}]
+
+    # drain stub under the jumper's Metal3
+    set xa [expr {$side * ($clamp_x + 1.055)}]
+    set xb [expr {$side * ($jumper_in + 0.55)}]
+    rect m2 [expr {min($xa,$xb)}] [expr {$clamp_y - 0.15}] [expr {max($xa,$xb)}] [expr {$clamp_y + 0.15}]
+    set xv [expr {$side * ($jumper_in + 0.3)}]
+    rect via2 [expr {$xv - 0.1}] [expr {$clamp_y - 0.1}] [expr {$xv + 0.1}] [expr {$clamp_y + 0.1}]
+
+    # source over the tie and up to the vb line
+    set xa [expr {$side * ($clamp_x - 1.055)}]
+    set xb [expr {$side * ($clamp_x - 2.2)}]
+    rect m2 [expr {min($xa,$xb)}] [expr {$clamp_y - 0.15}] [expr {max($xa,$xb)}] [expr {$clamp_y + 0.15}]
+    set xa [expr {$side * ($clamp_x - 1.8)}]
+    rect m2 [expr {min($xa,$xb)}] [expr {$clamp_y - 0.15}] [expr {max($xa,$xb)}] $vb_y
+    rect m2 [expr {min($xa,$vb_x($side))}] [expr {$vb_y - 0.4}] [expr {max($xa,$vb_x($side))}] $vb_y
+
+    # gate pad drawn inboard, so the riser to the clamp line keeps off the jumper
+    set yg [expr {$clamp_y + $clamp_w / 2.0 + 0.22}]
+    set xa [expr {$side * ($clamp_x - 1.15)}]
+    rect m1 [expr {min($xa,$xc)}] [expr {$yg - 0.105}] [expr {max($xa,$xc)}] [expr {$yg + 0.25}]
+    set xr [expr {$side * ($clamp_x - 0.9)}]
+    stack [expr {$xr - 0.25}] [expr {$yg + 0.05}] [expr {$xr + 0.25}] [expr {$yg + 0.55}] 1 3
+    rect m1 [expr {$xr - 0.25}] [expr {$yg - 0.105}] [expr {$xr + 0.25}] [expr {$yg + 0.55}]
+    rect m3 [expr {$xr - 0.25}] [expr {$yg + 0.05}] [expr {$xr + 0.25}] [expr {$clamp_line_y + 0.2}]
+
+    # substrate tie beside the clamp
+    set xt [expr {$side * ($clamp_x - 1.75)}]
+    ptap_strip [expr {$xt - 0.25}] [expr {$clamp_y - $clamp_w / 2.0}] [expr {$xt + 0.25}] [expr {$clamp_y + $clamp_w / 2.0}]
+}
+rect m3 [expr {-$clamp_x + 0.65}] [expr {$clamp_line_y - 0.2}] [expr {$clamp_x - 0.65}] [expr {$clamp_line_y + 0.2}]
 
 # CODE LOGIC
 # Per bit: the core's inverter, then the bank's inverter and driver, abutted on shared rails.
@@ -784,6 +836,7 @@ port_label vb m2 -1.0 [expr {$vb_y - 0.4}] 1.0 $vb_y
 port_label vbt m4 [expr {-[bar vbt] - 0.6}] 12.0 [expr {-[bar vbt]}] 12.5
 port_label vdd m4 [expr {-[bar vdd] - 0.6}] 12.0 [expr {-[bar vdd]}] 12.5
 port_label vss m4 [expr {-[bar vss] - 0.6}] 12.0 [expr {-[bar vss]}] 12.5
+port_label clamp m3 -1.0 [expr {$clamp_line_y - 0.2}] 1.0 [expr {$clamp_line_y + 0.2}]
 
 # WRITE
 select top cell
