@@ -17,7 +17,7 @@ The cell is 100.1 um wide and 334.2 um tall (33447 um2). It is mirror-symmetric 
 | Well bias | 42 to 66 | decoupling MIM on the left, rhigh divider on the right |
 | Bank | 66 to 206 | seven units and a dummy row at each end |
 | Fixed MIMs | 208 to 256 | fixed_p under TP, fixed_n under TN |
-| Varactors | 256 to 330 | coupling MIMs, varactor PMOS, gate returns, VB line |
+| Varactors | 256 to 330 | coupling MIMs, varactor PMOS, gate clamps, gate returns, clamp and VB lines |
 
 TP and TN run as TopMetal2 straps, 12 um wide, at x = -12 and +12 um, from the NMOS pair to the coupling MIMs (19.9 to 258.4 um). Every MIM with a tank top plate sits under its strap and is tied to it by a TopVia2 array. Bottom plates reach their strap through a Metal5 tab, TopVia1 and TopVia2. The pins tp and tn are labelled halfway along the straps (y = 139.2 um), which is where the inductor must land.
 
@@ -27,11 +27,13 @@ TP and TN run as TopMetal2 straps, 12 um wide, at x = -12 and +12 um, from the N
 - Drains take the inner stripes of each segment, so the tank sees no outer diffusion and the junction areas equal the schematic's as/ad. Each gate is strapped only at the end that lies under its own track, and the five tracks of a row run tp, tp, source, tn, tn, so the two tank nets never run side by side.
 - Tail: the four sections form one array of two rows, each section split in halves mirrored about the axis, b0 to b2 from the centre outwards and the base section outside them, with a dummy at each row end tied to vss.
 - Bank: the units are one column of rows in the order b2, b1, b2, b0, b2, b1, b2, so b2 and b1 sit around the b0 unit, with a dummy row at each end. The dummy MIMs have both plates on their strap, so they add no device.
-- Substrate ties: tie rows run above and below every NMOS row, each bank switch has tie rows of its own, and the rhigh resistors keep their generator guard rings. The standard cells carry their own rail ties.
+- Substrate ties: tie rows run above and below every NMOS row, each bank switch has tie rows of its own, each varactor clamp has a ptap strip beside it, and the rhigh resistors keep their generator guard rings. The standard cells carry their own rail ties.
 
 The std-cell inverters of bt_core and bt_bank are the kit's cells, read from the kit's GDS after `gds readonly true` and flattened with the rest. The schematic keeps them unchanged.
 
-There is room for the two varactor gate switches (about 2u/0.13u, gate_p and gate_n to VB) beside the TopMetal2 jumpers that lift each coupling MIM's top plate to its gate track. The space between each varactor well and its jumper (x = 36 to 40 um, y = 297 to 312 um) takes a 2 um NMOS with its own substrate tie. They are not drawn, since bt_varactor does not have them yet.
+The varactor gate clamps (xclamp_p and xclamp_n, 4 um by 0.13 um, one finger) stand in the space between each varactor well and the TopMetal2 jumper that lifts the coupling MIM's top plate to its gate track, at x = -39.2 and +39.2 um and y = 307.5 to 311.5 um. The outer stripe reaches the jumper's Metal3 through a short Metal2 stub, and the inner stripe climbs on Metal2 over the clamp's own ptap strip to the VB line at the top of the cell. Both gates join the clamp line, Metal3 at y = 315.0 um between the varactor well tie and the return resistors, and the clamp pin is labelled on it at the axis.
+
+The clamp drains sit on the varactor gates, where every femtofarad lowers Kvco, so their source and drain contacts come from opposite ends of the finger and the gate riser is drawn inboard, away from the jumper. This holds the wiring added to each gate node to 0.7 fF, against 1.3 fF with full-length contacts and the riser beside the jumper (sums of the gate nodes' wiring capacitors in build/tank/bt_tank.spice from `make extract`, with and without the clamps).
 
 ## Series resistance of the tank wiring
 
