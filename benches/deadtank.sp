@@ -81,7 +81,9 @@ alterparam icm = $cmv
 reset
 
 save v(xdut.tp) v(xdut.tn) v(div) v(divg) v(sout) v(svalid)
-tran 5p 650n 0 5p
+
+* the tank is still, so the step ceiling is the one that still shows a divider ring
+tran 25p 650n 0 25p
 let vd = v(xdut.tp)-v(xdut.tn)
 meas tran tank_max max vd from=100n to=650n
 meas tran divg_max max v(divg) from=100n to=650n

@@ -45,7 +45,11 @@ campn ampn 0 1p
 
 .control
 save v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(div)
-tran 10p 350n 0 10p
+
+* The tank is still, so no 2.4 GHz step is needed, but the ceiling must stay
+* near 25 ps. At 100 ps gear damps a latch ring of about 1.9 GHz away, and a
+* free-running divider would go unseen.
+tran 25p 350n 0 25p
 linearize v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(div)
 
 * level changes after the bias has settled, counted as sign changes
@@ -60,6 +64,12 @@ let changes = abs(second[1,points-1]-second[0,points-2])*late[1,points-1]
 let div2_edges = mean(changes)*length(changes)
 let changes = abs(output[1,points-1]-output[0,points-2])*late[1,points-1]
 let div_edges = mean(changes)*length(changes)
-print div1_edges div2_edges div_edges
+
+* held levels at the end, which carry the mismatch of each divider
+let held_first = v(half_p)-v(half_n)
+let held_second = v(quarter_p)-v(quarter_n)
+meas tran div1_hold_v find held_first at=340n
+meas tran div2_hold_v find held_second at=340n
+print div1_edges div2_edges div_edges div1_hold_v div2_hold_v
 .endc
 .end

@@ -1,4 +1,4 @@
-Berg-Tank main: tank frequency over DIV frequency, whole circuit
+Berg-Tank main: tank frequency over DIV frequency and the divider duty cycles, whole circuit
 .include circuits/bt_vco.spice
 .param code=4 vc=0.6 icm=0.6
 
@@ -41,10 +41,13 @@ set cmv = "$&cm"
 alterparam icm = $cmv
 reset
 
-save v(xdut.tp) v(xdut.tn) v(div)
+save v(vdd) v(xdut.tp) v(xdut.tn) v(div) v(xdut.half_p) v(xdut.half_n) v(xdut.quarter_p) v(xdut.quarter_n)
 tran 5p 135n 0 5p
+let mid = mean(v(vdd))/2
 let vd = v(xdut.tp)-v(xdut.tn)
-let vdiv = v(div)-0.5
+let vdiv = v(div)-mid
+let vhalf = v(xdut.half_p)-v(xdut.half_n)
+let vquarter = v(xdut.quarter_p)-v(xdut.quarter_n)
 
 * eight DIV periods and the tank periods inside them
 meas tran div_start when vdiv=0 rise=1 from=65n
@@ -54,6 +57,40 @@ meas tran tank_stop when vd=0 rise=129 from=div_start
 let f_tank_mhz = 128/(tank_stop-tank_start)/1e6
 let f_div_mhz = 8/(div_stop-div_start)/1e6
 let divide_ratio = f_tank_mhz/f_div_mhz
-print f_tank_mhz f_div_mhz divide_ratio
+
+* DUTY CYCLES
+* high time over whole periods inside the eight DIV periods, from the
+* crossings of DIV with mid-supply and of each divide-by-2 pair
+set start_text = "$&div_start"
+set duties = ( )
+let which = 0
+foreach signal vdiv vhalf vquarter
+  let which = which+1
+  let periods = 8*(which eq 1)+60*(which eq 2)+30*(which eq 3)
+  meas tran first_rise when $signal=0 rise=1 from=$start_text
+
+  * meas misses a crossing that lies in the same time step as from=, so the
+  * count starts 20 ps (four step ceilings) before the first rise
+  let first_from = first_rise-20e-12
+  set first_text = "$&first_from"
+  let high_time = 0
+  let index = 1
+  while index le periods
+    set index_text = "$&index"
+    meas tran edge_rise when $signal=0 rise=$index_text from=$first_text
+    meas tran edge_fall when $signal=0 fall=$index_text from=$first_text
+    let high_time = high_time+edge_fall-edge_rise
+    let index = index+1
+  end
+  let last = periods+1
+  set last_text = "$&last"
+  meas tran last_rise when $signal=0 rise=$last_text from=$first_text
+  let duty = 100*high_time/(last_rise-first_rise)
+  set duties = ( $duties "$&duty" )
+end
+let div_duty_pct = $duties[1]
+let div1_duty_pct = $duties[2]
+let div2_duty_pct = $duties[3]
+print f_tank_mhz f_div_mhz divide_ratio div_duty_pct div1_duty_pct div2_duty_pct
 .endc
 .end

@@ -1,6 +1,6 @@
 Berg-Tank power: total supply power, enabled, test mode off
 .include circuits/bt_vco.spice
-.param code=4 vc=0.6 icm=0.6
+.param code=7 vc=0.6 icm=0.6
 
 * SUPPLY AND REFERENCE
 * IREF is drawn from the same supply, so it counts in the total

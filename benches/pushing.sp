@@ -1,4 +1,4 @@
-Berg-Tank pushing: frequency against supply, 1.08 and 1.32 V
+Berg-Tank pushing: frequency against supply at 1.08, 1.2 and 1.32 V, worst local slope
 .include circuits/bt_vco.spice
 .param code=4 vc=0.6 icm=0.6 vsupply=1.08
 
@@ -37,7 +37,7 @@ campn ampn 0 1p
 set worst = 0
 foreach v 0.2 0.6 1.0
   set freqs = ( )
-  foreach s 1.08 1.32
+  foreach s 1.08 1.2 1.32
     alterparam vc = $v
     alterparam vsupply = $s
     reset
@@ -56,10 +56,17 @@ foreach v 0.2 0.6 1.0
     set freqs = ( $freqs "$&freq" )
     destroy all
   end
-  let slope = abs($freqs[2]-$freqs[1])/(1.32-1.08)
-  echo "control $v V: $freqs[1] MHz at 1.08 V, $freqs[2] MHz at 1.32 V"
-  if slope gt $worst
-    set worst = "$&slope"
+  echo "control $v V: $freqs[1] MHz at 1.08 V, $freqs[2] MHz at 1.2 V, $freqs[3] MHz at 1.32 V"
+
+  * local slopes below and above 1.2 V
+  let slope_low = abs($freqs[2]-$freqs[1])/(1.2-1.08)
+  let slope_high = abs($freqs[3]-$freqs[2])/(1.32-1.2)
+  echo "control $v V: $&slope_low MHz/V below 1.2 V, $&slope_high MHz/V above"
+  if slope_low gt $worst
+    set worst = "$&slope_low"
+  end
+  if slope_high gt $worst
+    set worst = "$&slope_high"
   end
 end
 let mhz_per_v = $worst

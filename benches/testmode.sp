@@ -1,4 +1,4 @@
-Berg-Tank test mode: counter in d_cosim against the tank frequency
+Berg-Tank test mode: counter in d_cosim against the tank frequency, then a stale test on a dead tank
 .include circuits/bt_vco.spice
 .param code=4 vc=0.6 icm=0.6
 
@@ -9,7 +9,8 @@ iref vdd iref 100u
 rref vdd iref 1meg
 
 * CONTROLS
-ven en_drive 0 {vdd}
+* EN falls after the first frame, so the second test sees a dead tank
+ven en_drive 0 pwl(0 {vdd} 650n {vdd} 650.5n 0)
 ren en_drive en 50
 vctl ctl 0 {vc}
 rctl ctl vctrl 1k
@@ -23,14 +24,16 @@ rb0 b0_drive b0 1k
 * TESTER
 * REFCLK rises at 10 ns + k 25 ns. TEST rises halfway between two edges, so
 * the first edge that samples it (E1) is at 85 ns, the window runs from E3 at
-* 135 ns to E11 at 335 ns and the frame ends at E23, 635 ns.
+* 135 ns to E11 at 335 ns and the frame ends at E23, 635 ns. TEST falls at
+* 647.5 ns and rises again at 672.5 ns without RST_N, and that frame ends at
+* 1235 ns.
 vrefclk refclk_drive 0 pulse(0 {vdd} 10n 0.5n 0.5n 12n 25n)
 rrefclk refclk_drive refclk 50
 crefclk refclk 0 10f
 vrst rst_drive 0 pwl(0 0 20n 0 20.5n {vdd})
 rrst rst_drive rst_n 50
 crst rst_n 0 10f
-vtest test_drive 0 pwl(0 0 72.5n 0 73n {vdd})
+vtest test_drive 0 pwl(0 0 72.5n 0 73n {vdd} 647.5n {vdd} 648n 0 672.5n 0 673n {vdd})
 rtest test_drive test 50
 
 * DEVICE AND ITS LOADS
@@ -43,7 +46,7 @@ campp ampp 0 1p
 campn ampn 0 1p
 
 * COUNTER
-* LO = 28 and HI = 33 bracket a 2.44 GHz tank (30.5 counts).
+* LO = 28 and HI = 33 bracket a 2.44 GHz tank (30.5 counts)
 aclock [refclk rst_n test divg] [refclk_d rst_n_d test_d divg_d] to_logic
 alo4 lo4 one
 alo3 lo3 one
@@ -74,6 +77,11 @@ rsvalid svalid 0 100k
 
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
+* At reltol 1e-4 the run stops with a timestep too small when the second frame
+* starts, after the disabled tank has decayed. The figures are counts, so the
+* bench runs at 1e-3, and the 5 ps step ceiling holds the count.
+.options reltol=1e-3
+
 .control
 save v(xdut.tp) v(xdut.tn)
 op
@@ -83,37 +91,50 @@ alterparam icm = $cmv
 reset
 
 save v(xdut.tp) v(xdut.tn) v(sout) v(svalid)
-tran 5p 650n 0 5p
+tran 5p 1250n 0 5p
 let vd = v(xdut.tp)-v(xdut.tn)
 
-* tank frequency inside the window
+* tank frequency inside the first window
 meas tran tank_start when vd=0 rise=1 from=135n
 meas tran tank_stop when vd=0 rise=401 from=135n
 let f_tank_mhz = 400/(tank_stop-tank_start)/1e6
 let expected_count = f_tank_mhz*1e6*200e-9/16
 
-* one complete frame, sampled mid-bit
-meas tran frame_start when v(svalid)=0.6 rise=1
-meas tran frame_stop when v(svalid)=0.6 fall=1
-let frame_cycles = (frame_stop-frame_start)/25e-9
-let count = 0
-let bit_index = 0
-while bit_index < 8
-  let bit_time = frame_start+(bit_index+0.5)*25e-9
+* both frames, sampled mid-bit
+set counts = ( )
+set passes = ( )
+foreach frame 1 2
+  * a measure that finds nothing keeps its old value, so each frame has its own names
+  meas tran frame_start_$frame when v(svalid)=0.6 rise=$frame
+  meas tran frame_stop_$frame when v(svalid)=0.6 fall=$frame
+  let frame_start = frame_start_$frame
+  let frame_stop = frame_stop_$frame
+  let frame_cycles = (frame_stop-frame_start)/25e-9
+  if abs(frame_cycles-9) gt 0.5
+    echo "frame $frame of $&frame_cycles cycles is not complete"
+    quit 1
+  end
+  let count = 0
+  let bit_index = 0
+  while bit_index < 8
+    let bit_time = frame_start+(bit_index+0.5)*25e-9
+    set bit_time_text = "$&bit_time"
+    meas tran bit find v(sout) at=$bit_time_text
+    let count = 2*count+(bit gt 0.6)
+    let bit_index = bit_index+1
+  end
+  let bit_time = frame_start+8.5*25e-9
   set bit_time_text = "$&bit_time"
   meas tran bit find v(sout) at=$bit_time_text
-  let count = 2*count+(bit gt 0.6)
-  let bit_index = bit_index+1
+  let pass_bit = bit gt 0.6
+  set counts = ( $counts "$&count" )
+  set passes = ( $passes "$&pass_bit" )
 end
-let bit_time = frame_start+8.5*25e-9
-set bit_time_text = "$&bit_time"
-meas tran bit find v(sout) at=$bit_time_text
-let test_pass = bit gt 0.6
+let count = $counts[1]
+let test_pass = $passes[1]
 let count_error = abs(count-expected_count)
-if abs(frame_cycles-9) lt 0.5
-  print f_tank_mhz expected_count count test_pass count_error
-else
-  echo "frame of $&frame_cycles cycles is not complete, no count"
-end
+let stale_count = $counts[2]
+let stale_pass = $passes[2]
+print f_tank_mhz expected_count count test_pass count_error stale_count stale_pass
 .endc
 .end

@@ -1,15 +1,35 @@
-# Stale-test bench stopped before its second frame
+# Stale-test run stopped before its second frame
+
+The stale test is the second frame of the test-mode run. One test on code 4 gives the live frame that `test_count` judges. EN then falls at 650 ns so that the tank dies, and TEST rises again at 672.5 ns without RST_N. The second frame must carry count 0 and PASS 0.
 
 ## What failed
 
-The stale-test bench runs a good test on code 4, drops EN at 650 ns so that the tank dies, and raises TEST again at 672.5 ns without RST_N. At the project's reltol of 1e-4 the transient stopped at 1.0103 us with "timestep too small" (ngspice named the VCTRL source branch), which is the moment the counter's SVALID rises for the second frame. The frame that carries the case was never read, so the three `staletest` rows had no figure.
+The case first ran as a bench of its own. At the project's reltol of 1e-4 the transient stopped at 1.0103 us with "timestep too small" (ngspice named the VCTRL source branch), which is the moment the counter's SVALID rises for the second frame. The frame that carries the case was never read, so the stale-test rows had no figure.
 
-## What was tried
+We tried:
 
-- A 1 GOhm shunt on every node (`rshunt`), and slower bridge edges (200 ps) with 20 fF on SOUT and SVALID: the same stop at the same time.
-- Trapezoidal integration at reltol 1e-4: the same stop.
-- Gear integration at reltol 1e-3: the run went through.
+- a 1 GOhm shunt on every node (`rshunt`), and slower bridge edges (200 ps) with 20 fF on SOUT and SVALID, which gave the same stop at the same time;
+- trapezoidal integration at reltol 1e-4, with the same stop;
+- gear integration at reltol 1e-3, which went through.
 
 ## Fix
 
-The stale-test deck sets reltol to 1e-3. Its figures are counts and a pass bit, which that tolerance cannot move. The run then gives count 30 with PASS 1 for the good test and count 0 with PASS 0 for the test on the dead tank (signoff sim of the stale-test bench at tt, after commit b72a28e). Every other bench keeps 1e-4.
+The test-mode deck sets reltol to 1e-3 for the whole run, because the second frame needs it and the first frame cannot run apart from it. The joined deck at reltol 1e-4 and a 5 ps ceiling stopped exactly as the separate bench had (1.0103 us, VCTRL source branch, tt). Its first frame had been read by then, so the two tolerances can be compared on it:
+
+| Reltol | Tank (MHz) | Expected count | Count | Count error |
+|---|---|---|---|---|
+| 1e-4 | 2427.7 | 30.346 | 30 | 0.346 |
+| 1e-3 | 2424.9 | 30.312 | 30 | 0.312 |
+
+The count error moves by 0.034, under a tenth of its one-count margin.
+
+## Step ceiling
+
+The dead frame needs no 2.4 GHz step, but ngspice keeps one step ceiling for a whole transient, so the live frame sets it. We checked a 10 ps ceiling against 5 ps at tt (both at reltol 1e-3), and the count moved by a whole count:
+
+| Ceiling | Tank (MHz) | Expected count | Count | Count error |
+|---|---|---|---|---|
+| 10 ps | 2417.7 | 30.221 | 31 | 0.779 |
+| 5 ps | 2424.9 | 30.312 | 30 | 0.312 |
+
+Gear reads the tank 0.3% slow at 10 ps. That shifts the phase of DIVG against the window by about a tenth of a DIVG period by the time the window closes, enough to move one edge across its end. The count error then changed by 0.47, far more than a tenth of the one-count margin, so the run keeps the 5 ps ceiling. Both runs gave count 0 and PASS 0 in the second frame.

@@ -1,0 +1,26 @@
+# Divider ring lost at a coarse step ceiling
+
+The `divdead` and `deadtank` benches hold the tank still, so they need no step fine enough to read a 2.4 GHz frequency. Their job is to see a divider that moves when it should not, and the step ceiling must still show that.
+
+## What failed
+
+We checked the ceiling by forcing the first divider to free-run. An extra bench current into IDIV1 (`iforce vdd idiv1`, in a copy of `divdead`) raises the idle current of its clock devices, which lets the latches ring through the holding offset. At ss_cold the copies gave:
+
+| Forcing | 10 ps | 25 ps | 50 ps | 100 ps | 200 ps |
+|---|---|---|---|---|---|
+| 20 uA | 0 | | 0 | | |
+| 30 uA | 1326 / 1325 / 0 | 1300 / 1299 / 0 | 1282 / 1280 / 0 | | |
+| 40 uA | 1230 / 615 / 154 | | | | |
+| 60 uA | 1036 / 518 / 129 | | 1033 / 516 / 129 | 0 / 0 / 0 | 0 / 0 / 0 |
+
+Each entry is `div1_edges / div2_edges / div_edges` over 300 ns. At 100 ps and above, a divider that free-runs at 10 ps shows no edge at all, so `divdead` would have passed a free-running divider.
+
+## Cause
+
+The ring sits near 1.9 GHz, a period of about 530 ps. Gear integration damps a mode that is sampled a few times a period, and it damps it faster than the latch loop gain grows it, so the ring never starts in the simulation. 30 uA is just above the point where the ring starts at 10 ps, so it is the hardest case to see.
+
+## Fix
+
+Both benches run with a 25 ps ceiling. It shows the marginal ring at 30 uA within 2% of the 10 ps edge count, and is four times finer than the ceiling that lost it. `divdead` takes about a fifth of its old time at ss_cold.
+
+`deadtank` holds EN low, so the bias block cuts every divider current and EN holds the divide-by-4 flops in reset. A free-running CML divider cannot reach DIVG there, and the dividers' own check is `divdead`. We also ran `deadtank` with EN high at the 25 ps ceiling, to show that a live chain is still counted.
