@@ -47,7 +47,7 @@ campn ampn 0 1p
 save v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(div)
 
 * The tank is still, so no 2.4 GHz step is needed, but the ceiling must stay
-* near 25 ps. At 100 ps gear damps a latch ring of about 1.9 GHz away, and a
+* near 25 ps. At 100 ps gear damps a latch ring near 2 GHz away, and a
 * free-running divider would go unseen.
 tran 25p 350n 0 25p
 linearize v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(div)

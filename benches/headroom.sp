@@ -39,19 +39,19 @@ foreach c 0 7
   alterparam code = $c
   reset
   op
-  let tail = v(xdut.xcore.tail)
+  let tail = v(xdut.xtank.xcore.tail)
   echo "code $c: tail node $&tail V"
   if tail gt $tail_max
     set tail_max = "$&tail"
   end
-  foreach device xcore.xtail_base xcore.xpair_np xcore.xpair_nn xdiv1.xck_mtrack xdiv1.xck_mhold xdiv1.xck_strack xdiv1.xck_shold xdiv2.xck_mtrack xdiv2.xck_mhold xdiv2.xck_strack xdiv2.xck_shold
+  foreach device xtank.xcore.xtail_base xtank.xcore.xpair_np xtank.xcore.xpair_nn xdiv1.xck_mtrack xdiv1.xck_mhold xdiv1.xck_strack xdiv1.xck_shold xdiv2.xck_mtrack xdiv2.xck_mhold xdiv2.xck_strack xdiv2.xck_shold
     let margin = abs(@n.xdut.{$device}.nsg13_lv_nmos[vds])-abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss])
     echo "code $c: $device Vds - Vdsat = $&margin V"
     if margin lt $margin_min
       set margin_min = "$&margin"
     end
   end
-  foreach device xcore.xpair_pp xcore.xpair_pn
+  foreach device xtank.xcore.xpair_pp xtank.xcore.xpair_pn
     let margin = abs(@n.xdut.{$device}.nsg13_lv_pmos[vds])-abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss])
     echo "code $c: $device Vds - Vdsat = $&margin V"
     if margin lt $margin_min

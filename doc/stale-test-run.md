@@ -14,7 +14,7 @@ We tried:
 
 ## Fix
 
-The test-mode deck sets reltol to 1e-3 for the whole run, because the second frame needs it and the first frame cannot run apart from it. The joined deck at reltol 1e-4 and a 5 ps ceiling stopped exactly as the separate bench had (1.0103 us, VCTRL source branch, tt). Its first frame had been read by then, so the two tolerances can be compared on it:
+The test-mode deck sets reltol to 1e-3 for the whole run, because the second frame needs it and the first frame cannot run apart from it. A copy of the joined deck at reltol 1e-4 and a 5 ps ceiling stopped exactly as the separate bench had (1.0103 us, VCTRL source branch, `signoff sim` at tt). Its first frame had been read by then, so the two tolerances can be compared on it:
 
 | Reltol | Tank (MHz) | Expected count | Count | Count error |
 |---|---|---|---|---|
@@ -25,11 +25,18 @@ The count error moves by 0.034, under a tenth of its one-count margin.
 
 ## Step ceiling
 
-The dead frame needs no 2.4 GHz step, but ngspice keeps one step ceiling for a whole transient, so the live frame sets it. We checked a 10 ps ceiling against 5 ps at tt (both at reltol 1e-3), and the count moved by a whole count:
+The dead frame needs no 2.4 GHz step, but ngspice keeps one step ceiling for a whole transient, so the live frame sets it. We checked a 10 ps ceiling against 5 ps at tt, both at reltol 1e-3, with `signoff sim` of copies of the deck that differ only in the ceiling. The count moved by a whole count:
 
 | Ceiling | Tank (MHz) | Expected count | Count | Count error |
 |---|---|---|---|---|
 | 10 ps | 2417.7 | 30.221 | 31 | 0.779 |
 | 5 ps | 2424.9 | 30.312 | 30 | 0.312 |
 
-Gear reads the tank 0.3% slow at 10 ps. That shifts the phase of DIVG against the window by about a tenth of a DIVG period by the time the window closes, enough to move one edge across its end. The count error then changed by 0.47, far more than a tenth of the one-count margin, so the run keeps the 5 ps ceiling. Both runs gave count 0 and PASS 0 in the second frame.
+Gear reads the tank 0.3% slow at 10 ps. Over the 335 ns up to the end of the window that is about 2.4 tank periods, or 0.15 of a DIVG period, enough to move one edge across its end. The count error then changed by 0.47, far more than a tenth of the one-count margin, so the run keeps the 5 ps ceiling. Both runs gave count 0 and PASS 0 in the second frame.
+
+The joined run takes 10.4 min at tt and 10.3 min at ss_cold on one core, against 18 min a corner for the old test-mode run and 13 min for the separate stale-test run in the previous clean-clone CI run. It gave these figures (`signoff sim` of the test-mode bench at each corner, with the deck as committed):
+
+| Corner | Tank (MHz) | Count | Count error | First PASS | Stale count | Stale PASS |
+|---|---|---|---|---|---|---|
+| tt | 2424.9 | 30 | 0.312 | 1 | 0 | 0 |
+| ss_cold | 2376.2 | 29 | 0.703 | 1 | 0 | 0 |
