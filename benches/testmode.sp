@@ -46,7 +46,7 @@ campp ampp 0 1p
 campn ampn 0 1p
 
 * COUNTER
-* LO = 28 and HI = 33 bracket a 2.44 GHz tank (30.5 counts)
+* LO = 28 and HI = 33 bracket a 2.44 GHz tank (30.5 counts).
 aclock [refclk rst_n test divg] [refclk_d rst_n_d test_d divg_d] to_logic
 alo4 lo4 one
 alo3 lo3 one
