@@ -79,7 +79,7 @@ rsvalid svalid 0 100k
 
 * At reltol 1e-4 the run stops with a timestep too small when the second frame
 * starts, after the disabled tank has decayed. The figures are counts, so the
-* bench runs at 1e-3, and the 5 ps step ceiling holds the count.
+* bench runs at 1e-3. The 5 ps ceiling stays, because 10 ps moved the count by one.
 .options reltol=1e-3
 
 .control
