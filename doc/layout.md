@@ -54,6 +54,14 @@ Two further paths are in series with a device rather than with a tank capacitor,
 
 Larger via arrays on these two paths were tried and cost capacitance that the tank row cannot spare (see below).
 
+## Extraction
+
+Magic writes every finger of a MOS as a device of its own, with ng = 1 and `pre_layout=0`. The kit's models scale the outer fringe capacitance of a device as 1/ng, so a row of single-finger devices carries that fringe once a finger instead of once a device. Forty-eight 5 um fingers of the PMOS pair at the tank's bias (tt, 0.84 V, 2.44 GHz, .ac) give 131.1 fF as separate devices and 107.5 fF as one device with ng = 48, which is the form the schematic uses. Over the whole cell at tt the finger-by-finger netlist gives 1.639 pF on the code-0 capacitance row and the merged one 1.490 pF, and merging the pair alone accounts for 0.111 pF of the difference.
+
+The sign-off therefore simulates Magic's netlist with its parallel fingers merged (`scripts/merge_fingers.tcl`, built by `make extract` into build/tank/bt_tank.spice, and named by the `extracted` key of the tank cell). Fingers are merged only where model, length, finger width, gate, bulk and both channel nets agree, with their junction areas and perimeters summed. Every wiring capacitance of Magic's netlist is kept. The merged netlist also simulates about 3.5 times faster (edges bench at tt: 62 s against 218 s).
+
+The merged netlist puts the band higher than the schematic, not lower, because the schematic's devices are simulated with `pre_layout=1`, whose overlap and fringe allowance is larger than the wiring that Magic extracts. On the code-0 row at tt the schematic gives 1.558 pF, the same schematic with `pre_layout=0` on every tank device 1.376 pF, and the merged extraction 1.490 pF, so the drawn wiring adds 0.114 pF to the devices while the allowance is 0.182 pF. The tank_cap rows compare the extraction with the schematic as it is simulated, so they hold, but the wiring alone is 14 fF over the 0.10 pF that the plan gave it. The band and amplitude rows on the extracted netlist are the judges. Edges bench at tt: code 0 at 0.2 V reads 2773.1 MHz on the schematic, 2716.6 MHz finger by finger and 2836.3 MHz merged.
+
 ## Checks
 
 LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are rules of the kit's KLayout deck, which signoff's drc check runs with the recommended rules enabled. No script of the project checks them a second time.
