@@ -10,8 +10,8 @@ xdrv_b2 b2_on b2_n vdd vss sg13g2_inv_2
 
 * FIXED CAPACITANCE
 * Two plates in opposite directions keep the bottom-plate parasitic symmetric.
-xfixed_p tp tn cap_cmim w=16.6u l=16.6u
-xfixed_n tn tp cap_cmim w=16.6u l=16.6u
+xfixed_p tp tn cap_cmim w=17.2u l=17.2u
+xfixed_n tn tp cap_cmim w=17.2u l=17.2u
 
 * UNITS
 * Each unit is a MIM pair around an NMOS switch. The bottom plates face the switch,

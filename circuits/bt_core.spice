@@ -25,11 +25,11 @@ xpass_b2 vbt b2 gate_b2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xoff_b2 gate_b2 b2_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * TAIL
-* Sections of 40, 3, 6 and 12 units against the 3 diode units in bt_bias. A unit
+* Sections of 36, 3, 6 and 12 units against the 3 diode units in bt_bias. A unit
 * is 12u/0.2u in 4 fingers at IREF / 3, near IC 0.5, which keeps the vbt line
 * under 2 pF. A step of 3 units is a little more than the bank's share of the
 * tank capacitance, because each bank unit that is on also adds its switch loss.
-xtail_base tail vbt vss vss sg13_lv_nmos w=480u l=0.2u ng=160 as=127.2p ad=91.2p ps=804.8u pd=540.8u
+xtail_base tail vbt vss vss sg13_lv_nmos w=432u l=0.2u ng=144 as=114.5p ad=82.08p ps=724.3u pd=486.7u
 xtail_b0 tail gate_b0 vss vss sg13_lv_nmos w=36u l=0.2u ng=12 as=9.54p ad=6.84p ps=60.36u pd=40.56u
 xtail_b1 tail gate_b1 vss vss sg13_lv_nmos w=72u l=0.2u ng=24 as=19.08p ad=13.68p ps=120.7u pd=81.12u
 xtail_b2 tail gate_b2 vss vss sg13_lv_nmos w=144u l=0.2u ng=48 as=38.16p ad=27.36p ps=241.4u pd=162.2u

@@ -1,9 +1,9 @@
 # SIZES FROM THE SCHEMATIC (um)
 set bank_mim 12.8            ;# bank unit MIM side
-set fixed_mim 16.6           ;# fixed MIM side
+set fixed_mim 17.2           ;# fixed MIM side
 set couple_mim 41.0          ;# varactor coupling MIM side
 set decap_mim 20.0           ;# pair well decoupling MIM side
-set tail_fingers {base 160 b0 12 b1 24 b2 48}
+set tail_fingers {base 144 b0 12 b1 24 b2 48}
 set tail_finger_w 3.0
 set tail_l 0.2
 set pair_p {w 5.0 l 0.15 nf 48}

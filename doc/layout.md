@@ -2,7 +2,7 @@
 
 bt_tank is drawn by `layout/bt_tank.tcl`, a Magic script on the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rhigh) with every wire placed by hand. `make layout` runs it in batch with the kit's magicrc and writes `build/layout/bt_tank.mag` and `build/layout/bt_tank.gds`, the file that `signoff/bt_tank.toml` judges. The script flattens the cell, so every port is a label on metal in the top cell.
 
-The sizes that the bank may still change (bank unit MIM, fixed MIM, coupling MIM, switch and tail fingers, resistor lengths) are variables at the top of the script, typed from `circuits/` (bank unit MIM 12.8 um, fixed MIM 16.6 um, tail sections of 160, 12, 24 and 48 fingers). Positions that depend on them are derived, so a new bank size needs only those lines.
+The sizes that the bank may still change (bank unit MIM, fixed MIM, coupling MIM, switch and tail fingers, resistor lengths) are variables at the top of the script, typed from `circuits/` (bank unit MIM 12.8 um, fixed MIM 17.2 um, tail sections of 144, 12, 24 and 48 fingers). Positions that depend on them are derived, so a new bank size needs only those lines.
 
 ## Floorplan
 
@@ -72,18 +72,17 @@ LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide
 
 | Corner | Schematic (pF) | Limit (pF) | Extracted (pF) | Margin (fF) |
 |---|---|---|---|---|
-| tt | 1.5582 | 1.6582 | 1.6388 | 19 |
-| ss_cold | 1.5980 | 1.6980 | 1.6964 | 1.6 |
-| ff_hot | 1.5227 | 1.6227 | 1.5854 | 37 |
-| ss_hot | 1.6125 | 1.7125 | 1.7067 | 5.8 |
+| tt | 1.6185 | 1.7185 | 1.5508 | 168 |
+| ss_cold | 1.6645 | 1.7645 | 1.6139 | 151 |
+| ff_hot | 1.5768 | 1.6768 | 1.4922 | 185 |
+| ss_hot | 1.6791 | 1.7791 | 1.6244 | 155 |
 
-Schematic figures are from `signoff sim signoff/bt_tank.toml tank_cap --corner CORNER --schematic --out build/signoff/tankcap_sch_CORNER`, and extracted figures from `signoff run signoff/bt_tank.toml --only drc,lvs,pex,spec,faults`, which also gave zero DRC errors, an LVS match and 1284 fF of extracted wiring capacitance (bt_tank.wiring_fF). The ss_cold margin is thin: a bank change that adds about 2 fF of wiring at that corner will break the row.
+Schematic figures are from `signoff sim signoff/bt_tank.toml tank_cap --corner CORNER --schematic --out build/signoff/tankcap_sch_CORNER` and extracted figures from the same command without `--schematic`, both on the cell with the 17.2 um fixed MIMs, the 144-finger tail base and the gate clamps. The extracted figures are from the merged netlist (see Extraction), so the margins are wide. The same cell finger by finger was within 1.6 fF of its limit at ss_cold before the clamps were added, and the drawn wiring alone adds 0.114 pF at tt against the plan's 0.10 pF.
 
 After every bank change the schematic figures must be taken again and typed into the four rows:
 
 ```
-git merge main
-make layout
+make layout extract
 for corner in tt ss_cold ff_hot ss_hot; do
     signoff sim signoff/bt_tank.toml tank_cap --corner $corner --schematic --out build/signoff/tankcap_sch_$corner
 done
