@@ -6,7 +6,7 @@ The sizes that the bank may still change (bank unit MIM, fixed MIM, coupling MIM
 
 ## Floorplan
 
-The cell is 100.1 um wide and 334.2 um tall (33447 um2). It is mirror-symmetric about the vertical TP/TN axis, TP on the left and TN on the right. From the bottom:
+The cell is 95.4 um wide and 335.4 um tall (32011 um2). It is mirror-symmetric about the vertical TP/TN axis, TP on the left and TN on the right. From the bottom:
 
 | Block | Height (um) | Contents |
 |---|---|---|
@@ -16,10 +16,10 @@ The cell is 100.1 um wide and 334.2 um tall (33447 um2). It is mirror-symmetric 
 | PMOS pair | 31 to 41 | 5 um fingers, L 0.15 um, in the pair's own well |
 | Well bias | 42 to 66 | decoupling MIM on the left, rhigh divider on the right |
 | Bank | 66 to 206 | seven units and a dummy row at each end |
-| Fixed MIMs | 208 to 256 | fixed_p under TP, fixed_n under TN |
-| Varactors | 256 to 330 | coupling MIMs, varactor PMOS, gate clamps, gate returns, clamp and VB lines |
+| Fixed MIMs | 208 to 258 | fixed_p under TP, fixed_n under TN |
+| Varactors | 258 to 331 | coupling MIMs, varactor PMOS, gate clamps, gate returns, clamp and VB lines |
 
-TP and TN run as TopMetal2 straps, 12 um wide, at x = -12 and +12 um, from the NMOS pair to the coupling MIMs (19.9 to 258.4 um). Every MIM with a tank top plate sits under its strap and is tied to it by a TopVia2 array. Bottom plates reach their strap through a Metal5 tab, TopVia1 and TopVia2. The pins tp and tn are labelled halfway along the straps (y = 139.2 um), which is where the inductor must land.
+TP and TN run as TopMetal2 straps, 12 um wide, at x = -12 and +12 um, from the NMOS pair to the coupling MIMs (19.9 to 259.6 um). Every MIM with a tank top plate sits under its strap and is tied to it by a TopVia2 array. Bottom plates reach their strap through a Metal5 tab, TopVia1 and TopVia2. The pins tp and tn are labelled halfway along the straps (y = 139.75 um), which is where the inductor must land.
 
 ## Matching
 
@@ -31,7 +31,7 @@ TP and TN run as TopMetal2 straps, 12 um wide, at x = -12 and +12 um, from the N
 
 The std-cell inverters of bt_core and bt_bank are the kit's cells, read from the kit's GDS after `gds readonly true` and flattened with the rest. The schematic keeps them unchanged.
 
-The varactor gate clamps (xclamp_p and xclamp_n, 4 um by 0.13 um, one finger) stand in the space between each varactor well and the TopMetal2 jumper that lifts the coupling MIM's top plate to its gate track, at x = -39.2 and +39.2 um and y = 307.5 to 311.5 um. The outer stripe reaches the jumper's Metal3 through a short Metal2 stub, and the inner stripe climbs on Metal2 over the clamp's own ptap strip to the VB line at the top of the cell. Both gates join the clamp line, Metal3 at y = 315.0 um between the varactor well tie and the return resistors, and the clamp pin is labelled on it at the axis.
+The varactor gate clamps (xclamp_p and xclamp_n, 4 um by 0.13 um, one finger) stand in the space between each varactor well and the TopMetal2 jumper that lifts the coupling MIM's top plate to its gate track, at x = -39.2 and +39.2 um and y = 308.7 to 312.7 um. The outer stripe reaches the jumper's Metal3 through a short Metal2 stub, and the inner stripe climbs on Metal2 over the clamp's own ptap strip to the VB line at the top of the cell. Both gates join the clamp line, Metal3 at y = 316.2 um between the varactor well tie and the return resistors, and the clamp pin is labelled on it at the axis.
 
 The clamp drains sit on the varactor gates, where every femtofarad lowers Kvco, so their source and drain contacts come from opposite ends of the finger and the gate riser is drawn inboard, away from the jumper. This holds the wiring added to each gate node to 0.7 fF, against 1.3 fF with full-length contacts and the riser beside the jumper (sums of the gate nodes' wiring capacitors in build/tank/bt_tank.spice from `make extract`, with and without the clamps).
 
