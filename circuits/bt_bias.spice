@@ -1,4 +1,4 @@
-.subckt bt_bias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec
+.subckt bt_bias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp
 
 * ENABLE
 xinv_en en_n en vdd vss sg13g2_inv_1
@@ -14,6 +14,8 @@ xdiode iref vbt vss vss sg13_lv_nmos w=36u l=0.2u ng=12 as=9.54p ad=6.84p ps=60.
 xclamp_vbt vbt en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdump_iref iref en_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xclamp_pbias pbias en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclamp_pmirror pmirror en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclamp_pcas pcas en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PMOS MIRROR
 * The reference is a quarter of a tail unit. Its drain sits near 0.75 V, so it
@@ -26,15 +28,49 @@ xout_div2 idiv2 pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=30 as=12p ad=11.4p ps
 xout_c2c ic2c pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=15 as=6p ad=6p ps=38u pd=38u
 xout_rec irec pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
+* CASCODE BIASES
+* Each cascode gate is a diode at its cascode's current density plus about 0.2 V
+* of IR drop, which sets the Vds of the mirror device under it. Both come up
+* within a few ns of EN, so neither hangs on the slow pbias line.
+xncas_switch ncas_feed en_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xncas_feed ncas_feed ncas vss rppd w=0.5u l=38u
+xncas_drop ncas ncas_diode vss rppd w=0.5u l=15u
+xncas_diode ncas_diode ncas_diode vss vss sg13_lv_nmos w=9u l=0.2u ng=3 as=2.04p ad=2.04p ps=7.36u pd=7.36u
+xpcas_diode pcas_diode pcas_diode vdd vdd sg13_lv_pmos w=16u l=0.2u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
+xpcas_drop pcas_diode pcas vss rppd w=0.5u l=15u
+xpcas_sink pcas vbt vss vss sg13_lv_nmos w=9u l=0.2u ng=3 as=2.04p ad=2.04p ps=7.36u pd=7.36u
+
+* CASCODED IREF COPY
+* A quarter of IREF is mirrored up eight times into the replica's source node.
+xcopy copy_mid vbt vss vss sg13_lv_nmos w=9u l=0.2u ng=3 as=2.04p ad=2.04p ps=7.36u pd=7.36u
+xcopy_cas pmirror ncas copy_mid vss sg13_lv_nmos w=9u l=0.2u ng=3 as=2.04p ad=2.04p ps=7.36u pd=7.36u
+xmirror mirror_mid pmirror vdd vdd sg13_lv_pmos w=16u l=0.2u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
+xmirror_cas pmirror pcas mirror_mid vdd sg13_lv_pmos w=16u l=0.2u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
+xfeed feed_mid pmirror vdd vdd sg13_lv_pmos w=256u l=0.2u ng=128 as=44.2p ad=43.52p ps=174.2u pd=171.52u
+xfeed_cas top pcas feed_mid vdd sg13_lv_pmos w=256u l=0.2u ng=128 as=44.2p ad=43.52p ps=174.2u pd=171.52u
+
 * VB REPLICA
-* About 7 uA into 72 kOhm sets the replica source near 0.5 V, and the replica PMOS
-* takes one threshold off it.
-xout_replica top pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-xtop top vss vss rppd w=0.5u l=138u
-xreplica vb_raw vb_raw top top sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xreplica_load vb_raw vss vss rhigh w=0.5u l=340u
+* 32 fingers of the varactor's 6u/0.5u device at under 1 uA a finger, where VB
+* follows the varactor's C-V minimum over process and temperature. The replica
+* runs at about 200 uA so that vb_raw can recharge the gates quickly after EN.
+xtop top vss vss rppd w=8u l=43u
+xreplica vb_raw vb_raw top top sg13_lv_pmos w=384u l=0.5u ng=64 as=67.32p ad=65.28p ps=220.44u pd=213.76u
+xreplica_load vb_raw vss vss rppd w=8u l=18u
 
 * vb filter, corner near 80 kHz
-xfilter vb_raw vb vss rhigh w=0.5u l=680u
-xfilter_cap vb vss cap_cmim w=25.8u l=25.8u
+xfilter vb_raw vb vss rhigh w=0.5u l=170u
+xfilter_cap vb vss cap_cmim w=51.6u l=51.6u
+
+* ENABLE ONE-SHOT
+* clamp is high for about 30 ns after EN rises. The delay node is cleared while
+* EN is low, so a second enable after a short low gets the full pulse.
+xdelay_r en_on delay vss rhigh w=0.5u l=50u
+xdelay_c delay vss cap_cmim w=14u l=14u
+xdelay_clear delay en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdelay_inv delay_n delay vdd vss sg13g2_inv_1
+xdelay_buf delay_done delay_n vdd vss sg13g2_inv_1
+xclamp_gate clamp en_n delay_done vdd vss sg13g2_nor2_1
+
+* FILTER BYPASS
+xbypass vb_raw clamp vb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends bt_bias

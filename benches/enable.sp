@@ -1,0 +1,85 @@
+Berg-Tank enable: varactor gates and VB 50 ns after EN against their settled levels
+.include circuits/bt_vco.spice
+.param code=4 vc=0.6 icm=0.6 en_hold=0
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 100u
+rref vdd iref 1meg
+
+* CONTROLS
+* EN rises at 1 ns, falls at 60 ns and rises again at 160 ns, with 100 ps edges.
+* en_hold adds a DC level so that the settled operating point can be taken with EN high.
+ven en_wave 0 pwl(0 0 1n 0 1.1n {vdd} 60n {vdd} 60.1n 0 160n 0 160.1n {vdd})
+vhold en_drive en_wave {en_hold}
+ren en_drive en 50
+vtest test_drive 0 0
+rtest test_drive test 50
+vctl ctl 0 {vc}
+rctl ctl vctrl 1k
+vb2 b2_drive 0 {vdd*floor(code/4)}
+rb2 b2_drive b2 1k
+vb1 b1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rb1 b1_drive b1 1k
+vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
+rb0 b0_drive b0 1k
+
+* DEVICE AND ITS LOADS
+xdut vdd vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
+clop lop 0 50f
+clon lon 0 50f
+cdiv div 0 20f
+cdivg divg 0 5f
+campp ampp 0 1p
+campn ampn 0 1p
+
+.ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
+
+.control
+* SETTLED LEVELS
+* With the bias settled no DC current flows in the gate returns, so the gates'
+* mean level settles exactly at VB from the operating point with EN high.
+alterparam en_hold = {vdd}
+reset
+save v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n)
+op
+let vb_settled = v(xdut.vb)
+let gate_settled = (v(xdut.xtank.xvaractor.gate_p)+v(xdut.xtank.xvaractor.gate_n))/2
+set vb_settled_text = "$&vb_settled"
+set gate_settled_text = "$&gate_settled"
+destroy all
+
+* START FROM EN LOW
+alterparam en_hold = 0
+reset
+save v(xdut.tp) v(xdut.tn)
+op
+let cm = (v(xdut.tp)+v(xdut.tn))/2
+set cmv = "$&cm"
+alterparam icm = $cmv
+reset
+
+save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n) v(xdut.clamp) v(xdut.xbias.vb_raw)
+tran 5p 216n 0 5p
+let gate_mean = (v(xdut.xtank.xvaractor.gate_p)+v(xdut.xtank.xvaractor.gate_n))/2
+let vd = v(xdut.tp)-v(xdut.tn)
+
+* LEVELS 50 NS AFTER EACH RISE OF EN
+* means over 10 ns (about 24 tank periods) centred on the instant
+meas tran gate_first avg gate_mean from=46n to=56n
+meas tran vb_first avg v(xdut.vb) from=46n to=56n
+meas tran gate_second avg gate_mean from=206n to=216n
+meas tran vb_second avg v(xdut.vb) from=206n to=216n
+meas tran amp_first_max max vd from=46n to=56n
+meas tran amp_second_max max vd from=206n to=216n
+let gate_first_error_mv = 1e3*(gate_first-$gate_settled_text)
+let vb_first_error_mv = 1e3*(vb_first-$vb_settled_text)
+let gate_second_error_mv = 1e3*(gate_second-$gate_settled_text)
+let vb_second_error_mv = 1e3*(vb_second-$vb_settled_text)
+let vb_settled_v = $vb_settled_text
+let gate_settled_v = $gate_settled_text
+print vb_settled_v gate_settled_v
+print gate_first_error_mv vb_first_error_mv gate_second_error_mv vb_second_error_mv
+.endc
+.end
