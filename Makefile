@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/cosim/bt_counter_cosim.so
 RTL := rtl/bt_counter.sv rtl/bt_counter_cosim.sv
 
-.PHONY: all cosim main test tests signoff clean
+.PHONY: all cosim main test tests signoff clean enable-drift
 
 all: main
 
@@ -38,6 +38,13 @@ signoff: $(COSIM)
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# outside CI: tank frequency 200 ns after EN and the gates' slow relaxation, about 10 minutes a corner
+enable-drift:
+	@for corner in tt ss_cold; do \
+		signoff sim signoff/berg_tank.toml enable --corner $$corner --at drift=1 \
+			--out build/signoff/enable-drift-$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 Berg-Tank enable: varactor gates and VB 50 ns after EN against their settled levels
 .include circuits/bt_vco.spice
-.param code=4 vc=0.6 icm=0.6 en_hold=0
+.param code=4 vc=0.6 icm=0.6 en_hold=0 drift=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -10,9 +10,10 @@ rref vdd iref 1meg
 
 * CONTROLS
 * EN rises at 1 ns, falls at 60 ns and rises again at 160 ns, with 100 ps edges.
-* en_hold adds a DC level so that the settled operating point can be taken with EN high.
-ven en_wave 0 pwl(0 0 1n 0 1.1n {vdd} 60n {vdd} 60.1n 0 160n 0 160.1n {vdd})
-vhold en_drive en_wave {en_hold}
+* In the drift runs it stays high after 1 ns.
+* en_hold = 1 lifts EN to VDD for the settled operating point.
+ven en_wave 0 pwl(0 0 1n 0 1.1n {vdd} 60n {vdd} 60.1n {drift*vdd} 160n {drift*vdd} 160.1n {vdd})
+vhold en_drive en_wave {en_hold*vdd}
 ren en_drive en 50
 vtest test_drive 0 0
 rtest test_drive test 50
@@ -24,6 +25,10 @@ vb1 b1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
 rb1 b1_drive b1 1k
 vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
 rb0 b0_drive b0 1k
+
+* drift = 1 selects the long drift runs instead of the enable levels
+vdrift drift_flag 0 {drift}
+rdrift drift_flag 0 1meg
 
 * DEVICE AND ITS LOADS
 xdut vdd vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
@@ -40,15 +45,67 @@ campn ampn 0 1p
 * SETTLED LEVELS
 * With the bias settled no DC current flows in the gate returns, so the gates'
 * mean level settles exactly at VB from the operating point with EN high.
-alterparam en_hold = {vdd}
+alterparam en_hold = 1
 reset
-save v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n)
+save v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n) v(drift_flag)
 op
 let vb_settled = v(xdut.vb)
+let drift_mode = v(drift_flag) gt 0.5
 let gate_settled = (v(xdut.xtank.xvaractor.gate_p)+v(xdut.xtank.xvaractor.gate_n))/2
 set vb_settled_text = "$&vb_settled"
 set gate_settled_text = "$&gate_settled"
+set drift_text = "$&drift_mode"
 destroy all
+
+if $drift_text
+  * DRIFT RUNS
+  * Bias settled from the start, tank kicked at its operating point. The gates relax
+  * through their returns once the tank swings, read at 28 ns and 580 ns.
+  reset
+  save v(xdut.tp) v(xdut.tn)
+  op
+  let cm = (v(xdut.tp)+v(xdut.tn))/2
+  set cmv = "$&cm"
+  alterparam icm = $cmv
+  reset
+  save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n)
+  tran 5p 590n 0 5p
+  let vd = v(xdut.tp)-v(xdut.tn)
+  let gate_over_vb = (v(xdut.xtank.xvaractor.gate_p)+v(xdut.xtank.xvaractor.gate_n))/2-v(xdut.vb)
+  meas tran early_gate avg gate_over_vb from=26n to=30n
+  meas tran late_gate avg gate_over_vb from=578n to=582n
+  meas tran early_first when vd=0 rise=1 from=26n
+  meas tran early_last when vd=0 rise=11 from=26n
+  meas tran late_first when vd=0 rise=1 from=576n
+  meas tran late_last when vd=0 rise=11 from=576n
+  let gate_over_vb_28ns_mv = 1e3*early_gate
+  let gate_over_vb_580ns_mv = 1e3*late_gate
+  let f_28ns_mhz = 10/(early_last-early_first)/1e6
+  let f_580ns_mhz = 10/(late_last-late_first)/1e6
+  let relax_drift_pct = 100*(f_580ns_mhz-f_28ns_mhz)/f_580ns_mhz
+  set settled_text = "$&f_580ns_mhz"
+  print gate_over_vb_28ns_mv gate_over_vb_580ns_mv f_28ns_mhz f_580ns_mhz relax_drift_pct
+  destroy all
+
+  * enable from EN low, tank frequency 200 ns after EN
+  alterparam en_hold = 0
+  reset
+  save v(xdut.tp) v(xdut.tn)
+  op
+  let cm = (v(xdut.tp)+v(xdut.tn))/2
+  set cmv = "$&cm"
+  alterparam icm = $cmv
+  reset
+  save v(xdut.tp) v(xdut.tn)
+  tran 5p 211n 0 5p
+  let vd = v(xdut.tp)-v(xdut.tn)
+  meas tran enable_first when vd=0 rise=1 from=199n
+  meas tran enable_last when vd=0 rise=11 from=199n
+  let f_200ns_mhz = 10/(enable_last-enable_first)/1e6
+  let enable_drift_pct = 100*(f_200ns_mhz-$settled_text)/$settled_text
+  print f_200ns_mhz enable_drift_pct
+  quit
+end
 
 * START FROM EN LOW
 alterparam en_hold = 0
@@ -60,7 +117,7 @@ set cmv = "$&cm"
 alterparam icm = $cmv
 reset
 
-save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n) v(xdut.clamp) v(xdut.xbias.vb_raw)
+save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n)
 tran 5p 216n 0 5p
 let gate_mean = (v(xdut.xtank.xvaractor.gate_p)+v(xdut.xtank.xvaractor.gate_n))/2
 let vd = v(xdut.tp)-v(xdut.tn)

@@ -1,6 +1,6 @@
 Berg-Tank start-up: enable to 90% of final amplitude, kicks of +1 and -1 mV
 .include circuits/bt_vco.spice
-.param code=4 vc=0.6 icm=0.6 kick=1
+.param code=4 vc=0.6 icm=0.6 kick=1 en_hold=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -9,8 +9,8 @@ iref vdd iref 100u
 rref vdd iref 1meg
 
 * CONTROLS
-* EN rises at 1 ns with a 100 ps edge
-ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
+* EN rises at 1 ns with a 100 ps edge, or is high throughout with en_hold = 1
+ven en_drive 0 pwl(0 {en_hold*vdd} 1n {en_hold*vdd} 1.1n {vdd})
 ren en_drive en 50
 vtest test_drive 0 0
 rtest test_drive test 50
@@ -35,6 +35,31 @@ campn ampn 0 1p
 .ic v(xdut.tp)={icm+kick*0.0005} v(xdut.tn)={icm-kick*0.0005}
 
 .control
+* SETTLED AMPLITUDE
+* EN high from the operating point, so the bias is settled from the start
+alterparam en_hold = 1
+reset
+save v(xdut.tp) v(xdut.tn)
+op
+let cm = (v(xdut.tp)+v(xdut.tn))/2
+set cmv = "$&cm"
+alterparam icm = $cmv
+alterparam kick = 1
+reset
+save v(xdut.tp) v(xdut.tn)
+tran 5p 80n 0 5p
+let vd = v(xdut.tp)-v(xdut.tn)
+meas tran vd_max max vd from=50n to=80n
+meas tran vd_min min vd from=50n to=80n
+let amp_settled_v = (vd_max-vd_min)/2
+let threshold = 0.9*amp_settled_v
+set threshold_text = "$&threshold"
+print amp_settled_v
+destroy all
+
+* START FROM EN LOW
+alterparam en_hold = 0
+reset
 save v(xdut.tp) v(xdut.tn)
 op
 let cm = (v(xdut.tp)+v(xdut.tn))/2
@@ -51,11 +76,7 @@ foreach k 1 -1
   tran 5p 200n 0 5p
   let vd = v(xdut.tp)-v(xdut.tn)
 
-  * final amplitude once the bias has settled
-  meas tran vd_max max vd from=170n to=200n
-  meas tran vd_min min vd from=170n to=200n
-  let threshold = 0.9*(vd_max-vd_min)/2
-  set threshold_text = "$&threshold"
+  * 90% of the settled amplitude
   meas tran t_up when vd=$threshold_text rise=1
   meas tran t_down when vd=-$threshold_text fall=1
   if t_down lt t_up

@@ -1,4 +1,5 @@
 Berg-Tank varactor: large-signal capacitance against VCTRL
+.include circuits/bt_varactor.spice
 .param vc=0.2 icm=0.6 amp=0.57
 
 * SUPPLY AND REFERENCE
@@ -19,8 +20,8 @@ rtp tp_drive tp 5
 rtn tn_drive tn 5
 
 * BIAS AND VARACTOR
-xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec bt_bias
-xvaractor tp tn vctrl vb vss bt_varactor
+xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp bt_bias
+xvaractor tp tn vctrl vb vss clamp bt_varactor
 
 * bias outputs sink into diodes, as in the blocks
 xdiode1 ibuf ibuf vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
@@ -30,8 +31,11 @@ xdiode4 ic2c ic2c vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
 xdiode5 irec irec vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
 
 .control
+* 0.05 V steps up to 0.4 V for the C-V minimum, then 0.1 V steps to 1.0 V
 set capacitances = ( )
-foreach v 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
+set least_ff = 1e6
+set cv_min_text = -1
+foreach v 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   alterparam vc = $v
   reset
   save v(tp) v(tn) i(vtp)
@@ -50,9 +54,21 @@ foreach v 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   let i_sin = 2*mean(current*sin(omega*time)*window)/weight
   let c_ff = 1e15*(i_cos*v_sin-i_sin*v_cos)/(v_cos^2+v_sin^2)/omega
   echo "vctrl $v V: C = $&c_ff fF"
-  set capacitances = ( $capacitances "$&c_ff" )
+
+  let control = $v
+  let lower = (c_ff lt $least_ff) and (control lt 0.425)
+  if lower
+    set least_ff = "$&c_ff"
+    set cv_min_text = $v
+  end
+  let on_grid = (control gt 0.175) and (abs(10*control-floor(10*control+0.5)) lt 1e-3)
+  if on_grid
+    set capacitances = ( $capacitances "$&c_ff" )
+  end
   destroy all
 end
+let cv_min_v = $cv_min_text
+print cv_min_v
 
 * sign of every 0.1 V step
 let dc_dv_sign = 1

@@ -72,5 +72,5 @@ xdelay_buf delay_done delay_n vdd vss sg13g2_inv_1
 xclamp_gate clamp en_n delay_done vdd vss sg13g2_nor2_1
 
 * FILTER BYPASS
-xbypass vb_raw clamp vb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbypass vb_raw clamp vb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bt_bias
