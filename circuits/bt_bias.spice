@@ -57,6 +57,12 @@ xtop top vss vss rppd w=8u l=43u
 xreplica vb_raw vb_raw top top sg13_lv_pmos w=384u l=0.5u ng=64 as=67.32p ad=65.28p ps=220.44u pd=213.76u
 xreplica_load vb_raw vss vss rppd w=8u l=18u
 
+* PRECHARGE WHILE DISABLED
+* While EN is low, vb and the gates rest near 0.3 VDD, about the fall of the tank's
+* common mode at enable above VB, so the clamp has little charge left to move.
+xprecharge_switch precharge en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprecharge precharge vb vss rhigh w=0.5u l=450u
+
 * vb filter, corner near 80 kHz
 xfilter vb_raw vb vss rhigh w=0.5u l=170u
 xfilter_cap vb vss cap_cmim w=51.6u l=51.6u
@@ -72,5 +78,9 @@ xdelay_buf delay_done delay_n vdd vss sg13g2_inv_1
 xclamp_gate clamp en_n delay_done vdd vss sg13g2_nor2_1
 
 * FILTER BYPASS
+* The dummy takes back the channel charge that the three clamp switches leave on vb
+* when they open.
+xclamp_inv clamp_n clamp vdd vss sg13g2_inv_1
+xdummy vb clamp_n vb vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xbypass vb_raw clamp vb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bt_bias
