@@ -10,10 +10,8 @@ rref vdd iref 1meg
 
 * CONTROLS
 * EN rises at 1 ns, falls at 60 ns and rises again at 160 ns, with 100 ps edges.
-* In the drift runs it stays high after 1 ns.
-* en_hold = 1 lifts EN to VDD for the settled operating point.
-ven en_wave 0 pwl(0 0 1n 0 1.1n {vdd} 60n {vdd} 60.1n {drift*vdd} 160n {drift*vdd} 160.1n {vdd})
-vhold en_drive en_wave {en_hold*vdd}
+* en_hold = 1 holds EN high from the start, and drift = 1 keeps it high after 60 ns.
+ven en_drive 0 pwl(0 {en_hold*vdd} 1n {en_hold*vdd} 1.1n {vdd} 60n {vdd} 60.1n {drift*vdd} 160n {drift*vdd} 160.1n {vdd})
 ren en_drive en 50
 vtest test_drive 0 0
 rtest test_drive test 50
@@ -42,31 +40,37 @@ campn ampn 0 1p
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
 .control
-* SETTLED LEVELS
-* With the bias settled no DC current flows in the gate returns, so the gates'
-* mean level settles exactly at VB from the operating point with EN high.
+* RUN SELECTION
+* drift = 1 selects the long drift runs instead of the enable levels
+save v(drift_flag)
+op
+let drift_mode = v(drift_flag) gt 0.5
+set drift_text = "$&drift_mode"
+destroy all
+
+* SETTLED LEVEL
+* EN high from the operating point, tank kicked as in every run. With no DC current
+* in the filter or the gate returns, VB and the gates' mean settle at the running
+* mean of vb_raw (VB before its filter). It is taken from a running tank because the
+* swing moves vbt, and the replica with it, by a few mV from the operating point.
 alterparam en_hold = 1
 reset
-save v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n) v(drift_flag)
+save v(xdut.tp) v(xdut.tn)
 op
-let vb_settled = v(xdut.vb)
-let drift_mode = v(drift_flag) gt 0.5
-let gate_settled = (v(xdut.xtank.xvaractor.gate_p)+v(xdut.xtank.xvaractor.gate_n))/2
-set vb_settled_text = "$&vb_settled"
-set gate_settled_text = "$&gate_settled"
-set drift_text = "$&drift_mode"
+let cm = (v(xdut.tp)+v(xdut.tn))/2
+set cmv = "$&cm"
+alterparam icm = $cmv
+reset
+save v(xdut.tp) v(xdut.tn) v(xdut.xbias.vb_raw)
+tran 5p 54n 0 5p
+meas tran vb_running avg v(xdut.xbias.vb_raw) from=48n to=54n
+set settled_text = "$&vb_running"
 destroy all
 
 if $drift_text
   * DRIFT RUNS
-  * Bias settled from the start, tank kicked at its operating point. The gates relax
-  * through their returns once the tank swings, read at 28 ns and 580 ns.
-  reset
-  save v(xdut.tp) v(xdut.tn)
-  op
-  let cm = (v(xdut.tp)+v(xdut.tn))/2
-  set cmv = "$&cm"
-  alterparam icm = $cmv
+  * Bias settled from the start. The gates relax through their returns once the
+  * tank swings, read at 28 ns and 580 ns.
   reset
   save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n)
   tran 5p 590n 0 5p
@@ -83,11 +87,11 @@ if $drift_text
   let f_28ns_mhz = 10/(early_last-early_first)/1e6
   let f_580ns_mhz = 10/(late_last-late_first)/1e6
   let relax_drift_pct = 100*(f_580ns_mhz-f_28ns_mhz)/f_580ns_mhz
-  set settled_text = "$&f_580ns_mhz"
+  set reference_text = "$&f_580ns_mhz"
   print gate_over_vb_28ns_mv gate_over_vb_580ns_mv f_28ns_mhz f_580ns_mhz relax_drift_pct
   destroy all
 
-  * enable from EN low, tank frequency 200 ns after EN
+  * tank frequency 200 ns after EN, from an operating point with EN low
   alterparam en_hold = 0
   reset
   save v(xdut.tp) v(xdut.tn)
@@ -102,7 +106,7 @@ if $drift_text
   meas tran enable_first when vd=0 rise=1 from=199n
   meas tran enable_last when vd=0 rise=11 from=199n
   let f_200ns_mhz = 10/(enable_last-enable_first)/1e6
-  let enable_drift_pct = 100*(f_200ns_mhz-$settled_text)/$settled_text
+  let enable_drift_pct = 100*(f_200ns_mhz-$reference_text)/$reference_text
   print f_200ns_mhz enable_drift_pct
   quit
 end
@@ -118,25 +122,21 @@ alterparam icm = $cmv
 reset
 
 save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n)
-tran 5p 216n 0 5p
+tran 5p 214n 0 5p
 let gate_mean = (v(xdut.xtank.xvaractor.gate_p)+v(xdut.xtank.xvaractor.gate_n))/2
-let vd = v(xdut.tp)-v(xdut.tn)
 
 * LEVELS 50 NS AFTER EACH RISE OF EN
-* means over 10 ns (about 24 tank periods) centred on the instant
-meas tran gate_first avg gate_mean from=46n to=56n
-meas tran vb_first avg v(xdut.vb) from=46n to=56n
-meas tran gate_second avg gate_mean from=206n to=216n
-meas tran vb_second avg v(xdut.vb) from=206n to=216n
-meas tran amp_first_max max vd from=46n to=56n
-meas tran amp_second_max max vd from=206n to=216n
-let gate_first_error_mv = 1e3*(gate_first-$gate_settled_text)
-let vb_first_error_mv = 1e3*(vb_first-$vb_settled_text)
-let gate_second_error_mv = 1e3*(gate_second-$gate_settled_text)
-let vb_second_error_mv = 1e3*(vb_second-$vb_settled_text)
-let vb_settled_v = $vb_settled_text
-let gate_settled_v = $gate_settled_text
-print vb_settled_v gate_settled_v
+* means over 6 ns (about 15 tank periods) centred on the instant
+meas tran gate_first avg gate_mean from=48n to=54n
+meas tran vb_first avg v(xdut.vb) from=48n to=54n
+meas tran gate_second avg gate_mean from=208n to=214n
+meas tran vb_second avg v(xdut.vb) from=208n to=214n
+let vb_settled_v = $settled_text
+let gate_first_error_mv = 1e3*(gate_first-vb_settled_v)
+let vb_first_error_mv = 1e3*(vb_first-vb_settled_v)
+let gate_second_error_mv = 1e3*(gate_second-vb_settled_v)
+let vb_second_error_mv = 1e3*(vb_second-vb_settled_v)
+print vb_settled_v
 print gate_first_error_mv vb_first_error_mv gate_second_error_mv vb_second_error_mv
 .endc
 .end

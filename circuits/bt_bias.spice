@@ -68,10 +68,10 @@ xfilter vb_raw vb vss rhigh w=0.5u l=170u
 xfilter_cap vb vss cap_cmim w=51.6u l=51.6u
 
 * ENABLE ONE-SHOT
-* clamp is high for about 30 ns after EN rises. The delay node is cleared while
+* clamp is high for 27 to 41 ns after EN rises (33 ns at tt). The delay node is cleared while
 * EN is low, so a second enable after a short low gets the full pulse.
-xdelay_r en_on delay vss rhigh w=0.5u l=50u
-xdelay_c delay vss cap_cmim w=14u l=14u
+xdelay_r en_on delay vss rppd w=0.5u l=144u
+xdelay_c delay vss cap_cmim w=20u l=20u
 xdelay_clear delay en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdelay_inv delay_n delay vdd vss sg13g2_inv_1
 xdelay_buf delay_done delay_n vdd vss sg13g2_inv_1
@@ -81,6 +81,6 @@ xclamp_gate clamp en_n delay_done vdd vss sg13g2_nor2_1
 * The dummy takes back the channel charge that the three clamp switches leave on vb
 * when they open.
 xclamp_inv clamp_n clamp vdd vss sg13g2_inv_1
-xdummy vb clamp_n vb vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xbypass vb_raw clamp vb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdummy vb clamp_n vb vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xbypass vb_raw clamp vb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends bt_bias
