@@ -41,7 +41,7 @@ xpcas_drop pcas_diode pcas vss rppd w=0.5u l=15u
 xpcas_sink pcas vbt vss vss sg13_lv_nmos w=9u l=0.2u ng=3 as=2.04p ad=2.04p ps=7.36u pd=7.36u
 
 * CASCODED IREF COPY
-* A quarter of IREF is mirrored up eight times into the replica's source node.
+* A quarter of IREF is copied and mirrored up sixteen times into the replica's source node.
 xcopy copy_mid vbt vss vss sg13_lv_nmos w=9u l=0.2u ng=3 as=2.04p ad=2.04p ps=7.36u pd=7.36u
 xcopy_cas pmirror ncas copy_mid vss sg13_lv_nmos w=9u l=0.2u ng=3 as=2.04p ad=2.04p ps=7.36u pd=7.36u
 xmirror mirror_mid pmirror vdd vdd sg13_lv_pmos w=16u l=0.2u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
@@ -50,26 +50,26 @@ xfeed feed_mid pmirror vdd vdd sg13_lv_pmos w=256u l=0.2u ng=128 as=44.2p ad=43.
 xfeed_cas top pcas feed_mid vdd sg13_lv_pmos w=256u l=0.2u ng=128 as=44.2p ad=43.52p ps=174.2u pd=171.52u
 
 * VB REPLICA
-* 32 fingers of the varactor's 6u/0.5u device at under 1 uA a finger, where VB
-* follows the varactor's C-V minimum over process and temperature. The replica
-* runs at about 200 uA so that vb_raw can recharge the gates quickly after EN.
+* 64 fingers of the varactor's 6u/0.5u device at under 1 uA a finger, where VB
+* follows the varactor's C-V minimum over process and temperature. The source node
+* takes about 300 uA so that vb_raw can recharge the gates quickly after EN.
 xtop top vss vss rppd w=8u l=43u
 xreplica vb_raw vb_raw top top sg13_lv_pmos w=384u l=0.5u ng=64 as=67.32p ad=65.28p ps=220.44u pd=213.76u
 xreplica_load vb_raw vss vss rppd w=8u l=18u
 
 * PRECHARGE WHILE DISABLED
-* While EN is low, vb and the gates rest near 0.3 VDD, about the fall of the tank's
-* common mode at enable above VB, so the clamp has little charge left to move.
+* While EN is low, vb and the gates rest near 0.3 VDD. The tank's common mode falls
+* by about that much at enable, so the clamp has little charge left to move.
 xprecharge_switch precharge en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xprecharge precharge vb vss rhigh w=0.5u l=450u
+xprecharge precharge vb vss rhigh w=0.5u l=1800u
 
 * vb filter, corner near 80 kHz
-xfilter vb_raw vb vss rhigh w=0.5u l=170u
-xfilter_cap vb vss cap_cmim w=51.6u l=51.6u
+xfilter vb_raw vb vss rhigh w=0.5u l=680u
+xfilter_cap vb vss cap_cmim w=25.8u l=25.8u
 
 * ENABLE ONE-SHOT
-* clamp is high for 27 to 41 ns after EN rises (33 ns at tt). The delay node is cleared while
-* EN is low, so a second enable after a short low gets the full pulse.
+* clamp is high for 27 to 41 ns after EN rises (33 ns at tt). The delay node is
+* cleared while EN is low, so a second enable after a short low gets the full pulse.
 xdelay_r en_on delay vss rppd w=0.5u l=144u
 xdelay_c delay vss cap_cmim w=20u l=20u
 xdelay_clear delay en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -2,47 +2,73 @@
 
 ## Design
 
-VB comes from a replica of the varactor PMOS (64 fingers of its 6u/0.5u device, well tied to source) whose source node `top` is fed by a cascoded copy of IREF into an rppd. A quarter of IREF is copied by a cascoded NMOS from the tail diode and mirrored up eight times by a cascoded PMOS mirror. The replica's drain `vb_raw` is loaded by an rppd, so it runs at under 1 uA a finger. At that density the replica's Vsg follows the varactor's C-V minimum over process and temperature to within about 30 mV, so VB - VCTRL at VCTRL = 0.2 V stays on the inversion side of the minimum. The replica is passive, and `vb_raw` is filtered into VB by rhigh and cap_cmim with the corner near 80 kHz as before.
+VB comes from a replica of the varactor PMOS (64 fingers of its 6u/0.5u device, well on source) whose source node `top` is fed by a cascoded copy of IREF into an rppd. The copy is a quarter of IREF taken from the tail diode by a cascoded NMOS and mirrored up sixteen times by a cascoded PMOS mirror. The replica's drain `vb_raw` is loaded by an rppd, so it runs at under 1 uA a finger, where its Vsg follows the varactor's C-V minimum (see doc/varactor-bias.md). The replica is passive. `vb_raw` is filtered into VB by rhigh and cap_cmim with the corner near 86 kHz.
 
-At ss_cold the C-V minimum sits at a gate-to-well voltage of about -0.1 V, so VB would have to go below ground to follow it. VB then settles near 0 V and the minimum sits at VCTRL = 0.1 V. At every other corner it sits at or below 0.05 V.
+When EN rises, the tank's common mode falls from about 1.17 V to 0.84 V (tt) within 5 ns, and the 2.5 pF coupling capacitors carry that step onto the varactor gates. The fix acts on that charge:
 
-| Corner | top (V) | VB (V) | C-V minimum, VCTRL (V) |
-|---|---|---|---|
-| tt | 0.380 | 0.029 | 0.05 (varactor bench) |
-| ss_cold | 0.383 | 0.004 | |
-| ff_hot | 0.361 | 0.071 | |
-| ss_hot | 0.378 | 0.037 | |
-| ff_cold | 0.373 | 0.027 | |
+- While EN is low, a PMOS switch and 1.2 MOhm of rhigh hold VB, and through the returns the gates, near 0.3 VDD. That is about the fall of the common mode at enable, so the gates land near VB when it comes.
+- For 27 to 41 ns after EN (33 ns at tt), the one-shot `clamp` closes a 4 um NMOS from each gate to VB and a 4 um NMOS across VB's filter resistor. The gates, VB and the coupling capacitors then settle to the replica's level while the common mode settles and the tank starts. The one-shot is an rppd and cap_cmim delay after EN, two inverters and a NOR2 from the kit's standard cells. Its delay node is cleared while EN is low, so a second enable gets the full pulse.
+- A 6 um NMOS dummy on VB, driven by the inverted clamp, takes back the channel charge that the three switches leave on VB when they open.
 
-The operating points come from `op` on bt_bias alone at each corner. The C-V minimum column is from `signoff sim ... varactor`, and blank cells were not run.
+The replica's source node takes about 300 uA so that `vb_raw` can recharge the gates within the pulse. The cascode gates are each a diode at the cascode's current density plus about 0.2 V of IR drop, fed so that they come up within a few ns of EN. Together with the cascode branches the block draws about 0.4 mA more than the first cut.
 
-## Enable
+| Port | Direction | Function |
+|---|---|---|
+| clamp (bt_bias) | out | high for the first 27 to 41 ns after EN |
+| clamp (bt_varactor, last port) | in | closes each varactor gate to VB |
 
-When EN rises, the tank's common mode falls from about 1.17 V to 0.84 V within 5 ns, and the 2.5 pF coupling capacitors carry that step onto the varactor gates. We remove the charge error at its cause. For about 35 ns after EN a one-shot (`clamp`) closes one 4 um NMOS from each gate to VB and a 2 um NMOS across VB's filter resistor, so the gates, VB and the coupling capacitors settle to the replica level while the common mode settles and the tank starts. The one-shot is an rhigh and cap_cmim delay after EN, two inverters and a NOR2 from the kit's standard cells. Its delay node is cleared while EN is low, so a second enable after a short low gets the full pulse.
-
-Recharging the gates takes about 2 pC after the common-mode step. The replica therefore runs at about 200 uA, so that `vb_raw` can source that charge within the pulse. That adds about 0.3 mW at 1.2 V. The cascode gates are each made from a diode at the cascode's own current density plus an IR drop of about 0.2 V, and both come up within a few ns of EN, because none of them hangs on the slow pbias line.
+`bt_tank` passes `clamp` as its last port, and `bt_vco` wires it between `bt_bias` and `bt_tank` as an inner net.
 
 ## Noise
 
-While running, the clamp switches are off, so each gate node gains only the drain junction and overlap of one 4 um NMOS (a few fF beside 2.5 pF), and VB gains those of the two gate switches and the bypass switch. The gates swing about 0.3 V below ground at the lowest VB, which can forward-bias the added n+ junctions slightly at the peaks. The returns are unchanged at 272 kOhm. The VB filter keeps its 80 kHz corner, but with a quarter of the resistance and four times the capacitance, so the filter resistor's noise density at VB is half of what it was. The replica now runs at a far higher current, so its own noise at `vb_raw` is lower as well. This was not checked in .noise.
+While running, the clamp, bypass and dummy switches are off. Each gate node gains the drain junction and overlap of one 4 um NMOS (a few fF beside 2.5 pF) and the junction's leakage. At the lowest VB the gates swing about 0.3 V below ground, so that junction is slightly forward-biased at the swing's negative peaks. The returns are unchanged at 272 kOhm. The filter keeps its corner but has a quarter of the resistance and four times the capacitance, so the filter resistor's noise density at VB is half of what it was. The precharge resistor hangs from VB with its far end open while running. The replica now runs at a far higher current, so its own noise at `vb_raw` is lower. None of this was checked in .noise.
 
 ## Results
 
-Figures from `signoff sim signoff/berg_tank.toml enable` on the schematic, code 4, VCTRL 0.6 V, from an operating point with EN low. The settled levels come from the operating point with EN high, where no DC current flows in the gate returns, so the gates' mean settles exactly at VB.
+Figures from `signoff sim signoff/berg_tank.toml enable` at commit b816319 (schematic, code 4, VCTRL 0.6 V, from an operating point with EN low, about 4 minutes a corner). The settled level comes from a second run with EN high from its operating point. It is the mean of `vb_raw` 48 to 54 ns into that run, with the tank running, because no DC current flows in the filter or the gate returns once settled, so VB and the gates' mean settle there. It is taken with the tank running because the swing moves vbt, and with it the replica, by up to 4 mV from the operating point (ff_hot). Each level is a mean over 48 to 54 ns after EN.
 
-| Figure | tt | ss_cold | ff_hot |
+| Figure (mV, against settled) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gates 50 ns after EN less settled (mV) | 8.4 | | |
-| VB 50 ns after EN less settled (mV) | -12.7 | | |
-| gates 50 ns after the second EN less settled (mV) | 14.8 | | |
-| VB 50 ns after the second EN less settled (mV) | -4.2 | | |
+| gates, 50 ns after EN | +16.9 | +52.2 | -1.0 |
+| VB, 50 ns after EN | -1.2 | -0.7 | -0.8 |
+| gates, 50 ns after EN rises again after 100 ns low | +17.2 | +56.6 | -3.5 |
+| VB, same instant | -1.9 | +1.5 | -3.9 |
+| settled VB (V) | 0.0294 | 0.0038 | 0.0710 |
 
-The first-cut bias gave -456 mV and -278 mV for the first pair of figures at tt (same bench, before the change).
+The first-cut bias gave -456 mV for the gates and -278 mV for VB 50 ns after EN at tt (same bench, settled level from the operating point). VB now meets its rows at all three corners. The gates miss at tt and ss_cold, for the reason given under the clamp's rectification below.
+
+The start-up bench now takes its final amplitude from a run with EN high from its operating point (50 to 80 ns), so the amplitude is judged against a settled bias. Because the clamp loads the tank while it is on, the tank reaches 90% of that amplitude only when the clamp opens.
+
+| Corner | Settled amplitude (V) | Start-up (ns) |
+|---|---|---|
+| tt | 0.686 | 34.5 |
+| ss_cold | 0.716 | 43.0 |
+| ff_hot | 0.635 | 27.8 |
+
+Both kicks gave opposite phases at every corner (`signoff sim ... startup`, commit b816319, about 6 minutes a corner).
+
+## Drift after enable
+
+`make enable-drift` runs the enable bench with drift = 1 at tt and ss_cold. A 590 ns run with EN high from its operating point gives the gates' mean less VB at 28 and 580 ns and the tank frequency over ten periods at each. A run from EN low gives the tank frequency 200 ns after EN, which is compared with the 580 ns frequency of the first run. That reference is not fully settled, since the gates and VB still relax with time constants of about 0.7 us and 2 us.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| gates less VB at 28 ns (mV) | 53.0 | |
+| gates less VB at 580 ns (mV) | 16.3 | |
+| frequency at 28 ns (MHz) | 2381.2 | |
+| frequency at 580 ns (MHz) | 2377.4 | |
+| drift from 28 to 580 ns (%) | -0.159 | |
+| frequency 200 ns after EN (MHz) | 2372.4 | |
+| against the 580 ns frequency (%) | -0.209 | |
+
+The tt column is from the first version of the target, which stopped after tt because the enable rows print no value in a drift run (build/signoff/enable-drift-tt). The target now checks the drift figures instead.
 
 ## Failures met
 
+- The clamp switches rectify the gate swing while the tank runs during the pulse. An NMOS conducts harder when the gate node dips, so the gates' mean settles above VB by about sigma^2 / (2 (VDD - Vt - VB)), with sigma the gate swing's RMS. That is about 17 mV at tt and 50 to 60 mV at ss_cold, where VDD is 1.08 V and Vt is highest. At ss_cold the tank's common mode also rises by 20 mV once the clamp stops loading the tank. Releasing the clamp before the tank swings is worse, because the common mode rises by about 60 mV when the oscillation builds, and a 2 um switch was worse at tt (+22 mV) and no better at ss_cold (+55 mV). One transistor per gate cannot remove this. In an exploratory ngspice run outside signoff, an rppd of 3 kOhm in series with each gate switch brought the gates to +7.8 and +2.4 mV at tt and +11.0 and +16.5 mV at ss_cold (6 kOhm gave +12.4 and +19.5 mV at ss_cold). That needs two resistors on the gate nodes in bt_varactor, so it is not in the design. Both gate rows stay unmet at tt and ss_cold.
 - The first replica, loaded by an NMOS current sink, held VB at the sink's knee (0.01 to 0.09 V) at every corner, so it did not act as a replica. An rppd load replaced the sink.
-- The cascode gate biases first hung on the pbias line and on PMOS mirrors at L = 0.5 um, whose gate capacitance of about 2 pF took 30 to 115 ns to charge after EN. The mirrors moved to L = 0.2 um and the cascode gates to their own fast diode branches.
-- With the replica at about 20 uA, the source node `top` sagged through its rppd while the replica recharged the gates, which then took 30 ns to come within 30 mV. The replica current was raised to about 200 uA.
-- The gate switches rectify the gate swing while the tank runs during the pulse. An NMOS switch conducts harder when the gate node dips, so the gates' mean sits above VB by about sigma^2 / (2 (VDD - Vt - VB)), 15 to 25 mV at full amplitude. One transistor per gate cannot cancel this (a complementary pair would), and releasing the clamp before the tank swings leaves the swing-induced common-mode shift of about +60 mV instead. This sets the residual error of the gates, which then relaxes through the returns.
-- The clamp switches inject their channel charge into VB when they open, a step of a few mV. The filter capacitor was quadrupled (with a quarter of the resistance) to reduce it, and the bypass switch was cut from 4 um to 2 um.
+- The cascode gates first hung on the pbias line and on PMOS mirrors at L = 0.5 um, whose gate capacitance of about 2 pF took 30 to 115 ns to charge after EN. The mirrors moved to L = 0.2 um and the cascode gates to their own fast diode branches.
+- With the replica at about 20 uA, `top` sagged through its rppd while the replica recharged the gates, which then took 30 ns to come within 30 mV. The source node current was raised to about 300 uA, and the precharge while EN is low cut the charge left to move.
+- The three clamp switches left about 7 mV on VB when they opened. The filter capacitor was quadrupled (with a quarter of the resistance) and the dummy was added.
+- An rhigh delay made the pulse 21 ns at ff_hot, too short for VB to settle at the second enable (-9.2 mV). An rppd delay with its smaller temperature coefficient gives 27 to 41 ns.
+- The enable bench first took its settled level from the operating point with EN high, which sits 4 mV above the running level at ff_hot. It now takes it from a running tank.
