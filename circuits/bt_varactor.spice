@@ -14,8 +14,8 @@ xvar_p vctrl gate_p vctrl vctrl sg13_lv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27
 xvar_n vctrl gate_n vctrl vctrl sg13_lv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.36p ps=165.7u pd=153.1u
 
 * ENABLE CLAMP
-* Held on for the first 30 ns after EN, while the tank's common mode settles, so
-* that the coupling capacitors take their running charge.
+* On for 27 to 41 ns after EN, while the tank's common mode settles and the tank
+* starts, so that the coupling capacitors take their running charge.
 xclamp_p gate_p clamp vb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xclamp_n gate_n clamp vb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends bt_varactor

@@ -2,11 +2,11 @@
 
 ## Design
 
-VB comes from a replica of the varactor PMOS (64 fingers of its 6u/0.5u device, well on source) whose source node `top` is fed by a cascoded copy of IREF into an rppd. The copy is a quarter of IREF taken from the tail diode by a cascoded NMOS and mirrored up sixteen times by a cascoded PMOS mirror. The replica's drain `vb_raw` is loaded by an rppd, so it runs at under 1 uA a finger, where its Vsg follows the varactor's C-V minimum (see doc/varactor-bias.md). The replica is passive. `vb_raw` is filtered into VB by rhigh and cap_cmim with the corner near 86 kHz.
+VB comes from a replica of the varactor PMOS (64 fingers of its 6u/0.5u device, well on source) whose source node `top` is fed by a cascoded copy of IREF into an rppd. The copy is a quarter of IREF taken from the tail diode by a cascoded NMOS and mirrored up sixteen times by a cascoded PMOS mirror. The replica's drain `vb_raw` is loaded by an rppd, so it runs at under 1 uA a finger, where its Vsg follows the varactor's C-V minimum (see doc/varactor-bias.md). The replica is passive. `vb_raw` is filtered into VB by rhigh and cap_cmim with its corner near 86 kHz, as in the first cut.
 
 When EN rises, the tank's common mode falls from about 1.17 V to 0.84 V (tt) within 5 ns, and the 2.5 pF coupling capacitors carry that step onto the varactor gates. The fix acts on that charge:
 
-- While EN is low, a PMOS switch and 1.2 MOhm of rhigh hold VB, and through the returns the gates, near 0.3 VDD. That is about the fall of the common mode at enable, so the gates land near VB when it comes.
+- While EN is low, a PMOS switch and 4.9 MOhm of rhigh, against the filter resistor, hold VB and through the returns the gates near 0.27 VDD. That is about the fall of the common mode at enable, so the gates land near VB when it comes.
 - For 27 to 41 ns after EN (33 ns at tt), the one-shot `clamp` closes a 4 um NMOS from each gate to VB and a 4 um NMOS across VB's filter resistor. The gates, VB and the coupling capacitors then settle to the replica's level while the common mode settles and the tank starts. The one-shot is an rppd and cap_cmim delay after EN, two inverters and a NOR2 from the kit's standard cells. Its delay node is cleared while EN is low, so a second enable gets the full pulse.
 - A 6 um NMOS dummy on VB, driven by the inverted clamp, takes back the channel charge that the three switches leave on VB when they open.
 
@@ -21,18 +21,25 @@ The replica's source node takes about 300 uA so that `vb_raw` can recharge the g
 
 ## Noise
 
-While running, the clamp, bypass and dummy switches are off. Each gate node gains the drain junction and overlap of one 4 um NMOS (a few fF beside 2.5 pF) and the junction's leakage. At the lowest VB the gates swing about 0.3 V below ground, so that junction is slightly forward-biased at the swing's negative peaks. The returns are unchanged at 272 kOhm. The filter keeps its corner but has a quarter of the resistance and four times the capacitance, so the filter resistor's noise density at VB is half of what it was. The precharge resistor hangs from VB with its far end open while running. The replica now runs at a far higher current, so its own noise at `vb_raw` is lower. None of this was checked in .noise.
+While running, the clamp, bypass and dummy switches are off. Each gate node gains the drain junction and overlap of one 4 um NMOS (a few fF beside 2.5 pF) and the junction's leakage. At the lowest VB the gates swing about 0.3 V below ground, so that junction is slightly forward-biased at the swing's negative peaks. The returns and the filter are unchanged. The precharge resistor hangs from VB with its far end on an off PMOS.
+
+| Noise at 1 MHz, tt (nV/rtHz) | First cut | Now |
+|---|---|---|
+| one varactor gate | 9.90 | 9.25 |
+| VB | 33.9 | 31.5 |
+
+These come from an exploratory .noise run of bt_bias and bt_varactor alone with the tank nodes and VCTRL held (ngspice outside signoff, tt). A filter of a quarter of the resistance and four times the capacitance halved VB's noise but raised the gate noise to 10.3 nV/rtHz, because the stiffer VB passes more of the return's own noise to the gate. It was therefore not kept.
 
 ## Results
 
-Figures from `signoff sim signoff/berg_tank.toml enable` at commit b816319 (schematic, code 4, VCTRL 0.6 V, from an operating point with EN low, about 4 minutes a corner). The settled level comes from a second run with EN high from its operating point. It is the mean of `vb_raw` 48 to 54 ns into that run, with the tank running, because no DC current flows in the filter or the gate returns once settled, so VB and the gates' mean settle there. It is taken with the tank running because the swing moves vbt, and with it the replica, by up to 4 mV from the operating point (ff_hot). Each level is a mean over 48 to 54 ns after EN.
+Figures from `signoff sim signoff/berg_tank.toml enable` at commit 0daea07 (schematic, code 4, VCTRL 0.6 V, from an operating point with EN low, about 4 minutes a corner). The settled level comes from a second run with EN high from its operating point. It is the mean of `vb_raw` 48 to 54 ns into that run, with the tank running, because no DC current flows in the filter or the gate returns once settled, so VB and the gates' mean settle there. It is taken with the tank running because the swing moves vbt, and with it the replica, by up to 4 mV from the operating point (ff_hot). Each level is a mean over 48 to 54 ns after EN.
 
 | Figure (mV, against settled) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gates, 50 ns after EN | +16.9 | +52.2 | -1.0 |
-| VB, 50 ns after EN | -1.2 | -0.7 | -0.8 |
-| gates, 50 ns after EN rises again after 100 ns low | +17.2 | +56.6 | -3.5 |
-| VB, same instant | -1.9 | +1.5 | -3.9 |
+| gates, 50 ns after EN | +13.5 | +49.9 | -3.0 |
+| VB, 50 ns after EN | -0.9 | -7.0 | -2.9 |
+| gates, 50 ns after EN rises again after 100 ns low | +16.4 | +54.2 | -3.4 |
+| VB, same instant | -7.6 | -7.1 | -3.8 |
 | settled VB (V) | 0.0294 | 0.0038 | 0.0710 |
 
 The first-cut bias gave -456 mV for the gates and -278 mV for VB 50 ns after EN at tt (same bench, settled level from the operating point). VB now meets its rows at all three corners. The gates miss at tt and ss_cold, for the reason given under the clamp's rectification below.
@@ -45,7 +52,7 @@ The start-up bench now takes its final amplitude from a run with EN high from it
 | ss_cold | 0.716 | 43.0 |
 | ff_hot | 0.635 | 27.8 |
 
-Both kicks gave opposite phases at every corner (`signoff sim ... startup`, commit b816319, about 6 minutes a corner).
+Both kicks gave opposite phases at every corner (`signoff sim ... startup`, commit b816319, about 6 minutes a corner). That commit differs from the final one only in VB's filter and precharge resistor, and the start-up bench was not rerun after that change.
 
 ## Drift after enable
 
@@ -68,7 +75,7 @@ The tt column is from the first version of the target, which stopped after tt be
 - The clamp switches rectify the gate swing while the tank runs during the pulse. An NMOS conducts harder when the gate node dips, so the gates' mean settles above VB by about sigma^2 / (2 (VDD - Vt - VB)), with sigma the gate swing's RMS. That is about 17 mV at tt and 50 to 60 mV at ss_cold, where VDD is 1.08 V and Vt is highest. At ss_cold the tank's common mode also rises by 20 mV once the clamp stops loading the tank. Releasing the clamp before the tank swings is worse, because the common mode rises by about 60 mV when the oscillation builds, and a 2 um switch was worse at tt (+22 mV) and no better at ss_cold (+55 mV). One transistor per gate cannot remove this. In an exploratory ngspice run outside signoff, an rppd of 3 kOhm in series with each gate switch brought the gates to +7.8 and +2.4 mV at tt and +11.0 and +16.5 mV at ss_cold (6 kOhm gave +12.4 and +19.5 mV at ss_cold). That needs two resistors on the gate nodes in bt_varactor, so it is not in the design. Both gate rows stay unmet at tt and ss_cold.
 - The first replica, loaded by an NMOS current sink, held VB at the sink's knee (0.01 to 0.09 V) at every corner, so it did not act as a replica. An rppd load replaced the sink.
 - The cascode gates first hung on the pbias line and on PMOS mirrors at L = 0.5 um, whose gate capacitance of about 2 pF took 30 to 115 ns to charge after EN. The mirrors moved to L = 0.2 um and the cascode gates to their own fast diode branches.
-- With the replica at about 20 uA, `top` sagged through its rppd while the replica recharged the gates, which then took 30 ns to come within 30 mV. The source node current was raised to about 300 uA, and the precharge while EN is low cut the charge left to move.
-- The three clamp switches left about 7 mV on VB when they opened. The filter capacitor was quadrupled (with a quarter of the resistance) and the dummy was added.
+- With about 80 uA into the source node, `top` sagged through its rppd while the replica recharged the gates, which took 30 ns to come back from -0.2 V. The source node current was raised to about 300 uA, and the precharge while EN is low cut the charge left to move.
+- The three clamp switches left about 7 mV on VB when they opened. The dummy was added. A filter capacitor four times larger also cut the step, but it raised the gate noise (see Noise) and was taken out again, so VB still ends 7 mV low at ss_cold.
 - An rhigh delay made the pulse 21 ns at ff_hot, too short for VB to settle at the second enable (-9.2 mV). An rppd delay with its smaller temperature coefficient gives 27 to 41 ns.
 - The enable bench first took its settled level from the operating point with EN high, which sits 4 mV above the running level at ff_hot. It now takes it from a running tank.

@@ -16,10 +16,10 @@ The replica now has 64 fingers of the varactor's 6u/0.5u device, with its well o
 
 | Corner | VB (V) | C-V minimum, VCTRL (V) | Least 0.1 V step of C (fF) |
 |---|---|---|---|
-| tt | 0.030 | 0.05 | 1.48 |
+| tt | 0.029 | 0.05 | 1.48 |
 | ss_cold | 0.004 | 0.10 | 1.44 |
-| ff_hot | 0.075 | 0 | 1.49 |
+| ff_hot | 0.071 | 0 | 1.49 |
 
-VB comes from the enable bench's operating point with EN high, and the rest from `signoff sim signoff/berg_tank.toml varactor` at each corner (schematic). The varactor now saturates in inversion above about 0.7 V, so the least step is at the top of the range, where C rises by about 1.5 fF in 0.1 V. `varactor_slope` is met at all three corners, ff_hot included. ss_hot and ff_cold were not run on the varactor bench.
+VB is the enable bench's settled level (the replica's running level with the tank running), and the rest comes from `signoff sim signoff/berg_tank.toml varactor` at each corner on the schematic, commit 4fc07cd (the replica has not changed since), about 4.5 minutes a corner. The varactor now saturates in inversion above about 0.7 V, so the least step is at the top of the range, where C rises by about 1.5 fF in 0.1 V. `varactor_slope` is met at all three corners, ff_hot included. ss_hot and ff_cold were not run on the varactor bench.
 
 Because VB is lower than in the first cut at every corner, each code's tuning curve moves towards more capacitance by 0.15 to 0.3 V of VCTRL. The band bench was not rerun with the new VB.
