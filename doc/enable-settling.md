@@ -60,15 +60,17 @@ Both kicks gave opposite phases at every corner (`signoff sim ... startup`, comm
 
 | Figure | tt | ss_cold |
 |---|---|---|
-| gates less VB at 28 ns (mV) | 53.0 | |
-| gates less VB at 580 ns (mV) | 16.3 | |
-| frequency at 28 ns (MHz) | 2381.2 | |
-| frequency at 580 ns (MHz) | 2377.4 | |
-| drift from 28 to 580 ns (%) | -0.159 | |
-| frequency 200 ns after EN (MHz) | 2372.4 | |
-| against the 580 ns frequency (%) | -0.209 | |
+| gates less VB at 28 ns (mV) | 48.3 | 88.8 |
+| gates less VB at 580 ns (mV) | 5.1 | 13.3 |
+| frequency at 28 ns (MHz) | 2381.5 | 2359.6 |
+| frequency at 580 ns (MHz) | 2379.3 | 2356.8 |
+| drift from 28 to 580 ns (%) | -0.095 | -0.117 |
+| frequency 200 ns after EN (MHz) | 2372.2 | 2348.1 |
+| against the 580 ns frequency (%) | -0.296 | -0.369 |
 
-The tt column is from the first version of the target, which stopped after tt because the enable rows print no value in a drift run (build/signoff/enable-drift-tt). The target now checks the drift figures instead.
+Figures from `signoff sim signoff/berg_tank.toml enable --at drift=1`, the target's own command, at commit 0daea07, one corner at a time (about 12 minutes a corner). The target itself was run once on an earlier version, which stopped after tt because the enable rows print no value in a drift run. It now checks the drift figures instead.
+
+The 580 ns reference is itself still moving. The gates' common-mode rise at start-up (48 mV at tt) flows through the returns into VB's 1 pF, and VB relaxes back over microseconds, so at 580 ns the gates of the reference run still sit above their settled level. In the enable run the gates sit about 13 mV above the running VB at 200 ns, which alone would make the tank slightly fast, not slow. At ss_cold the enable run leaves the gates about 50 mV high and still reads 0.37% slow. We therefore read most of both figures as the reference's own error. A run of several microseconds, which would settle this, was not made.
 
 ## Failures met
 
