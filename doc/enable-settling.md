@@ -2,7 +2,7 @@
 
 ## Design
 
-VB comes from a replica of the varactor PMOS (64 fingers of its 6u/0.5u device, well on source) whose source node `top` is fed by a cascoded copy of IREF into an rppd. The copy is a quarter of IREF taken from the tail diode by a cascoded NMOS and mirrored up sixteen times by a cascoded PMOS mirror. The replica's drain `vb_raw` is loaded by an rppd, so it runs at under 1 uA a finger, where its Vsg follows the varactor's C-V minimum (see doc/varactor-bias.md). The replica is passive. `vb_raw` is filtered into VB by rhigh and cap_cmim with its corner near 86 kHz, as in the first cut.
+VB comes from a replica of the varactor PMOS (64 fingers of its 6u/0.5u device, well on source) whose source node `top` is fed by a cascoded copy of IREF into an rppd. The copy is a quarter of IREF taken from the tail diode by a cascoded NMOS and mirrored up sixteen times by a cascoded PMOS mirror. The replica's drain `vb_raw` is loaded by an rppd, so it runs at under 1 uA a finger, where its Vsg follows the varactor's C-V minimum (see the note on VB and the varactor's C-V minimum). The replica is passive. `vb_raw` is filtered into VB by rhigh and cap_cmim with its corner near 86 kHz, as in the first cut.
 
 When EN rises, the tank's common mode falls from about 1.17 V to 0.84 V (tt) within 5 ns, and the 2.5 pF coupling capacitors carry that step onto the varactor gates. The fix acts on that charge:
 
@@ -10,7 +10,7 @@ When EN rises, the tank's common mode falls from about 1.17 V to 0.84 V (tt) wit
 - For 27 to 41 ns after EN (33 ns at tt), the one-shot `clamp` closes a 4 um NMOS from each gate to VB and a 4 um NMOS across VB's filter resistor. The gates, VB and the coupling capacitors then settle to the replica's level while the common mode settles and the tank starts. The one-shot is an rppd and cap_cmim delay after EN, two inverters and a NOR2 from the kit's standard cells. Its delay node is cleared while EN is low, so a second enable gets the full pulse.
 - A 6 um NMOS dummy on VB, driven by the inverted clamp, takes back the channel charge that the three switches leave on VB when they open.
 
-The replica's source node takes about 300 uA so that `vb_raw` can recharge the gates within the pulse. The cascode gates are each a diode at the cascode's current density plus about 0.2 V of IR drop, fed so that they come up within a few ns of EN. Together with the cascode branches the block draws about 0.4 mA more than the first cut.
+The replica's source node takes about 300 uA so that `vb_raw` can recharge the gates within the pulse. The cascode gates are each a diode at the cascode's current density plus about 0.2 V of IR drop, fed so that they come up within a few ns of EN. Together with the cascode branches the block draws about 0.4 mA more than the first cut, and total power at tt is 7.71 mW against 7.22 mW before (power bench, `signoff sim`, commit b816319).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -42,17 +42,17 @@ Figures from `signoff sim signoff/berg_tank.toml enable` at commit 0daea07 (sche
 | VB, same instant | -7.6 | -7.1 | -3.8 |
 | settled VB (V) | 0.0294 | 0.0038 | 0.0710 |
 
-The first-cut bias gave -456 mV for the gates and -278 mV for VB 50 ns after EN at tt (same bench, settled level from the operating point). VB now meets its rows at all three corners. The gates miss at tt and ss_cold, for the reason given under the clamp's rectification below.
+The first-cut bias gave -456 mV for the gates and -278 mV for VB 50 ns after EN at tt (exploratory ngspice run of the same bench, settled level from the operating point). VB now meets its rows at all three corners. The gates miss at tt and ss_cold, for the reason given under the clamp's rectification below.
 
 The start-up bench now takes its final amplitude from a run with EN high from its operating point (50 to 80 ns), so the amplitude is judged against a settled bias. Because the clamp loads the tank while it is on, the tank reaches 90% of that amplitude only when the clamp opens.
 
 | Corner | Settled amplitude (V) | Start-up (ns) |
 |---|---|---|
-| tt | 0.686 | 34.5 |
-| ss_cold | 0.716 | 43.0 |
+| tt | 0.686 | 34.6 |
+| ss_cold | 0.716 | 43.1 |
 | ff_hot | 0.635 | 27.8 |
 
-Both kicks gave opposite phases at every corner (`signoff sim ... startup`, commit b816319, about 6 minutes a corner). That commit differs from the final one only in VB's filter and precharge resistor, and the start-up bench was not rerun after that change.
+Both kicks gave opposite phases at every corner (`signoff sim ... startup`, about 6 minutes a corner). The tt and ss_cold figures are from commit 0daea07. The ff_hot figure is from commit b816319, which differs only in VB's filter and precharge resistor, and the start-up bench was not rerun there after that change.
 
 ## Drift after enable
 
@@ -70,11 +70,11 @@ Both kicks gave opposite phases at every corner (`signoff sim ... startup`, comm
 
 Figures from `signoff sim signoff/berg_tank.toml enable --at drift=1`, the target's own command, at commit 0daea07, one corner at a time (about 12 minutes a corner). The target itself was run once on an earlier version, which stopped after tt because the enable rows print no value in a drift run. It now checks the drift figures instead.
 
-The 580 ns reference is itself still moving. The gates' common-mode rise at start-up (48 mV at tt) flows through the returns into VB's 1 pF, and VB relaxes back over microseconds, so at 580 ns the gates of the reference run still sit above their settled level. In the enable run the gates sit about 13 mV above the running VB at 200 ns, which alone would make the tank slightly fast, not slow. At ss_cold the enable run leaves the gates about 50 mV high and still reads 0.37% slow. We therefore read most of both figures as the reference's own error. A run of several microseconds, which would settle this, was not made.
+The 580 ns reference is itself still moving. The gates' common-mode rise at start-up (48 mV at tt) flows through the returns into VB's 1 pF, and VB relaxes back over microseconds, so at 580 ns the gates of the reference run still sit above their settled level. In the enable run the gates sit about 13 mV above the running VB at 200 ns, which alone would make the tank slightly fast, not slow. At ss_cold the enable run leaves the gates about 50 mV high and still reads 0.37% slow. This suggests that most of both figures is the reference's own error. A run of several microseconds would show it, and none was made.
 
 ## Failures met
 
-- The clamp switches rectify the gate swing while the tank runs during the pulse. An NMOS conducts harder when the gate node dips, so the gates' mean settles above VB by about sigma^2 / (2 (VDD - Vt - VB)), with sigma the gate swing's RMS. That is about 17 mV at tt and 50 to 60 mV at ss_cold, where VDD is 1.08 V and Vt is highest. At ss_cold the tank's common mode also rises by 20 mV once the clamp stops loading the tank. Releasing the clamp before the tank swings is worse, because the common mode rises by about 60 mV when the oscillation builds, and a 2 um switch was worse at tt (+22 mV) and no better at ss_cold (+55 mV). One transistor per gate cannot remove this. In an exploratory ngspice run outside signoff, an rppd of 3 kOhm in series with each gate switch brought the gates to +7.8 and +2.4 mV at tt and +11.0 and +16.5 mV at ss_cold (6 kOhm gave +12.4 and +19.5 mV at ss_cold). That needs two resistors on the gate nodes in bt_varactor, so it is not in the design. Both gate rows stay unmet at tt and ss_cold.
+- The clamp switches rectify the gate swing while the tank runs during the pulse. An NMOS conducts harder when the gate node dips, so the gates' mean settles above VB by about sigma^2 / (2 (VDD - Vt - VB)), with sigma the gate swing's RMS. That is about 17 mV at tt and 50 to 60 mV at ss_cold, where VDD is 1.08 V and Vt is highest. At ss_cold the tank's common mode also rises by 20 mV once the clamp stops loading the tank. Releasing the clamp before the tank swings is worse, because the common mode rises by about 60 mV when the oscillation builds, and a 2 um switch was worse at tt (+22 mV) and no better at ss_cold (+55 mV) in exploratory ngspice runs with the larger filter then in use. One transistor per gate cannot remove this. In exploratory ngspice runs outside signoff, with the larger filter then in use, an rppd of 3 kOhm in series with each gate switch brought the gates to +7.8 and +2.4 mV at tt and +11.0 and +16.5 mV at ss_cold (6 kOhm gave +12.4 and +19.5 mV at ss_cold). That needs two resistors on the gate nodes in bt_varactor, so it is not in the design. Both gate rows stay unmet at tt and ss_cold.
 - The first replica, loaded by an NMOS current sink, held VB at the sink's knee (0.01 to 0.09 V) at every corner, so it did not act as a replica. An rppd load replaced the sink.
 - The cascode gates first hung on the pbias line and on PMOS mirrors at L = 0.5 um, whose gate capacitance of about 2 pF took 30 to 115 ns to charge after EN. The mirrors moved to L = 0.2 um and the cascode gates to their own fast diode branches.
 - With about 80 uA into the source node, `top` sagged through its rppd while the replica recharged the gates, which took 30 ns to come back from -0.2 V. The source node current was raised to about 300 uA, and the precharge while EN is low cut the charge left to move.

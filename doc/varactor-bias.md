@@ -22,4 +22,4 @@ The replica now has 64 fingers of the varactor's 6u/0.5u device, with its well o
 
 VB is the enable bench's settled level (the replica's running level with the tank running), and the rest comes from `signoff sim signoff/berg_tank.toml varactor` at each corner on the schematic, commit 4fc07cd (the replica has not changed since), about 4.5 minutes a corner. The varactor now saturates in inversion above about 0.7 V, so the least step is at the top of the range, where C rises by about 1.5 fF in 0.1 V. `varactor_slope` is met at all three corners, ff_hot included. ss_hot and ff_cold were not run on the varactor bench.
 
-Because VB is lower than in the first cut at every corner, each code's tuning curve moves towards more capacitance by 0.15 to 0.3 V of VCTRL. The band bench was not rerun with the new VB.
+Because VB is lower than in the first cut at every corner, each code's tuning curve moves towards more capacitance by 0.15 to 0.3 V of VCTRL. At tt the band bench now reads 2237.8 to 2672.4 MHz with no gap (first cut 2241 to 2680 MHz), amplitude 0.675 to 0.710 V (`signoff sim ... band`, commit 0daea07, 13 minutes). The other corners were not rerun.
