@@ -7,7 +7,7 @@ RTL := rtl/bt_counter.sv rtl/bt_counter_cosim.sv
 TANK_NETLIST := build/tank/bt_tank.spice
 TANK_SCHEMATIC := circuits/bt_tank.spice circuits/bt_core.spice circuits/bt_bank.spice circuits/bt_varactor.spice
 
-.PHONY: all cosim layout extract main test tests signoff crossings crossing-runs clean
+.PHONY: all cosim layout extract main test tests signoff crossings crossing-runs enable-drift clean
 
 all: main
 
@@ -79,6 +79,19 @@ build/crossings/%.log: $(COSIM) $(TANK_NETLIST)
 	@mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
+
+# outside CI: tank frequency 200 ns after EN and the gates' slow relaxation, about 10 minutes a corner
+# The enable rows print no value in these runs, so the run is judged on its drift figures.
+enable-drift: $(COSIM) $(TANK_NETLIST)
+	@mkdir -p build
+	@status=0; \
+	for corner in tt ss_cold; do \
+		signoff sim signoff/berg_tank.toml enable --corner $$corner --at drift=1 \
+			--out build/signoff/enable-drift-$$corner > build/enable-drift-$$corner.log 2>&1; \
+		grep "^enable $$corner" build/enable-drift-$$corner.log; \
+		grep -q "enable_drift_pct=" build/enable-drift-$$corner.log || { echo "no drift figures at $$corner"; status=1; }; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
