@@ -72,10 +72,10 @@ if $drift_text
   * Bias settled from the start. The gates relax through their returns once the
   * tank swings, read at 28 ns and 580 ns.
   reset
-  save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n)
+  save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
   tran 5p 590n 0 5p
   let vd = v(xdut.tp)-v(xdut.tn)
-  let gate_over_vb = (v(xdut.xtank.xvaractor.gate_p)+v(xdut.xtank.xvaractor.gate_n))/2-v(xdut.vb)
+  let gate_over_vb = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/2-v(xdut.vb)
   meas tran early_gate avg gate_over_vb from=26n to=30n
   meas tran late_gate avg gate_over_vb from=578n to=582n
   meas tran early_first when vd=0 rise=1 from=26n
@@ -121,9 +121,9 @@ set cmv = "$&cm"
 alterparam icm = $cmv
 reset
 
-save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n)
+save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
 tran 5p 214n 0 5p
-let gate_mean = (v(xdut.xtank.xvaractor.gate_p)+v(xdut.xtank.xvaractor.gate_n))/2
+let gate_mean = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/2
 
 * LEVELS 50 NS AFTER EACH RISE OF EN
 * means over 6 ns (about 15 tank periods) centred on the instant

@@ -5,7 +5,9 @@ The architecture was reviewed against the specification before any design
 work, by reviewers who had no part in it. Each finding below comes with the
 case that fails, and each has a bench or a row that covers it in the sign-off
 configuration (``signoff/berg_tank.toml``). A second reading of the plan added
-R10 to R13. Where a fix is not built yet, the case stands in
+R10 to R13. After the first cut, a review of the plan's second revision and
+three runs outside CI added R14 to R21 and the lesser cases at the end. Where
+a fix is not built yet, or a row still misses, the case stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -23,8 +25,7 @@ R10 to R13. Where a fix is not built yet, the case stands in
      - high
      - Inversion-mode varactor with its gate returned to a VB of about 0.1 V
        from a PMOS replica, so capacitance rises with VCTRL at every corner.
-     - ``varactor`` bench, row ``varactor_slope`` at every corner (misses at
-       ff_hot, pending)
+     - ``varactor`` bench, row ``varactor_slope`` at every corner
    * - R2
      - The tank budget left out the varactor minimum, the bank's off state
        and the pair, so code 0 could not reach 2523.5 MHz at slow corners.
@@ -45,7 +46,8 @@ R10 to R13. Where a fix is not built yet, the case stands in
      - Pair L from a DC sweep at ss_cold, tail node at 100 mV or less,
        core current cut to 1.6 mA.
      - ``headroom`` bench at ss_cold, rows ``headroom_tail`` and
-       ``headroom_margin`` (both miss, pending)
+       ``headroom_margin`` (both miss after four attempts, pending; the two
+       rows pull against each other, see ``doc/tail-headroom.md``)
    * - R5
      - With a fixed tail, Rp spreads with temperature and code so far that
        amplitude leaves 0.35 to 0.9 V at the crossing corners.
@@ -98,7 +100,8 @@ R10 to R13. Where a fix is not built yet, the case stands in
      - high
      - The REFCLK side clears the count and the DIV-domain synchronisers
        asynchronously until each window is about to open.
-     - ``staletest`` bench at tt
+     - second, dead frame of the ``testmode`` run at tt and ss_cold (rows
+       ``staletest_first``, ``staletest_count``, ``staletest_pass``)
    * - R12
      - Band, amplitude and pushing rows are judged on schematics, so tank
        wiring that is never drawn can move the top of the band below
@@ -106,12 +109,108 @@ R10 to R13. Where a fix is not built yet, the case stands in
      - high
      - One drawn cell joining core, bank and varactors with their tank
        wiring, judged after extraction in a configuration of kind analog.
-     - not built yet; listed in ``signoff/pending``
+     - ``bt_tank`` drawn by ``layout/bt_tank.tcl``; DRC, LVS and its
+       capacitance rows in ``signoff/bt_tank.toml``; every bench of
+       ``signoff/berg_tank.toml`` and ``signoff/crossings.toml`` simulates
+       its extraction
    * - R13
      - Nothing reads AMPP and AMPN, so a swapped follower and replica, or a
        follower that is off at ss_cold, would ship unseen.
      - medium
      - A row on the settled AMPP - AMPN with the tank quiet and at two
        amplitudes, with its stated load.
-     - ``ampout`` bench at every corner (the rise at 0.3 V misses at ff_hot,
-       pending)
+     - ``ampout`` bench at every corner
+   * - R14
+     - A VB held near its typical value still leaves VCTRL = 0.2 V inside the
+       varactor's C-V minimum at ff_hot, and a fixed VB moves the fault to
+       ss_cold.
+     - high
+     - VB from a replica of the varactor PMOS on a cascoded copy of IREF,
+       kept passive.
+     - ``varactor`` bench, row ``varactor_cv_min`` (C-V minimum at least
+       50 mV below 0.2 V) and ``varactor_slope``, every corner; ``make
+       crossings``
+   * - R15
+     - The bench targets add to more core-minutes than 8 cores give in
+       30 minutes, and three dead-tank benches had 90-minute limits.
+     - high
+     - Stale test as the second frame of the test-mode run, still-tank
+       benches at a 25 ps step, longest benches first with ``minutes``
+       limits, drawn tank simulated with merged fingers.
+     - duration printed by ``.ci/run``; per-bench times in the README;
+       ``doc/still-bench-step.md``
+   * - R16
+     - A tanh capacitance fitted at three controls is underdetermined.
+     - medium
+     - Fit from five controls at codes 0 and 7.
+     - model bench, not built yet (pending)
+   * - R17
+     - Extraction adds tank capacitance and lowers both amplitude extremes.
+     - medium
+     - Tail sized from the extracted extremes; strap and feed resistance
+       estimated by hand.
+     - ``band`` and ``amplitude`` rows on the extracted tank; ``edges`` bench
+       at the crossings; ``doc/crossings.md``, ``doc/layout.md``
+   * - R18
+     - A tank-cell row on its share of the capacitance passes a cell that
+       pulls the band top under its limit at ss_hot.
+     - medium
+     - Row on the code-0 capacitance at most the schematic's plus 0.10 pF,
+       with ss_hot among the corners.
+     - ``tank_cap`` rows in ``signoff/bt_tank.toml``
+   * - R19
+     - The passive crossings put the band edges 1.5% and 0.4% from their
+       limits before extraction.
+     - high
+     - Coarse range widened and re-centred for the worst crossing.
+     - ``signoff/crossings.toml`` (band edges at four crossing corners, in
+       CI); ``make crossings``; ``doc/crossings.md``
+   * - R20
+     - VB settles through its filter over microseconds after EN, so start-up
+       is judged before the bias has settled.
+     - high
+     - Filter bypassed for about 30 ns after EN, VB precharged while EN is
+       low; start-up amplitude taken from a settled run.
+     - ``enable`` bench rows ``enable_vb_first`` and ``enable_vb_second``,
+       every corner; ``startup`` bench; ``make enable-drift``
+   * - R21
+     - At enable the tank's common-mode step is carried onto the varactor
+       gates, and the tank runs 2.8% low for tens of microseconds.
+     - high
+     - Gates clamped to the replica for about 30 ns after EN and precharged
+       while EN is low.
+     - ``enable`` bench rows ``enable_gate_first`` and
+       ``enable_gate_second``, every corner (miss at tt and ss_cold, pending;
+       ``doc/enable-settling.md``)
+   * - lesser
+     - A TEST low pulse shorter than a REFCLK period can frame a wrong count.
+     - medium
+     - Counter case for the pulse.
+     - counter bench, not built yet (pending)
+   * - lesser
+     - Power was taken at code 4, not at the code with the most current.
+     - low
+     - Power bench at code 7.
+     - ``power`` bench, row ``power``
+   * - lesser
+     - Supply pushing was the chord from 1.08 to 1.32 V.
+     - low
+     - Worst local slope over 1.08, 1.2 and 1.32 V at three controls.
+     - ``pushing`` bench, row ``pushing``
+   * - lesser
+     - The first divider's deliberate load skew could set the DIV duty
+       cycle.
+     - low
+     - Duty cycle printed and held to 45 to 55%.
+     - ``main`` bench, row ``div_duty``, every corner
+   * - lesser
+     - The gates relax through their returns once the tank swings, so the
+       band's 28 to 40 ns window reads slightly high.
+     - low
+     - Recorded beside the band edges.
+     - ``make enable-drift``; ``doc/enable-settling.md``
+   * - lesser
+     - Kvco above the gate-return corner is about 82% of its DC value.
+     - low
+     - Datasheet gives Kvco at DC and its fast part.
+     - datasheet, not built yet (pending)
