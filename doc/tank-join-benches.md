@@ -11,6 +11,6 @@ Two benches stopped at the first line that touched the old hierarchy (`signoff s
 
 ## Fix
 
-The headroom bench now reads the tail node and the core devices under `xdut.xtank.xcore`. At ss_cold it gives the figures it gave before the join (tail node 0.1016 V, least margin -0.022 V), both still listed in `signoff/pending`. Note that `@n` device reads need the schematic, so this bench must change again once the tank is extracted.
+The varactor bench includes `circuits/bt_varactor.spice` itself, since the block is no longer a listed cell, and so judges the varactor on its schematic.
 
-The varactor bench is not fixed yet. A copy with `.include circuits/bt_varactor.spice` ahead of its parameters ran at tt in 83 s and gave `dc_dv_sign` 1 (least step 1.35 fF, swing 204.7 fF), so that one line is enough. Until then the `varactor_slope` row has no figure.
+Once the tank was drawn, the benches simulate its extracted netlist, in which the core's nets are flat (`xcore_tail`) and its devices carry extracted names. The headroom bench therefore copies the extracted tail, tank and well voltages onto one probe finger of each tail and pair device and reads their Vds - Vdsat (dividers still read directly, as they are schematics). At ss_cold it gives tail node 0.1033 V and least margin -0.0293 V, the same as the schematic with the same sizes, and both rows stay in `signoff/pending`. The enable bench reads the varactor gates as `xtank.xvaractor_gate_p` and `xtank.xvaractor_gate_n`.

@@ -1,0 +1,73 @@
+# Corners, crossings and the extracted band
+
+The locked corners pair slow MOS with slow passives and fast with fast, so their spreads partly cancel. We also run the tank at four crossings that the specification's ranges allow, defined in `signoff/crossings.toml`:
+
+| Crossing | Process | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| ff_slow_passives | ff | 1.32 | 27 | wcs |
+| ss_fast_passives | ss | 1.08 | 27 | bcs |
+| ss_cold_high_supply | ss | 1.32 | -40 | wcs |
+| ff_hot_low_supply | ff | 1.08 | 105 | bcs |
+
+CI holds the two band edges (code 0 at 0.2 V and code 7 at 1.0 V, `edges` bench) at all four, and the divide ratio at ss_fast_passives, where the divider chain once stopped (see the divider chain note). `make crossings` runs the edges, main, startup and varactor benches at all four, once, outside CI.
+
+## Re-centring the coarse range
+
+The first cut reached 2241 to 2680 MHz at tt on the schematic. At the passive crossings the top of code 0 was 2560.6 MHz (ff_slow_passives) and the bottom of code 7 2349.8 MHz (ss_fast_passives), 1.5% and 0.4% inside the limits (edges bench, schematic).
+
+The bank unit grew from 10.9 to 12.8 um MIMs with 55 um switches, the fixed MIMs shrank from 18 to 16.6 um, and the tail steps grew to 3, 6 and 12 units to keep the amplitude from falling with the code at ss_hot. On the schematic this gave 2652.0 and 2304.5 MHz at the two passive crossings (edges bench).
+
+The drawn tank then moved the band up, not down, by about 2% at code 0, because the schematic's devices carry the kit's pre-layout allowance for overlap and fringe, which is larger than the wiring that Magic extracts (see the layout note). The fixed MIMs were therefore grown back to 17.2 um (0.06 pF more) and the tail base cut from 40 to 36 units.
+
+## Band edges and amplitude, extracted
+
+Edges bench on the extracted tank, final design (`signoff sim signoff/crossings.toml edges` and the same bench on the locked corners, gear, 5 ps). Code 0 at 0.2 V is the highest frequency and code 7 at 1.0 V the lowest.
+
+| Corner | Code 0, 0.2 V (MHz) | Code 7, 1.0 V (MHz) | Amplitude code 0 (V) | Amplitude code 7 (V) |
+|---|---|---|---|---|
+| tt | 2786.6 | 2210.9 | 0.698 | 0.681 |
+| ss_cold | 2747.8 | 2158.0 | 0.741 | 0.707 |
+| ff_hot | 2805.1 | 2256.4 | 0.632 | 0.644 |
+| ss_hot | 2741.2 | 2143.5 | 0.526 | 0.401 |
+| ff_cold | 2792.6 | 2247.8 | 0.808 | 0.851 |
+| ff_slow_passives | 2669.1 | 2112.8 | 0.703 | 0.702 |
+| ss_fast_passives | 2911.2 | 2317.3 | 0.674 | 0.634 |
+| ss_cold_high_supply | 2727.8 | 2147.1 | 0.827 | 0.810 |
+| ff_hot_low_supply | 2823.2 | 2268.8 | 0.566 | 0.560 |
+
+The least margins are at the crossings: 1.8% below 2360 MHz at ss_fast_passives and 5.8% above 2523.5 MHz at ff_slow_passives. At the locked corners they are 4.4% (ff_hot) and 8.6% (ss_hot). The plan asked for 2% at each edge of the worst crossing after extraction; the bottom edge at ss_fast_passives has 1.8%.
+
+## Time step
+
+Gear at 5 ps reads a frequency slightly low, and converges about in proportion to the step. The edges bench at half the step (2.5 ps) moved the figures as below, each by less than a tenth of its margin:
+
+| Corner and edge | 5 ps (MHz) | 2.5 ps (MHz) | Change | Margin |
+|---|---|---|---|---|
+| ss_fast_passives, code 7 at 1.0 V | 2317.5 | 2320.6 | +0.13% | 1.80% |
+| ff_hot, code 7 at 1.0 V | 2256.4 | 2259.2 | +0.12% | 4.39% |
+| ss_hot, code 0 at 0.2 V | 2741.2 | 2746.2 | +0.18% | 8.63% |
+
+The band bench keeps gear at 5 ps. Trap at 10 ps read the same as gear at 5 ps and trap at 5 ps the same as gear at 2.5 ps (edges bench at tt, schematic), but trap was not taken, because the kit's models can stop it with a timestep error.
+
+## Amplitude spread and mismatch
+
+The tail was sized from the extracted extremes. They are 0.401 V (ss_hot, code 7 at 1.0 V) and 0.851 V (ff_cold, code 7 at 1.0 V), whose geometric centre is 0.584 V against the 0.56 V aimed at. The spread of 2.12 leaves 14% above 0.35 V and 5.4% below 0.9 V.
+
+The spread is set by two things that a tail current cannot trim apart. At ss_hot the bank switches and the varactor channel add loss with each code, so code 7 falls 24% below code 0 (at ss_cold the fall is 5%). At ff_cold the pair approaches its voltage limit, so the amplitude grows less than the current. Raising the code steps lifts ss_hot but raises ff_cold as well: with a base of 40 units the extremes were 0.452 and 0.881 V.
+
+Mismatch at tt (amplitude bench, 10 fixed-seed samples, extracted tank): the code-7 amplitude has a sigma of 9.3 mV (1.36%) and the code-0 amplitude 7.5 mV (1.07%). Both extremes are code 7, so at its relative sigma they keep 0.401 V - 2 x 5.5 mV = 0.390 V and 0.851 V + 2 x 11.6 mV = 0.874 V, both inside 0.35 to 0.9 V.
+
+## Main, start-up and varactor at the crossings
+
+`make crossings` on the final design (16 runs, about 66 core-minutes, extracted tank):
+
+| Crossing | Divide ratio | DIV duty (%) | Start-up (ns) | C-V minimum, VCTRL (V) | Least 0.1 V step (fF) |
+|---|---|---|---|---|---|
+| ff_slow_passives | 16.000 | 49.8 | 40.2 | 0.05 | 1.68 |
+| ss_fast_passives | 16.000 | 49.2 | 29.6 | 0.05 | 1.61 |
+| ss_cold_high_supply | 16.000 | 49.6 | 40.8 | 0.10 | 1.56 |
+| ff_hot_low_supply | 16.000 | 49.8 | 28.8 | 0 | 1.50 |
+
+Both start-up kicks gave opposite phases at every crossing, and the sign of every 0.1 V step of the varactor's capacitance is positive. The first run found no DIV edge at ss_fast_passives. The buffer tail was raised to mend it (see the divider chain note), and that case is now a row in `signoff/crossings.toml`.
+
+The frequency 200 ns after EN against its settled value, and the gates' slow relaxation once the tank swings, are recorded in the enable settling note (`make enable-drift`).
