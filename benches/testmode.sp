@@ -77,10 +77,12 @@ rsvalid svalid 0 100k
 
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
-* At reltol 1e-4 the run stops with a timestep too small when the second frame
-* starts, after the disabled tank has decayed. The figures are counts, so the
-* bench runs at 1e-3. The 5 ps ceiling stays, because 10 ps moved the count by one.
-.options reltol=1e-3
+* The run stops with a timestep too small on the vss branch when the second
+* frame starts, after the disabled tank has decayed: at reltol 1e-4, and with
+* the drawn tank at 1e-3 too. The figures are counts, so the bench runs at
+* reltol 1e-3 and abstol 1 nA. The 5 ps ceiling stays, because 10 ps moved the
+* count by one.
+.options reltol=1e-3 abstol=1e-9
 
 .control
 save v(xdut.tp) v(xdut.tn)
