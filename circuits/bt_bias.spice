@@ -81,6 +81,6 @@ xclamp_gate clamp en_n delay_done vdd vss sg13g2_nor2_1
 * The dummy takes back the channel charge that the three clamp switches leave on vb
 * when they open.
 xclamp_inv clamp_n clamp vdd vss sg13g2_inv_1
-xdummy vb clamp_n vb vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xdummy vb clamp_n vb vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xbypass vb_raw clamp vb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends bt_bias

@@ -81,3 +81,16 @@ The 580 ns reference is itself still moving. The gates' common-mode rise at star
 - The three clamp switches left about 7 mV on VB when they opened. The dummy was added. A filter capacitor four times larger also cut the step, but it raised the gate noise (see Noise) and was taken out again, so VB still ends 7 mV low at ss_cold.
 - An rhigh delay made the pulse 21 ns at ff_hot, too short for VB to settle at the second enable (-9.2 mV). An rppd delay with its smaller temperature coefficient gives 27 to 41 ns.
 - The enable bench first took its settled level from the operating point with EN high, which sits 4 mV above the running level at ff_hot. It now takes it from a running tank.
+
+## On the drawn tank, all five corners
+
+The enable bench on the extracted tank, with the buffer and bank of the final design (`signoff sim signoff/berg_tank.toml enable` at each corner):
+
+| Figure (mV, against settled) | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| gates, first rise | +15.6 | +52.2 | -2.8 | +45.0 | -6.7 |
+| VB, first rise | -6.3 | -4.3 | +0.4 | +3.7 | -8.3 |
+| gates, second rise | +17.9 | +56.5 | -3.1 | +9.2 | -4.9 |
+| VB, second rise | -5.3 | -2.3 | -0.8 | +2.9 | -12.3 |
+
+With the 6 um dummy VB missed at ff_cold (-10.3 and -14.4 mV); growing it to 8 um took back 1 to 2 mV at tt and ff_cold and left VB's second rise at ff_cold still 2.3 mV outside. The gate rows miss at tt, ss_cold and ss_hot for the rectification described above. These misses stand in `signoff/pending`.
