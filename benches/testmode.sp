@@ -70,19 +70,19 @@ aframe [sout_d svalid_d] [sout svalid] to_analog
 rsout sout 0 100k
 rsvalid svalid 0 100k
 .model to_logic adc_bridge in_low=0.45 in_high=0.6 rise_delay=50p fall_delay=50p
-.model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=50p t_fall=50p
+.model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=200p t_fall=200p
 .model one d_pullup
 .model zero d_pulldown
 .model counter d_cosim simulation="$ROOT/build/cosim/bt_counter_cosim.so" delay=10p
 
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
-* The run stops with a timestep too small on the vss branch when the second
-* frame starts, after the disabled tank has decayed: at reltol 1e-4, and with
-* the drawn tank at 1e-3 too. The figures are counts, so the bench runs at
-* reltol 1e-3 and abstol 1 nA. The 5 ps ceiling stays, because 10 ps moved the
-* count by one.
-.options reltol=1e-3 abstol=1e-9
+* With EN low the run stops with a timestep too small on the vss branch at an
+* edge of the second frame's SVALID. The figures are counts, so the bench runs
+* at reltol 1e-3 and abstol 1 nA, every node has 1 GOhm to ground so that no
+* node of the disabled blocks floats, and the frame's bridge edges are 200 ps.
+* The 5 ps ceiling stays, because 10 ps moved the count by one.
+.options reltol=1e-3 abstol=1e-9 rshunt=1e9
 
 .control
 save v(xdut.tp) v(xdut.tn)
