@@ -51,11 +51,11 @@ The band bench keeps gear at 5 ps. Trap at 10 ps read the same as gear at 5 ps a
 
 ## Amplitude spread and mismatch
 
-The tail was sized from the extracted extremes. They are 0.401 V (ss_hot, code 7 at 1.0 V) and 0.851 V (ff_cold, code 7 at 1.0 V), whose geometric centre is 0.584 V against the 0.56 V aimed at. The spread of 2.12 leaves 14% above 0.35 V and 5.4% below 0.9 V.
+The tail was sized from the extracted extremes of the edges bench: 0.401 V (ss_hot, code 7 at 1.0 V) and 0.851 V (ff_cold, code 7 at 1.0 V). Over every code and control the band bench of the CI run of commit f347ebd gives 0.400 V (ss_hot) and 0.867 V (ff_cold), whose geometric centre is 0.589 V against the 0.56 V aimed at. The spread of 2.17 leaves 14% above 0.35 V and 3.7% below 0.9 V.
 
 The spread is set by two things that a tail current cannot trim apart. At ss_hot the bank switches and the varactor channel add loss with each code, so code 7 falls 24% below code 0 (at ss_cold the fall is 5%). At ff_cold the pair approaches its voltage limit, so the amplitude grows less than the current. Raising the code steps lifts ss_hot but raises ff_cold as well: with a base of 40 units the extremes were 0.452 and 0.881 V.
 
-Mismatch at tt (amplitude bench, 10 fixed-seed samples, extracted tank): the code-7 amplitude has a sigma of 9.3 mV (1.36%) and the code-0 amplitude 7.5 mV (1.07%). Both extremes are code 7, so at its relative sigma they keep 0.401 V - 2 x 5.5 mV = 0.390 V and 0.851 V + 2 x 11.6 mV = 0.874 V, both inside 0.35 to 0.9 V.
+Mismatch at tt (amplitude bench, 10 fixed-seed samples, extracted tank): the code-7 amplitude has a sigma of 9.3 mV (1.36%) and the code-0 amplitude 7.5 mV (1.07%). At the larger of the two relative sigmas the extremes keep 0.400 V - 2 x 5.4 mV = 0.389 V and 0.867 V + 2 x 11.8 mV = 0.891 V, both inside 0.35 to 0.9 V, the upper one only just.
 
 ## Main, start-up and varactor at the crossings
 

@@ -24,4 +24,4 @@ Attempt 3 saturates the tail but raises the node further, and it doubles the NMO
 
 ## Status
 
-While the tank oscillates the tail node averages 0.28 to 0.31 V, so the tail current recovers, and amplitude and start-up meet their rows at ss_cold. Both rows stay in `signoff/pending` with the figures of attempt 4. A design that could meet both would keep the pair's current density constant across codes, for example NMOS pair slices switched with their own tail sections, so that only the PMOS pair's Vsg moves with the code. It has not been tried.
+While the tank oscillates the tail node averages 0.28 to 0.31 V, so the tail current recovers, and amplitude and start-up meet their rows at ss_cold. Both rows stay in `signoff/pending`. With the new VB replica and its cascode branches on the same IREF, the clean-clone CI run of commit f347ebd gave 0.1107 V and -0.0246 V for the design of attempt 4. A design that could meet both would keep the pair's current density constant across codes, for example NMOS pair slices switched with their own tail sections, so that only the PMOS pair's Vsg moves with the code. It has not been tried.
