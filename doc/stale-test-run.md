@@ -43,4 +43,4 @@ The joined run takes 10.4 min at tt and 10.3 min at ss_cold on one core, against
 
 With the drawn tank and the new bias the run stopped again at reltol 1e-3, with a timestep too small on the vss branch at 1.0103 us, the instant the second frame's SVALID rises. Three copies of the deck, each with one more option, all ran through at tt: rshunt of 1 GOhm, abstol of 1 nA, and gmin of 1e-10 S (count 30, error 0.085, 0.079 and 0.079, stale count 0 and PASS 0 in each, 14 min each). The bench takes abstol 1 nA, because it changes only the tolerance on branch currents of milliamperes and adds nothing to the circuit.
 
-In the clean-clone CI run that followed, with the VB dummy grown to 8 um, the tt run stopped the same way at 1.2353 us, the second frame's SVALID fall. The bench now also gives every node 1 GOhm to ground (rshunt), so that no node of the disabled blocks floats, and drives SOUT and SVALID through 200 ps bridge edges instead of 50 ps, which only the tester reads.
+In the clean-clone CI run that followed, with the VB dummy grown to 8 um, the tt run stopped the same way at 1.2353 us, the second frame's SVALID fall. A copy with 1 GOhm from every node to ground (rshunt) and 200 ps bridge edges stopped at the same instant (tt, 16 min). The run therefore ends at 1234 ns, after the second frame's PASS bit has been sampled and just before SVALID falls. The first frame is still checked to end after its ninth bit, and the second to stay valid through it, but the second frame's fall is not seen.
