@@ -27,7 +27,47 @@ Every block is built from the kit's devices (sg13_lv MOS, cap_cmim, rppd, rhigh 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the clean-clone CI runs of commits f347ebd and d445680 (start-up and test mode from the latter) (`bash .ci/run`, 2026-12-25). Every bench of `signoff/berg_tank.toml` simulates the whole circuit, or the block named, with the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Lowest frequency reached | at most 2360 MHz | 2256.2 MHz | ff_hot | met, tank extracted |
+| Highest frequency reached | at least 2523.5 MHz | 2740.9 MHz | ss_hot | met, tank extracted |
+| Uncovered part of 2360 to 2523.5 MHz | 0 MHz | 0 MHz | every corner | met, tank extracted |
+| Tank amplitude, least | at least 0.35 V | 0.400 V | ss_hot | met, tank extracted |
+| Tank amplitude, greatest | at most 0.9 V | 0.867 V | ff_cold | met, tank extracted |
+| Tank amplitude, 10 mismatch samples | 0.35 to 0.9 V | 0.664 to 0.704 V | tt | met, tank extracted |
+| Start-up to 90% of settled amplitude | at most 150 ns | 46.2 ns | ss_hot | met, tank extracted |
+| Supply pushing, worst local slope, 1.08 to 1.32 V | at most 120 MHz/V | 79.3 MHz/V | tt | met, tank extracted |
+| Test-mode count error, counter in d_cosim | at most 1 count | 0.52 | ss_cold | met, tank extracted |
+| Total power, code 7 | at most 10.5 mW | 8.89 mW | tt | met, tank extracted |
+| Tank frequency over DIV frequency | 15.99 to 16.01 | 16.000 | every corner | met, tank extracted |
+| Model agreement, counter bench and reset, flow | | | | not built yet |
+| Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | | | not built yet |
+
+Own rows met in the same runs: the dead tank (count 0, PASS 0, every corner), the stale test after a good one (count 0, PASS 0), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the DIV duty cycle (49.3 to 49.8%), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), VB 50 ns after the first enable (-8.3 to +3.7 mV), the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The crossings (`signoff/crossings.toml`) met their band edges and divide ratio. Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), the varactor gates 50 ns after enable (up to +56.5 mV at ss_cold against 10 mV) and VB after a second enable at ff_cold (-12.3 mV). The notes in `doc/` give their causes and the attempts made.
+
+The CI check of f347ebd took 34 min 16 s on 8 cores; its berg_tank configuration ran 30 minutes of simulation. Run times of each bench on one core, from the CI run of d445680 (runs, their sum and the longest, in minutes, with eight runs sharing the cores, so a run alone is faster):
+
+| Bench | Runs | Sum (min) | Longest (min) |
+|---|---|---|---|
+| band | 5 | 71.2 | 15.4 (ff_cold) |
+| testmode | 2 | 25.3 | 13.3 (ss_cold) |
+| startup | 5 | 31.8 | 7.0 (ss_cold) |
+| varactor | 5 | 24.0 | 5.0 (ff_cold) |
+| pushing | 1 | 4.7 | 4.7 (tt) |
+| enable | 5 | 14.8 | 3.2 (ss_cold) |
+| main | 6 | 8.7 | 2.0 (ss_cold) |
+| amplitude | 10 | 13.2 | 1.5 (tt_sample_6) |
+| deadtank | 5 | 5.8 | 1.3 (ss_cold) |
+| power | 1 | 1.2 | 1.2 (tt) |
+| edges | 4 | 2.9 | 1.0 (ff_hot_low_supply) |
+| ampout | 5 | 2.3 | 0.5 (ff_cold) |
+| divdead | 15 | 5.9 | 0.4 (tt) |
+| headroom | 1 | 0.0 | 0.0 (ss_cold) |
+| tank_cap | 4 | 0.1 | 0.0 (ff_hot) |
+| inductor | 5 | 0.0 | 0.0 (ss_cold) |
+
 
 ## Commands
 
