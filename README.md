@@ -47,7 +47,7 @@ Figures from the clean-clone CI runs of commits f347ebd and d445680 (start-up an
 
 Own rows met in the same runs: the dead tank (count 0, PASS 0, every corner), the stale test after a good one (count 0, PASS 0), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the DIV duty cycle (49.3 to 49.8%), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), VB 50 ns after the first enable (-8.3 to +3.7 mV), the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The crossings (`signoff/crossings.toml`) met their band edges and divide ratio. Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), the varactor gates 50 ns after enable (up to +56.5 mV at ss_cold against 10 mV) and VB after a second enable at ff_cold (-12.3 mV). The notes in `doc/` give their causes and the attempts made.
 
-The CI check of f347ebd took 34 min 16 s on 8 cores; its berg_tank configuration ran 30 minutes of simulation. Run times of each bench on one core, from the CI run of d445680 (runs, their sum and the longest, in minutes, with eight runs sharing the cores, so a run alone is faster):
+The CI check of d445680 passed (berg_tank SIGNOFF OPEN with every miss listed, bt_tank and crossings SIGNOFF PASS) in 31 min 06 s on 8 cores, against an aim of 30; the band bench's five runs and the two test-mode runs set it. Run times of each bench on one core, from the CI run of d445680 (runs, their sum and the longest, in minutes, with eight runs sharing the cores, so a run alone is faster):
 
 | Bench | Runs | Sum (min) | Longest (min) |
 |---|---|---|---|
