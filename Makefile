@@ -7,7 +7,7 @@ RTL := rtl/bt_counter.sv rtl/bt_counter_cosim.sv
 TANK_NETLIST := build/tank/bt_tank.spice
 TANK_SCHEMATIC := circuits/bt_tank.spice circuits/bt_core.spice circuits/bt_bank.spice circuits/bt_varactor.spice
 
-.PHONY: all cosim layout extract main test tests signoff crossings crossing-runs enable-drift clean
+.PHONY: all cosim layout extract main test tests signoff crossings crossing-runs enable-drift kvco clean
 
 all: main
 
@@ -92,6 +92,14 @@ enable-drift: $(COSIM) $(TANK_NETLIST)
 		grep -q "enable_drift_pct=" build/enable-drift-$$corner.log || { echo "no drift figures at $$corner"; status=1; }; \
 	done; \
 	exit $$status
+
+# outside CI: Kvco at DC and 30 ns after a 0.1 V VCTRL step at tt, recorded in doc/kvco.md
+kvco: $(COSIM) $(TANK_NETLIST)
+	@mkdir -p build
+	signoff sim sweeps/datasheet.toml kvco --corner tt --out build/signoff/kvco > build/kvco.log 2>&1 \
+		|| { cat build/kvco.log; exit 1; }
+	@grep "^kvco tt" build/kvco.log
+	@grep -q "kvco_fast_share=" build/kvco.log || { echo "no Kvco figures"; exit 1; }
 
 clean:
 	rm -rf build
