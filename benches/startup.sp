@@ -75,6 +75,9 @@ foreach k 1 -1
   save v(xdut.tp) v(xdut.tn)
   tran 5p 200n 0 5p
   let vd = v(xdut.tp)-v(xdut.tn)
+  if $k = 1
+    wrdata startup_wave.txt vd
+  end
 
   * 90% of the settled amplitude
   meas tran t_up when vd=$threshold_text rise=1
