@@ -93,5 +93,10 @@ enable-drift: $(COSIM) $(TANK_NETLIST)
 	done; \
 	exit $$status
 
+# counter through the kit's stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl
+
 clean:
 	rm -rf build
