@@ -44,8 +44,8 @@ file delete -force $work
 file mkdir $work
 file copy $root/flow/config.mk $root/flow/bt_counter.sdc $root/rtl/bt_counter.sv $work
 
-# The platform's tracks miss the cells' 0.48 x 0.42 um grid, and routing a
-# third of the time faster needs both on the grid and less layer derating.
+# The platform's tracks miss the cells' 0.48 x 0.42 um grid, so they are laid on
+# it here, and the global router derates each layer by 0.3.
 set tracks ""
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     append tracks "make_tracks $layer -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42\n"
