@@ -7,7 +7,7 @@ RTL := rtl/bt_counter.sv rtl/bt_counter_cosim.sv
 TANK_NETLIST := build/tank/bt_tank.spice
 TANK_SCHEMATIC := circuits/bt_tank.spice circuits/bt_core.spice circuits/bt_bank.spice circuits/bt_varactor.spice
 
-.PHONY: all cosim layout extract main test tests signoff crossings crossing-runs enable-drift kvco clean
+.PHONY: all cosim layout extract main test tests signoff crossings crossing-runs enable-drift kvco flow plots clean
 
 all: main
 
@@ -100,6 +100,10 @@ kvco: $(COSIM) $(TANK_NETLIST)
 		|| { cat build/kvco.log; exit 1; }
 	@grep "^kvco tt" build/kvco.log
 	@grep -q "kvco_fast_share=" build/kvco.log || { echo "no Kvco figures"; exit 1; }
+
+# counter through the kit's stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	tclsh flow/flow.tcl
 
 clean:
 	rm -rf build
