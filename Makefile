@@ -105,5 +105,11 @@ kvco: $(COSIM) $(TANK_NETLIST)
 flow:
 	tclsh flow/flow.tcl
 
+# datasheet plots from one run of berg_tank: make plots PLOT_NAME="CI run of commit ..."
+PLOT_RUN ?= build/signoff/berg_tank
+plots: layout
+	@test -n "$(PLOT_NAME)" || { echo "PLOT_NAME must name the run"; exit 1; }
+	tclsh scripts/plots.tcl $(PLOT_RUN) "$(PLOT_NAME)" build/layout/bt_tank.gds doc/plots
+
 clean:
 	rm -rf build
