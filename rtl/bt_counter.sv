@@ -37,9 +37,18 @@ module bt_counter (
   logic [7:0] count;
   logic       overflow;
 
-  always_ff @(posedge refclk or negedge rst_n)
-    if (!rst_n) test_sync <= '0;
-    else        test_sync <= {test_sync[0], test};
+  // TEST SYNCHRONISER
+  // TEST low clears both flops at once and only their release is
+  // synchronised. A TEST low pulse shorter than a REFCLK period still drops
+  // DIVG edges in the clock gate, so it must abort the test, not slip past
+  // the two flops unseen.
+  logic test_clear_n;
+
+  assign test_clear_n = rst_n & test;
+
+  always_ff @(posedge refclk or negedge test_clear_n)
+    if (!test_clear_n) test_sync <= '0;
+    else               test_sync <= {test_sync[0], 1'b1};
 
   assign pass = (lo <= count_hold) && (count_hold <= hi) && !overflow_hold;
 
@@ -86,9 +95,9 @@ module bt_counter (
 
   // DIV clock may be dead during a test, so it cannot clear its own count.
   // The REFCLK flop test_sync[1] resets the whole DIV domain asynchronously
-  // while TEST is low or being synchronised, and releases it one REFCLK
-  // cycle before the window opens. Release is safe because window_sync
-  // still holds zero then, so no counter flop has a changing input.
+  // from the moment TEST falls until TEST has been synchronised, and releases
+  // it one REFCLK cycle before the window opens. Release is safe because
+  // window_sync still holds zero then, so no counter flop has a changing input.
   assign div_rst_n = test_sync[1];
 
   always_ff @(posedge div_clk or negedge div_rst_n)
