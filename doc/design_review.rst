@@ -70,8 +70,8 @@ a fix is not built yet, or a row still misses, the case stands in
      - Holding offset on the divider clock inputs, saturating count with a
        sticky fail, window opened after TEST is synchronised, frame aborted
        when TEST falls.
-     - ``deadtank`` bench at every corner; overflow and abort cases wait for
-       the counter bench (pending)
+     - ``deadtank`` bench at every corner; ``counter`` bench (overflow with a
+       sticky fail, TEST falling mid-window), row ``counter_bench``
    * - R8
      - A latch clock biased below the data common mode leaves its tail
        without headroom at ss_cold, and the latch swing collapses.
@@ -84,7 +84,8 @@ a fix is not built yet, or a row still misses, the case stands in
      - medium (stretch)
      - VB filtered below 100 kHz, gate resistors of 200 kOhm or more, Kvco
        times the gate noise added to the estimate.
-     - phase-noise bench (pending)
+     - ``phasenoise`` bench at tt (stretch row ``phase_noise``), which
+       prints the tank and the gate terms apart
    * - R10
      - The second divider is AC-coupled too. With a dead tank its clock pair
        sits at equal bias, it rings near its output frequency and the
@@ -185,8 +186,11 @@ a fix is not built yet, or a row still misses, the case stands in
    * - lesser
      - A TEST low pulse shorter than a REFCLK period can frame a wrong count.
      - medium
-     - Counter case for the pulse.
-     - counter bench, not built yet (pending)
+     - TEST clears the counter's synchroniser asynchronously, so the pulse
+       aborts the test and a fresh one frames the right count
+       (``doc/counter-test-glitch.md``).
+     - ``counter`` bench, checks ``test_glitch_20ns`` and
+       ``test_glitch_2ns``, row ``counter_bench``
    * - lesser
      - Power was taken at code 4, not at the code with the most current.
      - low
@@ -213,4 +217,4 @@ a fix is not built yet, or a row still misses, the case stands in
      - Kvco above the gate-return corner is about 82% of its DC value.
      - low
      - Datasheet gives Kvco at DC and its fast part.
-     - datasheet, not built yet (pending)
+     - ``make kvco``; ``doc/kvco.md`` and the datasheet
