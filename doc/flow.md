@@ -49,6 +49,8 @@ Run of commit 57fb917 through `signoff sim signoff/berg_tank.toml flow`, NUM_COR
 | Hold slack (ns) | 0.222 | 0.084 | hold_slack_ns = 0.0840 |
 | Violations | | | violations = 0 (routing 0, antenna 0, KLayout 0) |
 
+After TEST was made to clear the counter's synchroniser asynchronously (doc/counter-test-glitch.md), the same bench on commit e09021d printed `setup_slack_ns = 3.7245`, `hold_slack_ns = 0.1245` and `violations = 0`.
+
 The worst setup path is the DIV counter's increment (count[0] to count[6]). The worst hold path is hi[7] to frame[0] at the fast corner, from its zero minimum input delay. The slow corner shows no slew, capacitance or fanout violators.
 
 The routed counter has 242 cells (38 flip-flops, 8 clock buffers and 2 clock inverters, 29 repair buffers) with 3799 um2 of cell area, 40% of the 100 x 100 um core, plus 1593 filler cells. In that run the script took 151 s on 2 cores: 38 s in the flow (23 s of it detailed routing), about 10 s in each timing session and 84 s in the KLayout DRC.
