@@ -19,7 +19,12 @@ set params [file normalize $params]
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set overflow_params tests/cases/bt_vco_overflow.params
-set work build/counter_bench
+# signoff gives each run a folder of its own
+if {[info exists env(SIGNOFF_DIR)]} {
+    set work [file join $env(SIGNOFF_DIR) counter]
+} else {
+    set work build/counter_bench
+}
 
 foreach file [list $params $overflow_params] {
     if {![file readable $file]} { fail "cannot read parameter file $file" }
