@@ -219,6 +219,11 @@ set off_text [string trim [read_file [file join $folder model_off.txt]]]
 if {![regexp {^off (\S+)$} $off_text -> off_current] || ![finite_number $off_current]} {
     fail "cannot parse the disabled current \"$off_text\""
 }
+# A disabled block may read a few pA below zero from solver noise alone.
+if {$off_current < -1e-9} {
+    fail "the disabled block returns [expr {-$off_current}] A into VDD"
+}
+set off_current [expr {max(0.0, $off_current)}]
 
 # FIT
 if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} commit]} {
@@ -228,7 +233,7 @@ if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} commit]} {
 }
 set params [file join $folder bt_vco.params]
 set fit_command [list [info nameofexecutable] [file join $root scripts model_fit.tcl] $runs_path $params \
-    -off-current [expr {max(0.0, $off_current)}] -run "model bench, corner $corner, commit $commit"]
+    -off-current $off_current -run "model bench, corner $corner, commit $commit"]
 if {[catch {exec {*}$fit_command 2>@1} fit_output]} {
     fail "fit failed: $fit_output"
 }
