@@ -1,0 +1,89 @@
+# Real-number model of the VCO
+
+`model/bt_vco.sv` models the VCO with its divide-by-16 and test clock gate for Icarus (`-g2012`). The tank frequency follows the inductor and a tuned capacitance:
+
+f = 1 / (2 pi sqrt(L C)), with C = c_fixed + code c_unit + c_var tanh((VCTRL - v_centre) / v_width)
+
+The bank code is B2..B0 as an integer. Amplitude, start-up delay and supply current are a base value at code 0 plus a step per code. DIV toggles every 8 tank periods once the start-up delay after EN has passed, and DIVG is DIV through a latch that is open while DIV is low, as in the kit's clock gate. The model reads its 13 parameters from a file of `name value` lines (`model/bt_vco_tt.params` by default, or `+bt_vco_params=FILE`).
+
+| Parameter | Unit | Meaning |
+|---|---|---|
+| l_tank | H | tank inductance, held at 2 nH |
+| c_fixed | F | capacitance at code 0 without the varactor term |
+| c_unit | F | capacitance of one bank step |
+| c_var, v_centre, v_width | F, V, V | varactor tanh |
+| amp_base, amp_step | V | differential peak amplitude |
+| t_start_base, t_start_step | ns | 1 mV start to 90% of the amplitude |
+| i_base, i_step | A | VDD pin current, enabled |
+| i_off | A | VDD pin current with EN low |
+
+## Fit
+
+`scripts/model_fit.tcl` takes a table of transistor runs, one line a run with a header line `# code vctrl freq_mhz amp_v idd_ma start_ns`, and writes the parameter file:
+
+```
+tclsh scripts/model_fit.tcl TABLE PARAMS -off-current AMPS [-run TEXT]
+```
+
+Only codes 0 and 7 are fitted, each at five controls or more with one of them at 0.6 V. Rows of codes 1 to 6 are read and checked, then ignored, because the model must predict those codes. The five capacitance parameters are fitted together by least squares on the relative capacitance error, which is twice the relative frequency error. The start is the best point of a grid over the centre and width, with the three linear parameters solved exactly at each point, and Levenberg-Marquardt then refines all five.
+
+L is held at 2 nH. The fit only sees the product L C, so a different L would scale every capacitance by the same factor and give the same frequencies.
+
+Amplitude, current and start-up time are taken at 0.6 V: the base is the code 0 value and the step is a seventh of the difference to code 7. The current with EN low is passed in on the command line.
+
+The script exits non-zero with a message and writes no file for a missing table, a header or line it cannot parse, a value that is not a finite number, a dead row (zero frequency or amplitude), a duplicated control, fewer than five controls at code 0 or 7, no row at 0.6 V, or a fit that does not converge. A straight C-V line is such a fit, because its tanh width grows without bound.
+
+Five controls are needed because three leave the tanh underdetermined. `tests/cases/model_tanh_steep.txt` and `model_tanh_broad.txt` are two curves through the same points at 0.2, 0.6 and 1.0 V whose Kvco at 0.6 V differs by a factor of 2 (-615 and -307 MHz/V at code 0), and `tests/test_model_fit.tcl` checks that the fit recovers each within 0.5%. It also checks the row order, the codes that are ignored and every failure above.
+
+## Bench
+
+The `model` bench of `signoff/berg_tank.toml` runs `scripts/model_bench.tcl` once a corner. It writes `model_bench.sp` into the run folder, which includes the corner's header, the bench's cells (the extracted tank and the other blocks' schematics) and `circuits/bt_vco.spice`. The circuit, loads and method are those of the band bench, so that the model predicts what the band bench reads:
+
+- operating point, then a 1 mV differential start about its common mode
+- 40 ns transient at a 5 ps ceiling (gear)
+- amplitude as half the peak-to-peak differential voltage from 28 to 40 ns
+- frequency from 20 rising zero crossings after 28 ns
+
+Each run also gives the mean VDD pin current from 28 to 40 ns (a zero-volt source in the supply line, IREF excluded) and the start-up time, from the 1 mV start to the first crossing of 90% of the window's amplitude. The runs are codes 0 and 7 at 0.2, 0.4, 0.6, 0.8 and 1.0 V, codes 1 to 6 at 0.6 V and code 3 at 0.4 V, 17 in all, plus a 5 ns run with EN low for i_off, in one ngspice process.
+
+The bench then fits, compiles `benches/model_tb.sv` with the model in Icarus, and reads the model's DIV period (20 periods after two skipped) at all eight codes at 0.6 V and at codes 0, 3 and 7 at 0.4 V. The model's frequency is 16 over that period, so the divider is part of what is compared. Any failed simulation, fit or Icarus run, a dead tank, or a line that cannot be parsed stops the bench with no figure.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| freq_error_pct | worst magnitude of the model's frequency error over the eight codes at 0.6 V | model_agreement, at most 1% |
+| freq_error_04_pct | worst magnitude over codes 0, 3 and 7 at 0.4 V | model_error_04, at most 1% |
+| fit_error_max_pct | worst frequency error of the fit at its own 10 points | none |
+
+Per-point figures (`f_transistor_code3_v06_mhz`, `f_model_code3_v06_mhz`, `error_code3_v06_pct` and so on) are printed for the record.
+
+## Results
+
+At tt (`signoff sim signoff/berg_tank.toml model --corner tt --out build/signoff/model_tt`, commit 7cf76a6), transistors with the extracted tank, the model in Icarus:
+
+| Code | VCTRL (V) | Transistors (MHz) | Model (MHz) | Error (%) |
+|---|---|---|---|---|
+| 0 | 0.6 | 2681.67 | 2681.24 | -0.016 |
+| 1 | 0.6 | 2600.67 | 2600.36 | -0.012 |
+| 2 | 0.6 | 2526.49 | 2526.38 | -0.004 |
+| 3 | 0.6 | 2458.30 | 2458.37 | +0.003 |
+| 4 | 0.6 | 2395.18 | 2395.58 | +0.017 |
+| 5 | 0.6 | 2337.30 | 2337.36 | +0.003 |
+| 6 | 0.6 | 2283.37 | 2283.20 | -0.008 |
+| 7 | 0.6 | 2232.98 | 2232.63 | -0.016 |
+| 0 | 0.4 | 2745.80 | 2746.29 | +0.018 |
+| 3 | 0.4 | 2507.65 | 2508.22 | +0.023 |
+| 7 | 0.4 | 2269.92 | 2269.77 | -0.007 |
+
+freq_error_pct is 0.017% and freq_error_04_pct 0.023%, and the fit's worst error at its own points is 0.045%. The fitted tank is c_fixed 1.715 pF, c_unit 0.1113 pF and a tanh of 0.0987 pF centred at 0.486 V with a width of 0.224 V, which gives a Kvco at 0.6 V of -262 MHz/V at code 0 and -151 MHz/V at code 7. The amplitude is 0.678 V at code 0 and 0.690 V at code 7, the VDD pin current 6.35 and 7.28 mA, the start-up time 3.5 and 4.2 ns, and the current with EN low 4.4 uA. The run took 9.2 min on one core. `model/bt_vco_tt.params` is the parameter file of this run.
+
+## Limits of the model
+
+- The start-up delay is taken from a 1 mV start with the bias settled at its operating point. From EN, with the bias coming up, start-up is slower (the startup bench's figure), so the model's DIV starts early after EN.
+- The frequency is what the band bench reads in its 28 to 40 ns window, so the model carries that bench's reading: gear at 5 ps reads slightly low, and the varactor gates are still relaxing in that window.
+- Amplitude, current and start-up time are straight lines in the code through codes 0 and 7 at 0.6 V. The control's effect on them is not modelled.
+
+## Planted fault
+
+`tests/faults/bank_unit_bit_slip.patch` switches the last B2 unit from the B1 line, in `circuits/bt_bank.spice` and `layout/bt_tank.tcl` alike. B2 then switches three units and B1 three, while codes 0 and 7 keep their capacitance, so the fit is unchanged and codes 2 to 5 move by one unit. The fault's first form changed the layout alone, and `make extract` then refused it at LVS, so the row was never reached. With both views changed LVS matches and the fault reaches the model rows.
+
+In a scratch copy with the patch applied (`make extract`, then `signoff sim signoff/berg_tank.toml model --corner tt`, at commit 986f6fe with the fault's current patch), freq_error_pct was 2.61% and freq_error_04_pct 2.55%. Codes 2 to 5 at 0.6 V were off by 2.3 to 2.6%, and codes 0, 1, 6 and 7 stayed within 0.02%.
