@@ -119,6 +119,21 @@ set steep_checks {
 }
 set steep_ok [lmap {name expected tolerance} $steep_checks {string cat $name " ok"}]
 
+test model-fit-1.0 {case files hold the two curves, with equal rows at 0.2, 0.6 and 1.0 V} -body {
+    set verdicts {}
+    foreach {name c_var v_width} {model_tanh_steep.txt 0.12e-12 0.15 model_tanh_broad.txt 0.15162005964e-12 0.379050149099} {
+        set curve [dict create l_tank 2e-9 c_fixed 1.75e-12 c_unit 0.111e-12 c_var $c_var v_centre 0.6 v_width $v_width]
+        set worst 0.0
+        foreach row [case_rows $name] {
+            lassign $row code control frequency
+            set worst [expr {max($worst, abs([frequency $curve $code $control] / ($frequency * 1e6) - 1.0))}]
+        }
+        lappend verdicts [expr {$worst < 1e-9}]
+    }
+    set shared [lmap row [lsearch -all -inline -regexp [case_rows model_tanh_steep.txt] {^\d (0\.2|0\.6|1\.0) }] {lrange $row 0 2}]
+    lappend verdicts [expr {$shared eq [lmap row [lsearch -all -inline -regexp [case_rows model_tanh_broad.txt] {^\d (0\.2|0\.6|1\.0) }] {lrange $row 0 2}]}]
+} -result {1 1 1}
+
 test model-fit-1.1 {steep tanh recovered, base and step from the 0.6 V rows} -body {
     compare [parameters [file join $cases model_tanh_steep.txt]] $steep_checks
 } -result $steep_ok
