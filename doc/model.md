@@ -76,15 +76,17 @@ At tt (`signoff sim signoff/berg_tank.toml model --corner tt --out build/signoff
 
 freq_error_pct is 0.017% and freq_error_04_pct 0.023%, and the fit's worst error at its own points is 0.045%. The fitted tank is c_fixed 1.715 pF, c_unit 0.1113 pF and a tanh of 0.0987 pF centred at 0.486 V with a width of 0.224 V, which gives a Kvco at 0.6 V of -262 MHz/V at code 0 and -151 MHz/V at code 7. The amplitude is 0.678 V at code 0 and 0.690 V at code 7, the VDD pin current 6.35 and 7.28 mA, the start-up time 3.5 and 4.2 ns, and the current with EN low 4.4 uA. The run took 9.2 min on one core. `model/bt_vco_tt.params` is the parameter file of this run.
 
-At the two other corners run so far (`signoff sim signoff/berg_tank.toml model --corner CORNER --out build/signoff/model_CORNER`, commit b1ed9db, one at a time):
+Every corner of the rows has been run, one bench at one corner (`signoff sim signoff/berg_tank.toml model --corner CORNER --out build/signoff/model_CORNER`). tt is the run above, ss_cold and ff_hot ran alone at commit b1ed9db, and ss_hot and ff_cold ran side by side at commit 8c253f3.
 
 | Corner | freq_error_pct | freq_error_04_pct | fit_error_max_pct | Worst point | Run time (min) |
 |---|---|---|---|---|---|
 | tt | 0.017 | 0.023 | 0.045 | code 3 at 0.4 V | 9.2 |
 | ss_cold | 0.091 | 0.078 | 0.087 | code 1 at 0.6 V | 10.1 |
 | ff_hot | 0.052 | 0.028 | 0.039 | code 4 at 0.6 V | 8.7 |
+| ss_hot | 0.112 | 0.046 | 0.120 | code 7 at 0.6 V | 8.3 |
+| ff_cold | 0.057 | 0.083 | 0.059 | code 3 at 0.4 V | 10.4 |
 
-ss_hot and ff_cold have not been run with this bench yet.
+Both rows hold at every corner with a margin of about nine times. The fit's own error at codes 0 and 7 is of the same size as the error at the predicted codes, so the tanh shape, not the bank's linearity, sets the agreement.
 
 ## Limits of the model
 
