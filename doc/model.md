@@ -98,4 +98,4 @@ Both rows hold at every corner with a margin of about nine times. The fit's own 
 
 `tests/faults/bank_unit_bit_slip.patch` switches the last B2 unit from the B1 line, in `circuits/bt_bank.spice` and `layout/bt_tank.tcl` alike. B2 then switches three units and B1 three, while codes 0 and 7 keep their capacitance, so the fit is unchanged and codes 2 to 5 move by one unit. The fault's first form changed the layout alone, and `make extract` then refused it at LVS, so the row was never reached. With both views changed LVS matches and the fault reaches the model rows.
 
-In a scratch copy with the patch applied (`make extract`, then `signoff sim signoff/berg_tank.toml model --corner tt`, at commit 986f6fe with the fault's current patch), freq_error_pct was 2.61% and freq_error_04_pct 2.55%. Codes 2 to 5 at 0.6 V were off by 2.3 to 2.6%, and codes 0, 1, 6 and 7 stayed within 0.02%.
+In a scratch copy of commit 6789c07 with the patch applied (`patch -p1 --batch --forward`, `make extract`, then `signoff sim signoff/berg_tank.toml model --corner tt`), freq_error_pct was 2.61% and freq_error_04_pct 2.55%. Codes 2 to 5 at 0.6 V were off by 2.3 to 2.6%, and codes 0, 1, 6 and 7 stayed within 0.02%.
