@@ -25,7 +25,7 @@ module bt_vco #(
   real v_width;      // V
   real amp_base;     // V at code 0
   real amp_step;     // V per code step
-  real t_start_base; // ns, 1 mV start to 90% amplitude at code 0, bias settled
+  real t_start_base; // ns, EN to 90% amplitude at code 0
   real t_start_step; // ns per code step
   real i_base;       // A at code 0
   real i_step;       // A per code step

@@ -53,7 +53,7 @@ set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @VCO@ [file join 
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@VCO@"
-.param code=0 vc=0.6 icm=0.6 en_on=1
+.param code=0 vc=0.6 icm=0.6 en_on=1 en_start=1
 
 * SUPPLY AND REFERENCE
 * vsense carries the VDD pin current alone, IREF is drawn beside it
@@ -64,7 +64,8 @@ iref vdd iref 100u
 rref vdd iref 1meg
 
 * CONTROLS
-ven en_drive 0 {vdd*en_on}
+* en_start = 0 holds EN low until 1 ns, as in the startup bench
+ven en_drive 0 pwl(0 {vdd*en_on*en_start} 1n {vdd*en_on*en_start} 1.1n {vdd*en_on})
 ren en_drive en 50
 vtest test_drive 0 0
 rtest test_drive test 50
@@ -123,23 +124,52 @@ if amp > @DEAD@
   let idd_ma = idd*1e3
   let threshold = 0.9*amp
   set threshold_text = "$&threshold"
-  meas tran t_up when vd=$threshold_text rise=1
-  meas tran t_down when vd=-$threshold_text fall=1
-  if t_down lt t_up
-    let start_ns = t_down*1e9
-  else
-    let start_ns = t_up*1e9
-  end
 else
   let amp = 0
+  set threshold_text = "0"
 end
-echo "@CODE@ @CONTROL@ $&fmhz $&amp $&idd_ma $&start_ns" >> model_runs.txt
+set row_text = "@CODE@ @CONTROL@ $&fmhz $&amp $&idd_ma"
 destroy all
+@START@
+echo "$row_text $start_text" >> model_runs.txt
+}
+
+# Start-up from EN, only where the fit reads it: EN rises at 1 ns from an
+# operating point with EN low, and the 1 mV start grows to 90% of the settled
+# amplitude of the run above.
+set start_block {
+alterparam en_start = 0
+reset
+save v(xdut.tp) v(xdut.tn)
+op
+let cm = (v(xdut.tp)+v(xdut.tn))/2
+set cmv = "$&cm"
+alterparam icm = $cmv
+reset
+save v(xdut.tp) v(xdut.tn)
+tran 5p 70n 0 5p
+let vd = v(xdut.tp)-v(xdut.tn)
+meas tran t_up when vd=$threshold_text rise=1
+meas tran t_down when vd=-$threshold_text fall=1
+if t_down lt t_up
+  let start_ns = (t_down-1n)*1e9
+else
+  let start_ns = (t_up-1n)*1e9
+end
+set start_text = "$&start_ns"
+destroy all
+alterparam en_start = 1
 }
 
 foreach run [concat $fit_runs $check_runs] {
     lassign $run code control
-    append deck [string map [list @CODE@ $code @CONTROL@ $control @DEAD@ $dead_amplitude] $run_block]
+    if {$code in {0 7} && $control == 0.6} {
+        set start $start_block
+    } else {
+        set start {set start_text = "-"}
+    }
+    append deck [string map [list @START@ $start] \
+        [string map [list @CODE@ $code @CONTROL@ $control @DEAD@ $dead_amplitude] $run_block]]
 }
 
 # EN low: the current of the disabled block, from a short transient
@@ -190,12 +220,16 @@ foreach line [lrange $lines 1 end] {
     if {[llength $fields] != 6} {
         fail "$runs_path: cannot parse \"$line\""
     }
-    foreach field $fields {
+    foreach field [lrange $fields 0 4] {
         if {![finite_number $field]} {
             fail "$runs_path: \"$field\" is not a finite number in \"$line\""
         }
     }
-    lassign $fields code control frequency amplitude
+    lassign $fields code control frequency amplitude current start
+    set enable_run [expr {$code in {0 7} && $control == 0.6}]
+    if {$enable_run ? ![finite_number $start] || $start <= 0 : $start ne "-"} {
+        fail "$runs_path: start-up \"$start\" in \"$line\""
+    }
     set key [list $code [format %.1f $control]]
     if {[info exists transistor($key)]} {
         fail "$runs_path: code $code at $control V appears twice"
@@ -204,6 +238,9 @@ foreach line [lrange $lines 1 end] {
         fail "the tank did not oscillate at code $code, vctrl $control V (amplitude $amplitude V)"
     }
     set transistor($key) $frequency
+    if {$enable_run} {
+        set start_time($code) $start
+    }
 }
 foreach run [concat $fit_runs $check_runs] {
     lassign $run code control
@@ -295,6 +332,8 @@ foreach point $compared {
 puts [format "freq_error_pct = %.6g" $worst(0.6)]
 puts [format "freq_error_04_pct = %.6g" $worst(0.4)]
 puts [format "fit_error_max_pct = %.6g" $fit(fit_error_max_pct)]
+puts [format "start_code0_ns = %.6g" $start_time(0)]
+puts [format "start_code7_ns = %.6g" $start_time(7)]
 foreach {name value} $records {
     puts [format "%s = %.8g" $name $value]
 }

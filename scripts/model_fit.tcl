@@ -60,17 +60,21 @@ foreach line [split $text \n] {
     if {[llength $fields] != [llength $header_columns]} {
         fail "line $line_number: expected [join $header_columns {, }], got \"$line\""
     }
-    foreach field $fields {
+    # A start-up time of "-" was not measured in that run.
+    foreach field [lrange $fields 0 end-1] {
         if {![finite_number $field]} {
             fail "line $line_number: \"$field\" is not a finite number"
         }
+    }
+    if {[lindex $fields end] ne "-" && ![finite_number [lindex $fields end]]} {
+        fail "line $line_number: \"[lindex $fields end]\" is not a finite number"
     }
     lassign $fields code control frequency amplitude current start
     if {![string is integer -strict $code] || $code < 0 || $code > 7} {
         fail "line $line_number: code $code is outside 0 to 7"
     }
     foreach {name value} [list frequency $frequency amplitude $amplitude current $current start-up $start] {
-        if {$value <= 0} {
+        if {$value ne "-" && $value <= 0} {
             fail "line $line_number: $name $value is not positive, so the tank did not run"
         }
     }
@@ -87,7 +91,7 @@ foreach line [split $text \n] {
         }
     }
     set rows([list $code [expr {double($control)}]]) \
-        [lmap value [list $frequency $amplitude $current $start] {expr {double($value)}}]
+        [lmap value [list $frequency $amplitude $current $start] {expr {$value eq "-" ? "-" : double($value)}}]
 }
 if {!$header_seen} {
     fail "$table_path holds no header and no rows"
@@ -327,6 +331,9 @@ foreach point $points {
 # BASE AND STEP PER CODE
 lassign $at_fit_control(0) f0 amp0 current0 start0
 lassign $at_fit_control(7) f7 amp7 current7 start7
+if {$start0 eq "-" || $start7 eq "-"} {
+    fail "no start-up time at codes 0 and 7 at the fit control"
+}
 
 # PARAMETER FILE
 set run [dict get $options -run]
