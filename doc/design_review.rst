@@ -144,7 +144,9 @@ a fix is not built yet, or a row still misses, the case stands in
      - A tanh capacitance fitted at three controls is underdetermined.
      - medium
      - Fit from five controls at codes 0 and 7.
-     - model bench, not built yet (pending)
+     - ``model`` bench at every corner, rows ``model_agreement`` (0.6 V) and
+       ``model_error_04`` (0.4 V); ``tests/test_model_fit.tcl`` recovers two
+       curves through the same three points whose Kvco differs by 2x
    * - R17
      - Extraction adds tank capacitance and lowers both amplitude extremes.
      - medium
