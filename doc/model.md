@@ -13,7 +13,7 @@ The bank code is B2..B0 as an integer. Amplitude, start-up delay and supply curr
 | c_unit | F | capacitance of one bank step |
 | c_var, v_centre, v_width | F, V, V | varactor tanh |
 | amp_base, amp_step | V | differential peak amplitude |
-| t_start_base, t_start_step | ns | 1 mV start to 90% of the amplitude |
+| t_start_base, t_start_step | ns | EN to 90% of the amplitude, from a 1 mV start |
 | i_base, i_step | A | VDD pin current, enabled |
 | i_off | A | VDD pin current with EN low |
 
@@ -44,7 +44,7 @@ The `model` bench of `signoff/berg_tank.toml` runs `scripts/model_bench.tcl` onc
 - amplitude as half the peak-to-peak differential voltage from 28 to 40 ns
 - frequency from 20 rising zero crossings after 28 ns
 
-Each run also gives the mean VDD pin current from 28 to 40 ns (a zero-volt source in the supply line, IREF excluded) and the start-up time, from the 1 mV start to the first crossing of 90% of the window's amplitude. The runs are codes 0 and 7 at 0.2, 0.4, 0.6, 0.8 and 1.0 V, codes 1 to 6 at 0.6 V and code 3 at 0.4 V, 17 in all, plus a 5 ns run with EN low for i_off, in one ngspice process.
+Each run also gives the mean VDD pin current from 28 to 40 ns (a zero-volt source in the supply line, IREF excluded). The runs are codes 0 and 7 at 0.2, 0.4, 0.6, 0.8 and 1.0 V, codes 1 to 6 at 0.6 V and code 3 at 0.4 V, 17 in all. Codes 0 and 7 at 0.6 V each get a second, 70 ns run from an operating point with EN low, as in the startup bench: EN rises at 1 ns and the start-up time runs to the first crossing of 90% of the settled run's amplitude. The table's start-up column holds "-" for the other runs. A 5 ns run with EN low gives i_off. All run in one ngspice process.
 
 The bench then fits, compiles `benches/model_tb.sv` with the model in Icarus, and reads the model's DIV period (20 periods after two skipped) at all eight codes at 0.6 V and at codes 0, 3 and 7 at 0.4 V. The model's frequency is 16 over that period, so the divider is part of what is compared. Any failed simulation, fit or Icarus run, a dead tank, or a line that cannot be parsed stops the bench with no figure.
 
@@ -74,7 +74,9 @@ At tt (`signoff sim signoff/berg_tank.toml model --corner tt --out build/signoff
 | 3 | 0.4 | 2507.65 | 2508.22 | +0.023 |
 | 7 | 0.4 | 2269.92 | 2269.77 | -0.007 |
 
-freq_error_pct is 0.017% and freq_error_04_pct 0.023%, and the fit's worst error at its own points is 0.045%. The fitted tank is c_fixed 1.715 pF, c_unit 0.1113 pF and a tanh of 0.0987 pF centred at 0.486 V with a width of 0.224 V, which gives a Kvco at 0.6 V of -262 MHz/V at code 0 and -151 MHz/V at code 7. The amplitude is 0.678 V at code 0 and 0.690 V at code 7, the VDD pin current 6.35 and 7.28 mA, the start-up time 3.5 and 4.2 ns, and the current with EN low 4.4 uA. The run took 9.2 min on one core. `model/bt_vco_tt.params` is the parameter file of this run.
+freq_error_pct is 0.017% and freq_error_04_pct 0.023%, and the fit's worst error at its own points is 0.045%. The fitted tank is c_fixed 1.715 pF, c_unit 0.1113 pF and a tanh of 0.0987 pF centred at 0.486 V with a width of 0.224 V, which gives a Kvco at 0.6 V of -262 MHz/V at code 0 and -151 MHz/V at code 7. The amplitude is 0.678 V at code 0 and 0.690 V at code 7, the VDD pin current 6.35 and 7.28 mA, and the current with EN low 4.4 uA. The run took 9.2 min on one core.
+
+The start-up runs from EN were added after the runs above. At tt (same command, commit de5cd24) the frequency figures were unchanged and the start-up time was 34.5 ns at code 0 and 34.4 ns at code 7, close to the startup bench's figure, because the gate clamp sets it. The run took 10.9 min on one core. `model/bt_vco_tt.params` is the parameter file of that run.
 
 Every corner of the rows has been run, one bench at one corner (`signoff sim signoff/berg_tank.toml model --corner CORNER --out build/signoff/model_CORNER`). tt is the run above, ss_cold and ff_hot ran alone at commit b1ed9db, and ss_hot and ff_cold ran side by side at commit 8c253f3.
 
@@ -90,7 +92,6 @@ Both rows hold at every corner with a margin of about nine times. The fit's own 
 
 ## Limits of the model
 
-- The start-up delay is taken from a 1 mV start with the bias settled at its operating point. From EN, with the bias coming up, start-up is slower (the startup bench's figure), so the model's DIV starts early after EN.
 - The frequency is what the band bench reads in its 28 to 40 ns window, so the model carries that bench's reading: gear at 5 ps reads slightly low, and the varactor gates are still relaxing in that window.
 - Amplitude, current and start-up time are straight lines in the code through codes 0 and 7 at 0.6 V. The control's effect on them is not modelled.
 
