@@ -50,7 +50,7 @@ REFCLK is 40 MHz with ramped edges of 0.5 ns through mid-supply. DIVG comes from
 
 The reset test (`benches/counter_reset_tb.sv`) holds RST_N low with REFCLK, TEST, DIV, LO and HI all unknown, then drives them to their idle levels (low, LO 28, HI 32) and raises RST_N. From then on SOUT and SVALID are sampled at every input and output event, through idle REFCLK cycles and one whole test with DIV running, and each output that is ever X or Z is counted.
 
-Results, from `tclsh scripts/counter_bench.tcl -params build/counter/bt_vco_tt.params` at commit 485b265. `model/bt_vco_tt.params` is written by the model fit and was not in the project yet, so the run used a parameter file with typical figures (L 2 nH, 1.76 pF at code 0 and 0.6 V, 0.111 pF a code, a tanh of 0.1 pF amplitude and 0.25 V width, 0.68 V, 30 ns start-up, 6.5 mA):
+The bench was first run with a parameter file of typical figures (`-params build/counter/bt_vco_tt.params` at commit 485b265), before the model fit wrote `model/bt_vco_tt.params`. With the fitted file (`tclsh scripts/counter_bench.tcl` at commit 2c553b0, start-up 34.5 ns from EN) it gave the same result:
 
 | Run | Checks | Failed | Unknown outputs |
 |---|---|---|---|
