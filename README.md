@@ -78,9 +78,12 @@ make layout        # draws the tank cell into build/layout/ (Magic, the kit's ge
 make extract       # Magic's extraction of the tank with its fingers merged, build/tank/bt_tank.spice
 make crossings     # edges, main, start-up and varactor benches at the four crossings, outside CI
 make enable-drift  # frequency and gate drift after enable at tt and ss_cold, outside CI
+make kvco          # Kvco at DC and 30 ns after a VCTRL step at tt, outside CI
+make flow          # the counter through the kit's stock OpenROAD flow, timed at slow and fast
+make plots PLOT_NAME="..."   # the datasheet's plots from a run of berg_tank (gnuplot)
 ```
 
-`signoff` is the project's sign-off tool and must be installed (`signoff help`). It runs the benches at every corner, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make test` prints. The tools used besides it are ngspice 45 with the kit's OSDI models, Verilator (through `ngspice vlnggen`), Magic with the kit's generators, KLayout's Python module and Tcl 8.6, with the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff` is the project's sign-off tool and must be installed (`signoff help`). It runs the benches at every corner, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make test` prints. The tools used besides it are ngspice 45 with the kit's OSDI models, Verilator (through `ngspice vlnggen`), Icarus Verilog 13 (the model and the counter bench), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the counter's flow), Magic with the kit's generators, KLayout's Python module and Tcl 8.6, with the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also needs gnuplot, which CI does not use.
 
 The configurations are `signoff/berg_tank.toml` (every locked row and the project's own rows, the whole circuit with the drawn tank extracted), `signoff/bt_tank.toml` (the drawn tank alone: DRC, LVS, its capacitance rows and the planted layout fault) and `signoff/crossings.toml` (the band edges and the divide ratio at four crossing corners).
 
@@ -90,7 +93,7 @@ The configurations are `signoff/berg_tank.toml` (every locked row and the projec
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | in | 100 uA reference current sunk into the IP |
-| EN | in | enable, CMOS; low turns every tail and bias off, leaving under 1 uA to hold VB precharged |
+| EN | in | enable, CMOS; low turns every tail and bias off, leaving about 4 uA of leakage and VB precharge (4.4 uA at tt, model bench) |
 | VCTRL | in | fine tuning, 0.2 to 1.0 V |
 | B2, B1, B0 | in | bank code; 7 is the most capacitance and the most tail current |
 | LOP, LON | out | CML buffer output |
@@ -101,8 +104,8 @@ The configurations are `signoff/berg_tank.toml` (every locked row and the projec
 | LO[7:0], HI[7:0] | in | count limits |
 | SOUT, SVALID | out | serial count, MSB first, then PASS, with frame strobe |
 
-The counter (`rtl/bt_counter.sv`) is not part of the `bt_vco` subcircuit. The benches run it beside the transistors through d_cosim.
+The counter (`rtl/bt_counter.sv`) is not part of the `bt_vco` subcircuit. The benches run it beside the transistors through d_cosim. `model/bt_vco.sv` is a real-number model of `bt_vco` for Icarus, with its parameters from the model bench's fit (`doc/model.md`). The datasheet is `doc/datasheet.md`.
 
 ## Files
 
-circuits/ holds one subcircuit a cell, benches/ one ngspice deck a bench, layout/ the tank cell's Magic script and its extraction configuration, rtl/ the counter and its d_cosim wrapper, scripts/ the Tcl measurements and the finger merge, tests/ their tests, cases and the planted faults, signoff/ the configurations, the locked limits copy and the pending list, sweeps/ the crossing runs outside CI, and doc/ the design review, the layout, crossing and enable notes and the notes on design failures.
+circuits/ holds one subcircuit a cell, benches/ one ngspice deck a bench and the Icarus benches of the model and the counter, layout/ the tank cell's Magic script and its extraction configuration, rtl/ the counter and its d_cosim wrapper, model/ the real-number model and its typical parameters, flow/ the counter's OpenROAD configuration, constraints and script, scripts/ the Tcl measurements, the model fit and bench, the counter bench, the finger merge and the datasheet's table and plots, tests/ their tests, cases and the planted faults, signoff/ the configurations, the locked limits copy and the pending list, sweeps/ the runs outside CI, and doc/ the datasheet, the design review, the model, flow, layout, crossing and enable notes and the notes on design failures.
