@@ -1,12 +1,13 @@
-# usage: tclsh scripts/datasheet_table.tcl VALUES_CSV ROW...
+# usage: tclsh scripts/datasheet_table.tcl VALUES_CSV ROW=SOURCE...
 # Prints a Markdown table of each row's limit, least, typical (tt) and greatest
-# figure over the corners of one run, from signoff's spec/values.csv. Limits and
-# descriptions come from the [[spec]] entries of the project's configurations.
+# figure over the corners of one run, from signoff's spec/values.csv, with the
+# source given for it (extracted, schematic, model). Limits and descriptions
+# come from the [[spec]] entries of the project's configurations.
 
 set script_name datasheet_table.tcl
 source [file join [file dirname [info script]] measure_common.tcl]
 
-if {[llength $argv] < 2} {fail "usage: datasheet_table.tcl VALUES_CSV ROW..."}
+if {[llength $argv] < 2} {fail "usage: datasheet_table.tcl VALUES_CSV ROW=SOURCE..."}
 set rows [lassign $argv values_path]
 
 # SPEC ENTRIES
@@ -59,9 +60,10 @@ proc shown {value} {
     return [format %.5g $value]
 }
 
-puts "| Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Figures |"
-puts "|---|---|---|---|---|---|---|"
-foreach row $rows {
+puts "| Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |"
+puts "|---|---|---|---|---|---|---|---|"
+foreach entry $rows {
+    if {![regexp {^(\w+)=(.+)$} $entry -> row source]} {fail "expected ROW=SOURCE, got $entry"}
     if {![info exists spec($row,about)]} {fail "no \[\[spec\]\] entry named $row"}
     if {![info exists figures($row)]} {fail "no figure of $row in $values_path"}
     set limit {}
@@ -78,5 +80,5 @@ foreach row $rows {
         if {$where eq "tt"} {set typical [shown $value]}
     }
     set count [llength $figures($row)]
-    puts "| $spec($row,about) | [join $limit {, }] | [shown $least] ($least_at) | $typical | [shown $greatest] ($greatest_at) | $unit | $count |"
+    puts "| $spec($row,about) | [join $limit {, }] | [shown $least] ($least_at) | $typical | [shown $greatest] ($greatest_at) | $unit | $count | $source |"
 }
