@@ -107,9 +107,10 @@ flow:
 
 # datasheet plots from one run of berg_tank: make plots PLOT_NAME="CI run of commit ..."
 PLOT_RUN ?= build/signoff/berg_tank
-plots: layout
+PLOT_GDS ?= $(dir $(PLOT_RUN))../layout/bt_tank.gds
+plots:
 	@test -n "$(PLOT_NAME)" || { echo "PLOT_NAME must name the run"; exit 1; }
-	tclsh scripts/plots.tcl $(PLOT_RUN) "$(PLOT_NAME)" build/layout/bt_tank.gds doc/plots
+	tclsh scripts/plots.tcl $(PLOT_RUN) "$(PLOT_NAME)" $(PLOT_GDS) doc/plots
 
 clean:
 	rm -rf build
