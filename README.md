@@ -27,7 +27,7 @@ Every block is built from the kit's devices (sg13_lv MOS, cap_cmim, rppd, rhigh 
 
 ## Results
 
-Figures from the clean-clone CI runs of commits f347ebd and d445680 (start-up and test mode from the latter) (`bash .ci/run`, 2026-12-25). Every bench of `signoff/berg_tank.toml` simulates the whole circuit, or the block named, with the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold.
+Figures from the clean-clone CI run of commit b901c68 (`bash .ci/run`, 2026-12-25). Every bench of `signoff/berg_tank.toml` simulates the whole circuit, or the block named, with the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figures of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -42,32 +42,40 @@ Figures from the clean-clone CI runs of commits f347ebd and d445680 (start-up an
 | Test-mode count error, counter in d_cosim | at most 1 count | 0.52 | ss_cold | met, tank extracted |
 | Total power, code 7 | at most 10.5 mW | 8.89 mW | tt | met, tank extracted |
 | Tank frequency over DIV frequency | 15.99 to 16.01 | 16.000 | every corner | met, tank extracted |
-| Model agreement, counter bench and reset, flow | | | | not built yet |
-| Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | | | not built yet |
+| Model against transistors, 8 codes at 0.6 V | at most 1% | 0.112% | ss_hot | met, model against transistors with the tank extracted |
+| Counter bench around the model, failed checks | 0 | 0 of 32 | Icarus | met |
+| Counter outputs unknown after reset | 0 | 0 | Icarus | met |
+| Routed counter, setup slack at slow and fast, 5% derate | at least 0 ns | 3.72 ns | slow | met |
+| Routed counter, hold slack at slow and fast, 5% derate | at least 0 ns | 0.12 ns | fast | met |
+| Routed counter, routing and DRC violations | 0 | 0 | | met |
+| Phase noise at 1 MHz (stretch, estimate from .noise) | at most -110 dBc/Hz | -116.5 dBc/Hz | tt | met, tank extracted |
 
-Own rows met in the same runs: the dead tank (count 0, PASS 0, every corner), the stale test after a good one (count 0, PASS 0), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the DIV duty cycle (49.3 to 49.8%), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), VB 50 ns after the first enable (-8.3 to +3.7 mV), the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The crossings (`signoff/crossings.toml`) met their band edges and divide ratio. Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), the varactor gates 50 ns after enable (up to +56.5 mV at ss_cold against 10 mV) and VB after a second enable at ff_cold (-12.3 mV). The notes in `doc/` give their causes and the attempts made.
+Own rows met in the same run: the model's error at 0.4 V (0.083% or less), the dead tank (count 0, PASS 0, every corner), the stale test after a good one (count 0, PASS 0), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the DIV duty cycle (49.3 to 49.8%), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), VB 50 ns after the first enable (-8.3 to +3.7 mV), the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The crossings (`signoff/crossings.toml`) met their band edges and divide ratio. The planted faults (tail ratio slip, bank unit on the wrong bit line, counter window one cycle long, missing bank feed via) were each caught. Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), the varactor gates 50 ns after enable (up to +56.5 mV at ss_cold against 10 mV) and VB after a second enable at ff_cold (-12.3 mV). The notes in `doc/` give their causes and the attempts made.
 
-The CI check of d445680 passed (berg_tank SIGNOFF OPEN with every miss listed, bt_tank and crossings SIGNOFF PASS) in 31 min 06 s on 8 cores, against an aim of 30; the band bench's five runs and the two test-mode runs set it. Run times of each bench on one core, from the CI run of d445680 (runs, their sum and the longest, in minutes, with eight runs sharing the cores, so a run alone is faster):
+That CI check passed (berg_tank SIGNOFF OPEN with every miss listed, bt_tank and crossings SIGNOFF PASS, 81 script tests) in 71 min 26 s on 8 cores, against an aim of 30 minutes. Its benches add up to about 270 core-minutes and the planted faults to about 75 more, more than 8 cores give in 30 minutes. The berg_tank benches took 35 minutes, led by the band and test-mode runs, and its faults 34 minutes, because signoff reran the planted bank fault's model bench two corners at a time. Run times of each bench, from the same run (runs, their sum and the longest, in minutes, with eight runs sharing the cores, so a run alone is faster):
 
 | Bench | Runs | Sum (min) | Longest (min) |
 |---|---|---|---|
-| band | 5 | 71.2 | 15.4 (ff_cold) |
-| testmode | 2 | 25.3 | 13.3 (ss_cold) |
-| startup | 5 | 31.8 | 7.0 (ss_cold) |
-| varactor | 5 | 24.0 | 5.0 (ff_cold) |
-| pushing | 1 | 4.7 | 4.7 (tt) |
-| enable | 5 | 14.8 | 3.2 (ss_cold) |
-| main | 6 | 8.7 | 2.0 (ss_cold) |
-| amplitude | 10 | 13.2 | 1.5 (tt_sample_6) |
-| deadtank | 5 | 5.8 | 1.3 (ss_cold) |
-| power | 1 | 1.2 | 1.2 (tt) |
-| edges | 4 | 2.9 | 1.0 (ff_hot_low_supply) |
-| ampout | 5 | 2.3 | 0.5 (ff_cold) |
-| divdead | 15 | 5.9 | 0.4 (tt) |
+| band | 5 | 68.6 | 14.8 (ff_cold) |
+| testmode | 2 | 26.4 | 14.0 (ss_cold) |
+| model | 5 | 59.4 | 13.4 (ff_cold) |
+| startup | 5 | 31.8 | 7.1 (ss_cold) |
+| varactor | 5 | 24.3 | 5.1 (ff_cold) |
+| pushing | 1 | 4.9 | 4.9 (tt) |
+| enable | 5 | 14.5 | 3.1 (ff_cold) |
+| main | 5 | 8.8 | 2.0 (ss_cold) |
+| flow | 1 | 2.0 | 2.0 (one core) |
+| deadtank | 5 | 6.5 | 1.5 (ff_cold) |
+| phasenoise | 1 | 1.3 | 1.3 (tt) |
+| power | 1 | 1.3 | 1.3 (tt) |
+| amplitude | 10 | 11.3 | 1.2 (tt_sample_9) |
+| divdead | 15 | 6.4 | 0.5 (ss_hot) |
+| ampout | 5 | 2.2 | 0.5 (ff_cold) |
+| counter | 1 | 0.0 | 0.0 |
 | headroom | 1 | 0.0 | 0.0 (ss_cold) |
-| tank_cap | 4 | 0.1 | 0.0 (ff_hot) |
-| inductor | 5 | 0.0 | 0.0 (ss_cold) |
+| inductor | 5 | 0.0 | 0.0 (ff_hot) |
 
+The model bench is over its 10-minute aim under CI load (10.6 to 13.4 minutes a corner; 10.9 minutes at tt alone), because its 17 band-style runs and two start-up runs share one ngspice process. The planted bank fault reruns it at every corner after rebuilding the tank's layout and extraction.
 
 ## Commands
 

@@ -1,0 +1,192 @@
+# Berg-Tank datasheet
+
+Berg-Tank is a 2.4 GHz LC voltage-controlled oscillator for the local-oscillator path of a short-range transceiver on IHP SG13G2. A complementary cross-coupled pair drives a 2 nH spiral tank. A 3-bit MIM bank tunes it coarsely and inversion-mode PMOS varactors, AC-coupled to the tank, tune it finely on VCTRL (0.2 to 1.0 V, frequency falls as VCTRL rises). The core tail is switched with the bank code, which keeps the amplitude flat across codes. A CML buffer drives a divide-by-16 that loads the tank as the radio's prescaler would, a peak rectifier reports the amplitude, and in test mode a counter measures the divided clock over eight 40 MHz reference cycles and shifts the count and a PASS bit out.
+
+The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from one run of the project's sign-off, the CI run of commit b901c68 on 2026-12-25 (`bash .ci/run` on a clean clone), unless a figure names another run.
+
+## Block diagram
+
+```
+            VCTRL   B2..B0                        EN  IREF
+              |       |                             |   |
+   +----------+-------+-------------+         +-----+---+-----+
+   |  bt_tank, drawn: bt_varactor,  |  VB,VBT |    bt_bias    |
+   |  bt_bank, bt_core; TP / TN     |<--------+ (tail diode,  |
+   |  bt_ind (model, not drawn)     |  clamp  |  VB replica,  |
+   +---------------+----------------+         |  block biases)|
+                   |                          +---------------+
+        +----------+-----------+
+        |                      |
+     bt_buf                 bt_rect ---> AMPP, AMPN
+   LOP, LON <---+
+        |
+     bt_div2 (/2) -> bt_div2 (/4) -> bt_c2c -> bt_div4 (/16) ---> DIV
+                                                   |  TEST gate
+                                                   +---> DIVG -> bt_counter (SystemVerilog)
+                                                                 REFCLK, RST_N, LO, HI
+                                                                 -> SOUT, SVALID
+```
+
+| Block | Cell | Function |
+|---|---|---|
+| Tank | bt_tank (drawn): bt_core, bt_bank, bt_varactor | cross-coupled pair and switched tail, 3-bit MIM bank, varactors with gate clamps |
+| Inductor | bt_ind | 2 nH differential spiral on TopMetal2, Q 10 at 2.44 GHz (model, not drawn) |
+| Bias | bt_bias | tail diode from IREF, VB replica of the varactor, block currents, enable clamp one-shot |
+| Buffer | bt_buf | CML buffer, 1.5 mA tail |
+| Dividers | bt_div2 (x2), bt_c2c, bt_div4 | two CML divide-by-2 stages, CML-to-CMOS, CMOS divide-by-4 with the TEST clock gate |
+| Rectifier | bt_rect | peak detector for AMPP and AMPN |
+| Counter | rtl/bt_counter.sv | test-mode counter, SystemVerilog |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IREF | in | 100 uA reference current sunk into the IP |
+| EN | in | enable, CMOS; low turns every tail and bias off, leaving about 4 uA of leakage and VB precharge (4.4 uA at tt, model bench) |
+| VCTRL | in | fine tuning, 0.2 to 1.0 V |
+| B2, B1, B0 | in | bank code; 7 is the most capacitance and the most tail current |
+| LOP, LON | out | CML buffer output |
+| DIV | out | divided clock, f/16, CMOS |
+| DIVG | out | DIV gated by TEST, the counter's clock |
+| AMPP, AMPN | out | DC amplitude output; AMPP - AMPN rises with the tank's peak |
+| TEST, REFCLK, RST_N | in | counter start, 40 MHz reference, counter reset |
+| LO[7:0], HI[7:0] | in | count limits |
+| SOUT, SVALID | out | serial count, MSB first, then PASS, with frame strobe |
+
+## Electrical characteristics
+
+The electrical table covers the five locked corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), each with the kit's matching MOS, resistor and MIM corner. The least and greatest figures name their corner, and typical is tt. Frequencies are read with gear at a 5 ps ceiling. Halving the step raised three band edges by 0.12 to 0.18% (`doc/crossings.md`), so the true frequencies sit slightly above the figures.
+
+"Transistors, tank extracted" means the whole circuit (bt_vco with its loads) in ngspice, with the tank cell from its C-only extraction (Magic's netlist with its parallel fingers merged) and every other block as a schematic with estimated wire loads. signoff's own table prints such rows as "met on the schematic", because the configuration also holds schematic blocks. Three rows use a block and the bias alone, as named.
+
+The table was typed out by `tclsh scripts/datasheet_table.tcl` from the run's `spec/values.csv`.
+
+| Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency reached, any code, control 0.2 to 1.0 V | at most 2360 | 2143.4 (ss_hot) | 2210.7 | 2256.2 (ff_hot) | MHz | 5 | transistors, tank extracted |
+| Highest frequency reached, any code, control 0.2 to 1.0 V | at least 2523.5 | 2740.9 (ss_hot) | 2786.3 | 2804.8 (ff_hot) | MHz | 5 | transistors, tank extracted |
+| Part of 2360 to 2523.5 MHz that no code reaches with control 0.2 to 1.0 V | at most 0 | 0 (tt) | 0 | 0 (tt) | MHz | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), least over codes and control | at least 0.35 | 0.40022 (ss_hot) | 0.66673 | 0.78717 (ff_cold) | V | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), greatest over codes and control | at most 0.9 | 0.52507 (ss_hot) | 0.70501 | 0.86721 (ff_cold) | V | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), least, mismatch samples | at least 0.35 | 0.66393 (tt sample 7) | - | 0.69086 (tt sample 1) | V | 10 | transistors, tank extracted, 10 samples |
+| Differential tank amplitude (peak), greatest, mismatch samples | at most 0.9 | 0.68399 (tt sample 7) | - | 0.70433 (tt sample 9) | V | 10 | transistors, tank extracted, 10 samples |
+| Enable to 90% of final amplitude, from a 1 mV differential start | at most 150 | 27.754 (ff_cold) | 34.438 | 46.23 (ss_hot) | ns | 5 | transistors, tank extracted |
+| Supply pushing, magnitude, worst over the control range | at most 120 | 79.333 (tt) | 79.333 | 79.333 (tt) | MHz/V | 1 | transistors, tank extracted |
+| Total supply power, enabled, test mode off | at most 10.5 | 8.8896 (tt) | 8.8896 | 8.8896 (tt) | mW | 1 | transistors, tank extracted, code 7 |
+| Tank frequency over DIV frequency, whole circuit, every corner | at least 15.99, at most 16.01 | 16 (tt) | 16 | 16 (ff_hot) |  | 5 | transistors, tank extracted |
+| DIV duty cycle from its crossings of mid-supply, whole circuit | at least 45, at most 55 | 49.282 (ss_cold) | 49.541 | 49.834 (ff_hot) | % | 5 | transistors, tank extracted |
+| AMPP - AMPN at 0.3 V tank peak less that of a quiet tank, 1 pF loads | at least 0.05 | 0.059896 (ff_hot) | 0.066745 | 0.074275 (ss_cold) | V | 5 | rectifier and bias, tank driven |
+| AMPP - AMPN from 0.3 to 0.6 V tank peak, over the amplitude step, 1 pF loads | at least 0.2 | 0.34246 (ff_hot) | 0.35485 | 0.36772 (ss_cold) | V/V | 5 | rectifier and bias, tank driven |
+| VCTRL of the varactor's large-signal C-V minimum, 0.05 V steps from 0 to 0.4 V | at most 0.15 | 0 (ff_hot) | 0.05 | 0.1 (ss_cold) | V | 5 | varactor and bias |
+| Phase noise at 1 MHz offset, estimate from .noise and the tank Q | at most -110 | -116.45 (tt) | -116.45 | -116.45 (tt) | dBc/Hz | 1 | estimate from .noise, tank extracted |
+
+The tank's frequency against VCTRL at tt, with each corner's band edges, and the amplitude against code at every corner:
+
+![Frequency against VCTRL](plots/frequency.png)
+
+![Amplitude against code](plots/amplitude.png)
+
+### Kvco
+
+Kvco is negative: the frequency falls as VCTRL rises. Because the varactor gates are AC-coupled and return to VB through 270 kOhm, a fast VCTRL step couples partly onto the gates, and above the gate-return corner (near 150 kHz) Kvco is lower than at DC. A PLL whose loop bandwidth sits near that corner sees its VCO gain change within the bandwidth.
+
+| Figure (tt, code 4, VCTRL 0.55 to 0.65 V) | Value |
+|---|---|
+| Kvco at DC, two settled runs | -211.5 MHz/V |
+| Kvco 30 ns after a 0.1 V step | -177.0 MHz/V (84% of DC) |
+
+These come from `make kvco` (transistors, tank extracted, run at commit b136b22, `doc/kvco.md`). The fitted model gives -262 MHz/V at code 0 and -151 MHz/V at code 7 at 0.6 V (tt).
+
+### Phase noise
+
+The phase noise at 1 MHz offset is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. `benches/phasenoise.sp` takes the noise current at the tank nodes from .noise at the DC operating point (default solver), turns it into phase noise with the loaded tank Q (|Z| = Rp f0 / (2 Q df) and L = Si |Z|^2 / A^2), and adds Kvco squared times the varactor gates' noise, which carries the gate returns and VB, as narrow-band FM. The tail's noise, which a switching pair upconverts, and flicker noise are not in a DC .noise estimate. The kit's poly resistors do make noise in .noise: an rhigh of 100 um gave 1.0017 times 4kTR in the same run.
+
+| Figure (tt, code 4, VCTRL 0.6 V) | Value |
+|---|---|
+| Tank frequency | 2395.9 MHz |
+| Amplitude (differential peak) | 0.685 V |
+| Loaded tank Q, core off | 9.75 (Rp 312 Ohm) |
+| Noise current at the tank | 16.0 pA/rtHz (4.8 times that of Rp alone) |
+| Varactor gate noise, at 1 MHz | 8.1 nV/rtHz (VB 31.4 nV/rtHz) |
+| Tank term at 1 MHz | -120.9 dBc/Hz |
+| Gate term at 1 MHz | -118.4 dBc/Hz |
+| Phase noise at 1 MHz, estimate | -116.5 dBc/Hz (stretch limit -110) |
+
+### Rows not met
+
+These own rows of the project miss in the same run and stand in `signoff/pending` with their causes (`doc/tail-headroom.md`, `doc/enable-settling.md`). The core still starts and holds its amplitude at ss_cold, and 200 ns after enable the tank runs 0.30% (tt) and 0.37% (ss_cold) below its frequency at 580 ns (`make enable-drift`).
+
+| Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |
+|---|---|---|---|---|---|---|---|
+| Varactor gates' mean level 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -6.6605 (ff_cold) | 15.568 | 52.232 (ss_cold) | mV | 5 | transistors, tank extracted |
+| Varactor gates' mean level 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -4.8544 (ff_cold) | 17.883 | 56.479 (ss_cold) | mV | 5 | transistors, tank extracted |
+| VB 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -8.2936 (ff_cold) | -6.2639 | 3.7063 (ss_hot) | mV | 5 | transistors, tank extracted |
+| VB 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -12.323 (ff_cold) | -5.2818 | 2.9297 (ss_hot) | mV | 5 | transistors, tank extracted |
+| Core tail node at DC, highest of codes 0 and 7 | at most 0.1 | 0.11073 (ss_cold) | - | 0.11073 (ss_cold) | V | 1 | transistors, tank extracted |
+| Least Vds - Vdsat of every tail, pair and clock device | at least 0 | -0.024597 (ss_cold) | - | -0.024597 (ss_cold) | V | 1 | transistors, tank extracted |
+
+
+## Start-up
+
+EN rises and the bias comes up within a few ns. A one-shot then closes each varactor gate and VB to the VB replica for 27 to 41 ns (33 ns at tt), while the tank's common mode falls to its running level, so that the coupling capacitors take their running charge. The tank starts to oscillate while the clamp is on, but the clamp loads it, and the amplitude reaches 90% of its settled value only when the clamp opens.
+
+Start-up runs from an operating point with EN low, EN rising at 1 ns and a 1 mV differential start, to 90% of the amplitude of a settled run (code 4, VCTRL 0.6 V): 34.4 ns at tt, 27.8 to 46.2 ns over the corners against the specification's 150 ns. Both kicks of +1 and -1 mV give opposite phases, so the tank starts from the kick and not from a numerical offset.
+
+![Start-up at tt](plots/startup.png)
+
+The plateau near 0.51 V is the clamped tank, and the step at about 35 ns is the clamp opening.
+
+## Test mode
+
+With TEST high, DIVG (DIV through the kit's clock gate) clocks the counter. The window opens once TEST has passed a two-flop synchroniser on REFCLK and lasts 8 REFCLK cycles (0.2 us at 40 MHz), so a 2.4 GHz tank gives about 30 counts. The count saturates at 255 with a sticky fail. The frame starts 13 REFCLK cycles after the first edge that sees TEST high: SOUT carries the 8 count bits, MSB first, then PASS (LO <= count <= HI, no overflow), while SVALID is high for nine cycles. TEST low clears the synchroniser at once and holds the DIV domain in reset, so TEST falling at any time, even for less than a REFCLK period, aborts the test, and a dead tank after a good test frames count 0 and PASS 0.
+
+| Pin | Timing |
+|---|---|
+| REFCLK | 40 MHz |
+| TEST | raise for a test, hold high until SVALID falls; low at any time aborts |
+| LO, HI | static from TEST rising to the end of the frame |
+| SOUT, SVALID | change on the rising REFCLK edge, sample on the falling edge |
+| RST_N | low clears the counter; release while TEST is low |
+
+The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted. At tt the tank ran at 2393.7 MHz, 29.92 counts were expected and 30 were framed (error 0.08, PASS 1). At ss_cold 29.52 were expected and 29 framed (error 0.52). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
+
+The counter's own verification runs in Icarus (`iverilog -g2012`) around the model (`doc/counter-test-glitch.md`): the self-checking bench (both limits at two frequencies in both orders, one count inside and outside each, overflow at 255 with a sticky fail, TEST falling mid-window and mid-frame, TEST low pulses of 20 ns and 2 ns, a dead DIV after a good test) and the reset test, which counts every output that is X or Z after RST_N rises. The counter goes through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, REFCLK at 40 MHz and DIVG at 5.4 ns, as asynchronous clock groups (`doc/flow.md`). Its routed block is 140 x 140 um with 244 cells (38 flip-flops, 3790 um2 of cell area) in that run.
+
+| Figure | Result | Source |
+|---|---|---|
+| Failed checks of the counter bench | 0 of 32 | RTL and model, Icarus |
+| Outputs unknown after reset | 0 | RTL, Icarus |
+| Worst setup slack, slow and fast | 3.72 ns | routed counter, OpenSTA |
+| Worst hold slack, slow and fast | 0.12 ns | routed counter, OpenSTA |
+| Routing, antenna and KLayout DRC violations | 0 | routed counter; density rules are left to the die |
+
+## Model
+
+`model/bt_vco.sv` is a real-number SystemVerilog model of the VCO for Icarus (`-g2012`, time precision 1 fs). Its tank frequency is f = 1 / (2 pi sqrt(L C)) with C = C0 + code Cu + Cv tanh((VCTRL - Vc) / Vw), L held at 2 nH. Amplitude, start-up delay from EN and VDD current are a base value plus a step per code. DIV toggles every 8 tank periods once the start-up delay has passed, and DIVG follows the kit's clock gate. The model bench fits C0, Cu and the tanh from transistor runs of codes 0 and 7 at five controls at each corner, then compares the model's DIV frequency with transistor runs of all eight codes at 0.6 V and of codes 0, 3 and 7 at 0.4 V (`doc/model.md`). Codes 1 to 6 are never fitted.
+
+The model's error against the transistors, the model in Icarus and the transistors with the tank extracted, from the same run:
+
+| Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |
+|---|---|---|---|---|---|---|---|
+| Model against transistors, frequency per code at 0.6 V, magnitude, worst code | at most 1 | 0.016687 (tt) | 0.016687 | 0.11192 (ss_hot) | % | 5 | model against transistors |
+| Model against transistors, frequency of codes 0, 3 and 7 at VCTRL 0.4 V, magnitude, worst code | at most 1 | 0.022664 (tt) | 0.022664 | 0.083346 (ff_cold) | % | 5 | model against transistors |
+
+| Parameter (tt) | Value |
+|---|---|
+| C0 (c_fixed) | 1.715 pF |
+| Cu (c_unit) | 0.1113 pF a code |
+| Cv, Vc, Vw | 0.0987 pF, 0.486 V, 0.224 V |
+| Amplitude | 0.678 V at code 0, 0.690 V at code 7 |
+| Start-up from EN | 34.5 ns at code 0, 34.4 ns at code 7 |
+| VDD current (IREF not included) | 6.35 mA at code 0, 7.28 mA at code 7, 4.4 uA with EN low |
+
+These are `model/bt_vco_tt.params`, which the fit wrote in a model bench run at tt on commit de5cd24, with the same figures as the CI run. Each corner's file is written in its own run folder. The model's amplitude, current and start-up time are straight lines in the code, and the control's effect on them is not modelled.
+
+## Layout
+
+The tank cell (core, bank and varactors) is drawn by `layout/bt_tank.tcl` in Magic on the kit's device generators and is 95.4 x 335.4 um (0.032 mm2). It is mirror-symmetric about the TP/TN axis, with the pairs in common-centroid order, the tail sections and bank units in arrays with dummies, and TP and TN as 12 um TopMetal2 straps (`doc/layout.md`). signoff's `bt_tank` configuration finds no DRC error and an LVS match, and holds the code-0 capacitance at VCTRL 0.2 V to the schematic plus 0.10 pF at tt, ss_cold, ff_hot and ss_hot (1.492 to 1.624 pF against limits of 1.677 to 1.779 pF in the same CI run). The inductor, the bias, the LO chain and the rectifier are not drawn yet, and their wiring is an estimate in the schematic.
+
+![Drawn tank cell](plots/bt_tank.png)
+
+The plots are generated by `make plots` (scripts/plots.tcl with gnuplot and KLayout) from the CI run of commit b901c68.
