@@ -43,6 +43,8 @@ bkelvin kelvin 0 v=temper+273.15
 * POLY RESISTOR NOISE CHECK
 xcheck check 0 0 rhigh w=0.5u l=100u
 icheck 0 check dc 1u ac 1
+xcheck_rppd check_rppd 0 0 rppd w=0.5u l=40u
+icheck_rppd 0 check_rppd dc 1u ac 1
 
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
@@ -172,8 +174,18 @@ setplot noise1
 let check_density = onoise_spectrum^2
 set check_density = "$&check_density"
 destroy all
+reset
+noise v(check_rppd) vctl lin 1 $offset $offset
+setplot noise1
+let rppd_density = onoise_spectrum^2
+set rppd_density = "$&rppd_density"
+destroy all
 op
 let check_density = $check_density
+let rppd_density = $rppd_density
+let rppd_ohm = v(check_rppd)/1e-6
+let rppd_noise_ratio = rppd_density/(4*boltzmann*v(kelvin)*rppd_ohm)
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
 let boltzmann = 1.380649e-23
 let pn_gate = $pn_gate
 let pn_tank = $pn_tank
