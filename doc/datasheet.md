@@ -100,7 +100,7 @@ These come from `make kvco` (transistors, tank extracted, run at commit b136b22,
 
 ### Phase noise
 
-The phase noise at 1 MHz offset is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. `benches/phasenoise.sp` takes the noise current at the tank nodes from .noise at the DC operating point (default solver), turns it into phase noise with the loaded tank Q (|Z| = Rp f0 / (2 Q df) and L = Si |Z|^2 / A^2), and adds Kvco squared times the varactor gates' noise, which carries the gate returns and VB, as narrow-band FM. The tail's noise, which a switching pair upconverts, and flicker noise are not in a DC .noise estimate. The kit's poly resistors do make noise in .noise: an rhigh of 100 um gave 1.0017 times 4kTR in the same run.
+The phase noise at 1 MHz offset is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. `benches/phasenoise.sp` takes the noise current at the tank nodes from .noise at the DC operating point (default solver), turns it into phase noise with the loaded tank Q (|Z| = Rp f0 / (2 Q df) and L = Si |Z|^2 / A^2), and adds Kvco squared times the varactor gates' noise, which carries the gate returns and VB, as narrow-band FM. The tail's noise, which a switching pair upconverts, and flicker noise are not in a DC .noise estimate. The kit's poly resistors do make noise in .noise: an rhigh of 100 um gave 1.0017 times 4kTR in the same run, and an rppd of 40 um, checked later in the same bench (`signoff sim` at tt on commit f36ce7b), 1.00 times.
 
 | Figure (tt, code 4, VCTRL 0.6 V) | Value |
 |---|---|
