@@ -52,7 +52,7 @@ Figures from the clean-clone CI run of commit b901c68 (`bash .ci/run`, 2026-12-2
 
 Own rows met in the same run: the model's error at 0.4 V (0.083% or less), the dead tank (count 0, PASS 0, every corner), the stale test after a good one (count 0, PASS 0), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the DIV duty cycle (49.3 to 49.8%), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), VB 50 ns after the first enable (-8.3 to +3.7 mV), the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The crossings (`signoff/crossings.toml`) met their band edges and divide ratio. The planted faults (tail ratio slip, bank unit on the wrong bit line, counter window one cycle long, missing bank feed via) were each caught. Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), the varactor gates 50 ns after enable (up to +56.5 mV at ss_cold against 10 mV) and VB after a second enable at ff_cold (-12.3 mV). The notes in `doc/` give their causes and the attempts made.
 
-That CI check passed (berg_tank SIGNOFF OPEN with every miss listed, bt_tank and crossings SIGNOFF PASS, 81 script tests) in 71 min 26 s on 8 cores, against an aim of 30 minutes. Its benches add up to about 270 core-minutes and the planted faults to about 75 more, more than 8 cores give in 30 minutes. The berg_tank benches took 35 minutes, led by the band and test-mode runs, and its faults 34 minutes, because signoff reran the planted bank fault's model bench two corners at a time. Run times of each bench, from the same run (runs, their sum and the longest, in minutes, with eight runs sharing the cores, so a run alone is faster):
+That CI check passed (berg_tank SIGNOFF OPEN with every miss listed, bt_tank and crossings SIGNOFF PASS, 81 script tests) in 71 min 26 s on 8 cores, against an aim of 30 minutes. Its benches add up to about 270 core-minutes and the planted faults to about 75 more, more than 8 cores give in 30 minutes. The berg_tank benches took 35 minutes, led by the band and test-mode runs, and its faults 34 minutes, because signoff reran the planted bank fault's model bench two corners at a time. A second clean-clone check on commit 343cb78 (datasheet, plots and an rppd noise check added) passed with the same figures in 69 min 07 s. Run times of each bench, from the same run (runs, their sum and the longest, in minutes, with eight runs sharing the cores, so a run alone is faster):
 
 | Bench | Runs | Sum (min) | Longest (min) |
 |---|---|---|---|
