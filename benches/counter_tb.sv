@@ -264,6 +264,18 @@ module counter_tb;
     end_test();
   endtask
 
+  // A test with open limits whose count must be right and pass.
+  task automatic count_case(input string name, input logic [2:0] test_code,
+                            input real test_vctrl, output logic [7:0] count);
+    bit   valid;
+    logic pass;
+    real  frequency;
+    run_test(test_code, test_vctrl, 8'd0, 8'd255, valid, count, pass, frequency);
+    report(name, valid && count_right(count, frequency) && pass === 1'b1,
+           $sformatf("code %0d vctrl %.1f count %0d expected %.2f pass %b", test_code,
+                     test_vctrl, count, expected_counts(frequency), pass));
+  endtask
+
   // MAIN RUN
   task automatic main_run();
     bit         valid;
@@ -278,14 +290,8 @@ module counter_tb;
     logic       dead_levels[2] = '{1'b0, 1'b1};
 
     // first counts of the two frequencies
-    run_test(3'd7, 0.6, 8'd0, 8'd255, valid, slow_count, pass, frequency);
-    report("slow_count", valid && count_right(slow_count, frequency) && pass === 1'b1,
-           $sformatf("code 7 count %0d expected %.2f pass %b", slow_count,
-                     expected_counts(frequency), pass));
-    run_test(3'd0, 0.6, 8'd0, 8'd255, valid, fast_count, pass, frequency);
-    report("fast_count", valid && count_right(fast_count, frequency) && pass === 1'b1,
-           $sformatf("code 0 count %0d expected %.2f pass %b", fast_count,
-                     expected_counts(frequency), pass));
+    count_case("slow_count", 3'd7, 0.6, slow_count);
+    count_case("fast_count", 3'd0, 0.6, fast_count);
     report("counts_apart", fast_count >= slow_count + 8'd2,
            $sformatf("code 0 count %0d code 7 count %0d", fast_count, slow_count));
 
@@ -312,14 +318,8 @@ module counter_tb;
     limit_case("hi_outside_fast", 3'd0, 8'd0, fast_count - 8'd1, 1'b0);
 
     // controls at both ends of one code
-    run_test(3'd4, 0.2, 8'd0, 8'd255, valid, count, pass, frequency);
-    report("control_0v2", valid && count_right(count, frequency) && pass === 1'b1,
-           $sformatf("code 4 vctrl 0.2 count %0d expected %.2f pass %b", count,
-                     expected_counts(frequency), pass));
-    run_test(3'd4, 1.0, 8'd0, 8'd255, valid, count, pass, frequency);
-    report("control_1v0", valid && count_right(count, frequency) && pass === 1'b1,
-           $sformatf("code 4 vctrl 1.0 count %0d expected %.2f pass %b", count,
-                     expected_counts(frequency), pass));
+    count_case("control_0v2", 3'd4, 0.2, count);
+    count_case("control_1v0", 3'd4, 1.0, count);
 
     // TEST falling mid-window
     lo = 8'd0;

@@ -5,16 +5,6 @@ set omega [expr {2.0 * $pi * $target_hz}]
 set script_name ind_q
 source [file join [file dirname [file normalize [info script]]] measure_common.tcl]
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # SPICE value with scale suffix, trailing unit letters ignored
 proc spice_value {text} {
     set text [string tolower $text]

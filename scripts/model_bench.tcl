@@ -36,16 +36,6 @@ proc write_file {path text} {
     close $channel
 }
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # DECK
 # The circuit, loads and measurements are those of the band bench, so the
 # model is fitted to what that bench reads.
@@ -100,13 +90,7 @@ set run_block {
 * CODE @CODE@ AT @CONTROL@ V
 alterparam code = @CODE@
 alterparam vc = @CONTROL@
-reset
-save v(xdut.tp) v(xdut.tn)
-op
-let cm = (v(xdut.tp)+v(xdut.tn))/2
-set cmv = "$&cm"
-alterparam icm = $cmv
-reset
+@SETTLE@
 save v(xdut.tp) v(xdut.tn) i(vsense)
 tran 5p 40n 0 5p
 let vd = v(xdut.tp)-v(xdut.tn)
@@ -139,13 +123,7 @@ echo "$row_text $start_text" >> model_runs.txt
 # amplitude of the run above.
 set start_block {
 alterparam en_start = 0
-reset
-save v(xdut.tp) v(xdut.tn)
-op
-let cm = (v(xdut.tp)+v(xdut.tn))/2
-set cmv = "$&cm"
-alterparam icm = $cmv
-reset
+@SETTLE@
 save v(xdut.tp) v(xdut.tn)
 tran 5p 70n 0 5p
 let vd = v(xdut.tp)-v(xdut.tn)
@@ -178,13 +156,7 @@ append deck {
 alterparam en_on = 0
 alterparam code = 0
 alterparam vc = 0.6
-reset
-save v(xdut.tp) v(xdut.tn)
-op
-let cm = (v(xdut.tp)+v(xdut.tn))/2
-set cmv = "$&cm"
-alterparam icm = $cmv
-reset
+@SETTLE@
 save i(vsense)
 tran 10p 5n 0 10p
 meas tran idd_off avg i(vsense) from=2n to=5n
@@ -193,7 +165,15 @@ destroy all
 .endc
 .end
 }
-write_file [file join $folder model_bench.sp] $deck
+# Every run starts 1 mV off the common mode of its own operating point.
+set settle {reset
+save v(xdut.tp) v(xdut.tn)
+op
+let cm = (v(xdut.tp)+v(xdut.tn))/2
+set cmv = "$&cm"
+alterparam icm = $cmv
+reset}
+write_file [file join $folder model_bench.sp] [string map [list @SETTLE@ $settle] $deck]
 
 # TRANSISTOR RUNS
 cd $folder
@@ -202,7 +182,7 @@ if {[catch {exec stdbuf -oL ngspice -b model_bench.sp > $log 2>@1} message]} {
     fail "ngspice failed: [string range $message 0 300]; see $log"
 }
 cd $root
-set log_text [read_file $log]
+set log_text [read_text $log]
 foreach line [split $log_text \n] {
     if {[regexp -nocase {^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|failed!|no such (command|vector)|unable to open|undefined parameter|^warning(?: from checkvalid|: (?:upper|lower) limit| : ic on non-existent)} $line]} {
         fail "ngspice: [string trim $line]; see $log"
@@ -211,7 +191,7 @@ foreach line [split $log_text \n] {
 
 # TRANSISTOR TABLE
 set runs_path [file join $folder model_runs.txt]
-set lines [split [string trim [read_file $runs_path]] \n]
+set lines [split [string trim [read_text $runs_path]] \n]
 if {[lindex $lines 0] ne "# code vctrl freq_mhz amp_v idd_ma start_ns"} {
     fail "$runs_path: unexpected header \"[lindex $lines 0]\""
 }
@@ -252,7 +232,7 @@ if {[array size transistor] != [llength [concat $fit_runs $check_runs]]} {
     fail "$runs_path holds [array size transistor] runs"
 }
 
-set off_text [string trim [read_file [file join $folder model_off.txt]]]
+set off_text [string trim [read_text [file join $folder model_off.txt]]]
 if {![regexp {^off (\S+)$} $off_text -> off_current] || ![finite_number $off_current]} {
     fail "cannot parse the disabled current \"$off_text\""
 }
