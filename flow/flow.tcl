@@ -78,6 +78,37 @@ foreach name {6_final.odb 6_final.sdc 6_final.spef 6_final.gds} {
 set libraries [dict create \
     slow $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
     fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib]
+set clocks {REFCLK DIVG}
+
+# A clock on a port that does not exist becomes a virtual clock and times
+# nothing, yet the worst slack still comes out as a number. Each session
+# therefore prints, for each clock, whether it exists, its source pins and the
+# setup and hold endpoints it captures, and the corner is refused unless all of
+# them are there.
+set binding "set names [list $clocks]\n"
+append binding {
+    set captures {max {} min {}}
+    foreach delay {max min} {
+        foreach end [find_timing_paths -path_delay $delay -group_path_count 100000 -endpoint_path_count 1] {
+            if {![catch {get_name [get_property $end endpoint_clock]} name]} {
+                dict lappend captures $delay $name
+            }
+        }
+    }
+    foreach name $names {
+        set found [get_clocks -quiet $name]
+        set sources {}
+        if {[llength $found] == 1} {
+            set sources [lmap pin [get_property [lindex $found 0] sources] {get_full_name $pin}]
+        }
+        set counts {}
+        foreach delay {max min} {
+            lappend counts [llength [lsearch -all -exact [dict get $captures $delay] $name]]
+        }
+        puts "clock $name [llength $found] [llength $sources] [join $counts] [join $sources ,]"
+    }
+}
+
 set setup {}
 set hold {}
 dict for {corner library} $libraries {
@@ -89,6 +120,7 @@ dict for {corner library} $libraries {
         set_propagated_clock [all_clocks]
         set_timing_derate -early 0.95
         set_timing_derate -late 1.05
+        $binding
         report_checks -path_delay max -format full_clock_expanded -digits 3
         report_checks -path_delay min -format full_clock_expanded -digits 3
         puts "setup [format %.4f [worst_slack -max]]"
@@ -97,6 +129,29 @@ dict for {corner library} $libraries {
     }]
     run $work/sta_$corner.log openroad -no_init -exit $work/sta_$corner.tcl
     set text [read_text $work/sta_$corner.log]
+
+    # refuse unbound clocks
+    set problems {}
+    foreach name $clocks {
+        if {![regexp -line "^clock $name (\\d+) (\\d+) (\\d+) (\\d+) ?(.*)\$" $text -> found sources setup_ends hold_ends pins]} {
+            fail "no binding line for clock $name in $work/sta_$corner.log"
+        }
+        if {$found != 1} {
+            lappend problems "no clock $name"
+            continue
+        }
+        set before [llength $problems]
+        if {$sources == 0} {lappend problems "clock $name is bound to no port or pin"}
+        if {$setup_ends == 0} {lappend problems "no setup endpoint is clocked by $name"}
+        if {$hold_ends == 0} {lappend problems "no hold endpoint is clocked by $name"}
+        if {[llength $problems] == $before} {
+            puts "flow: $corner clock $name on $pins, $setup_ends setup and $hold_ends hold endpoints"
+        }
+    }
+    if {[llength $problems] > 0} {
+        fail "$corner corner: [join $problems {, }], so no slack is reported (see $work/sta_$corner.log)"
+    }
+
     lappend setup [figure $text setup $work/sta_$corner.log]
     lappend hold [figure $text hold $work/sta_$corner.log]
     set antennas [figure $text antennas $work/sta_$corner.log]

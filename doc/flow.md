@@ -2,7 +2,7 @@
 
 The test-mode counter (rtl/bt_counter.sv, top `bt_counter`) is taken from RTL to GDS by the stock OpenROAD-flow-scripts flow of the IHP SG13G2 platform. `make flow` runs flow/flow.tcl from the project root. The script copies flow/config.mk, flow/bt_counter.sdc and the RTL into build/flow, writes the track and global-route settings there, and runs the flow to 6_final.gds with NUM_CORES from `nproc`, capped at 4 (a NUM_CORES in the environment can only lower it). Nothing is written into the repository or into $FLOW_HOME.
 
-The routed design is then timed in one OpenROAD session for each corner, so that no clock latency of one corner leaks into the other. Each session reads 6_final.odb, the corner's Liberty, 6_final.sdc and the OpenRCX parasitics (6_final.spef), propagates the clocks and applies a 5% derate (`set_timing_derate -early 0.95 -late 1.05`, cells, nets and clocks). The script prints `setup_slack_ns`, `hold_slack_ns` (worst of the two corners) and `violations`, and exits non-zero when a step fails or a figure can't be read.
+The routed design is then timed in one OpenROAD session for each corner, so that no clock latency of one corner leaks into the other. Each session reads 6_final.odb, the corner's Liberty, 6_final.sdc and the OpenRCX parasitics (6_final.spef), propagates the clocks and applies a 5% derate (`set_timing_derate -early 0.95 -late 1.05`, cells, nets and clocks). The script prints `setup_slack_ns`, `hold_slack_ns` (worst of the two corners) and `violations`, and exits non-zero when a step fails, a figure can't be read or a clock is not bound (see Clock check below).
 
 ## Constraints
 
@@ -38,6 +38,23 @@ TEST enters through a two-flop synchroniser, which also covers an asynchronous c
 | KLayout DRC | items in the kit's run_drc.py result (6_final_bt_counter_full.lyrdb) on 6_final.gds, every table except density |
 
 The density rules (Mn.j, AFil.g, GFil.g) are global and are met on the assembled die with its fill, so the block is checked without them (`--no_density`).
+
+## Clock check
+
+OpenSTA turns a `create_clock` on a port that does not exist into a virtual clock with no more than a warning, and the worst slack of whatever is still timed comes out as a number. With no clock at all, the worst slack is OpenSTA's infinity, which also reads as a pass. Each timing session therefore lists, for REFCLK and DIVG, whether the clock exists, the pins it is created on and the number of setup and hold endpoints it captures. The endpoints are counted from `find_timing_paths -path_delay max` and `-path_delay min` (`-group_path_count 100000 -endpoint_path_count 1`, one path end for each constrained endpoint) by each path end's `endpoint_clock`. The script stops at the first corner where a clock is missing, has no source pin, or captures no setup or no hold endpoint. It then names the faults and prints no slack.
+
+We ran the script on commit 12895f9 with local changes (this check), with NUM_CORES = 1, once on the real constraints through `signoff sim signoff/berg_tank.toml flow --corner tt`, and once each on two copies of the project whose flow/bt_counter.sdc was replaced by a file from tests/cases:
+
+- bt_counter_port_typo.sdc creates REFCLK on `ref_clk` instead of `refclk`.
+- bt_counter_no_clock.sdc keeps only the false path, the load and the driving cell, with no clock.
+
+| Constraints | Exit | Printed | CPU time |
+|---|---|---|---|
+| flow/bt_counter.sdc | 0 | `setup_slack_ns = 3.7245`, `hold_slack_ns = 0.1245`, `violations = 0` | 129 s |
+| bt_counter_port_typo.sdc | 1 | `flow: slow corner: clock REFCLK is bound to no port or pin, no setup endpoint is clocked by REFCLK, no hold endpoint is clocked by REFCLK, so no slack is reported` | 68 s |
+| bt_counter_no_clock.sdc | 1 | `flow: slow corner: no clock REFCLK, no clock DIVG, so no slack is reported` | 62 s |
+
+On the real constraints both corners found REFCLK on refclk with 28 setup and 28 hold endpoints and DIVG on div_clk with 10 of each. The figures are the same as those of the unchanged script on the same commit. CPU time is the user and system time of the whole command, and each failure message ends with the path of the session log. In both broken copies the OpenROAD flow itself finished with warnings only (STA-0366 "port 'ref_clk' not found" in synthesis for the misspelled port, CTS-0083 "No clock nets have been found" with no clock). Their slow sessions still printed a worst slack of 3.730 ns setup and 0.294 ns hold for the misspelled port, and 1e39 ns for both with no clock, which the script would formerly have reported.
 
 ## Results
 
