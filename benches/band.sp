@@ -1,6 +1,6 @@
-Berg-Tank band: every code at control 0.2, 0.6 and 1.0 V
+Berg-Tank band: every code at control 0.2, 0.6 and 1.0 V, started as the product is
 .include circuits/bt_vco.spice
-.param code=0 vc=0.6 icm=0.6
+.param code=0 vc=0.6 icm=0.6 en_hold=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -9,7 +9,8 @@ iref vdd iref 100u
 rref vdd iref 1meg
 
 * CONTROLS
-ven en_drive 0 {vdd}
+* EN rises at 1 ns from an operating point with EN low, or is high throughout with en_hold = 1
+ven en_drive 0 pwl(0 {en_hold*vdd} 1n {en_hold*vdd} 1.1n {vdd})
 ren en_drive en 50
 vtest test_drive 0 0
 rtest test_drive test 50
@@ -37,33 +38,80 @@ campn ampn 0 1p
 .control
 set wr_singlescale
 shell rm -f band.txt
-echo "# code vctrl freq_mhz amp_v" > band.txt
+echo "# code vctrl freq_mhz amp_v gate_offset_mv" > band.txt
 foreach c 0 1 2 3 4 5 6 7
   foreach v 0.2 0.6 1.0
     alterparam code = $c
     alterparam vc = $v
+
+    * VB OVER VB_RAW, EN HIGH
+    alterparam en_hold = 1
     reset
-    save v(xdut.tp) v(xdut.tn)
+    save v(xdut.vb) v(xdut.xbias.vb_raw)
+    op
+    let vb_offset = v(xdut.vb)-v(xdut.xbias.vb_raw)
+    set vb_offset_text = "$&vb_offset"
+    destroy all
+
+    * OPERATING POINT, EN LOW
+    alterparam en_hold = 0
+    reset
+    save v(xdut.tp) v(xdut.tn) v(vdd)
     op
     let cm = (v(xdut.tp)+v(xdut.tn))/2
+    let half = v(vdd)/2
     set cmv = "$&cm"
+    set half_text = "$&half"
+    destroy all
     alterparam icm = $cmv
     reset
-    save v(xdut.tp) v(xdut.tn)
-    tran 5p 40n 0 5p
+
+    * START AND READ
+    * The run pauses once the one-shot has fired, again when it ends, and stops
+    * 15.5 ns later. The read takes 10 periods from 10 ns after the gates are
+    * released, when the frequency has settled and no code is still starting.
+    save v(xdut.tp) v(xdut.tn) v(xdut.clamp) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
+    stop when time > 5n
+    tran 10p 80n 0 10p
+    delete all
+    let clamp_on = v(xdut.clamp)[length(time)-1]
+    if clamp_on < $half_text
+      echo "Error: the one-shot did not fire at code $c, vctrl $v"
+      quit 1
+    end
+    stop when v(xdut.clamp) < $half_text
+    resume
+    delete all
+    let t_release = time[length(time)-1]
+    if t_release > 70n
+      echo "Error: the one-shot did not end by 70 ns at code $c, vctrl $v"
+      quit 1
+    end
+    let t_read = t_release+10n
+    let t_end = t_read+5.5n
+    set t_read_text = "$&t_read"
+    set t_end_text = "$&t_end"
+    stop when time > $t_end_text
+    resume
+    delete all
+
     let vd = v(xdut.tp)-v(xdut.tn)
-    meas tran vd_max max vd from=28n to=40n
-    meas tran vd_min min vd from=28n to=40n
+    let gate_mean = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/2
+    meas tran vd_max max vd from=$t_read_text to=$t_end_text
+    meas tran vd_min min vd from=$t_read_text to=$t_end_text
+    meas tran gate_avg avg gate_mean from=$t_read_text to=$t_end_text
+    meas tran vb_raw_avg avg v(xdut.xbias.vb_raw) from=$t_read_text to=$t_end_text
+    let gate_offset_mv = 1e3*(gate_avg-vb_raw_avg-$vb_offset_text)
     let amp = (vd_max-vd_min)/2
     let fmhz = 0
     if amp > 0.02
-      meas tran t_first when vd=0 rise=1 from=28n
-      meas tran t_last when vd=0 rise=21 from=28n
-      let fmhz = 20/(t_last-t_first)/1e6
+      meas tran t_first when vd=0 rise=1 from=$t_read_text
+      meas tran t_last when vd=0 rise=11 from=$t_read_text
+      let fmhz = 10/(t_last-t_first)/1e6
     else
       let amp = 0
     end
-    echo "$c $v $&fmhz $&amp" >> band.txt
+    echo "$c $v $&fmhz $&amp $&gate_offset_mv" >> band.txt
     destroy all
   end
 end

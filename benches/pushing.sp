@@ -1,6 +1,6 @@
 Berg-Tank pushing: frequency against supply at 1.08, 1.2 and 1.32 V, worst local slope
 .include circuits/bt_vco.spice
-.param code=4 vc=0.6 icm=0.6 vsupply=1.08
+.param code=4 vc=0.6 icm=0.6 vsupply=1.08 en_hold=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vsupply}
@@ -9,7 +9,8 @@ iref vdd iref 100u
 rref vdd iref 1meg
 
 * CONTROLS
-ven en_drive 0 {vsupply}
+* EN rises at 1 ns from an operating point with EN low, or is high throughout with en_hold = 1
+ven en_drive 0 pwl(0 {en_hold*vsupply} 1n {en_hold*vsupply} 1.1n {vsupply})
 ren en_drive en 50
 vtest test_drive 0 0
 rtest test_drive test 50
@@ -35,25 +36,72 @@ campn ampn 0 1p
 
 .control
 set worst = 0
+set gate_offsets = ( )
 foreach v 0.2 0.6 1.0
   set freqs = ( )
   foreach s 1.08 1.2 1.32
     alterparam vc = $v
     alterparam vsupply = $s
+
+    * VB OVER VB_RAW, EN HIGH
+    alterparam en_hold = 1
     reset
-    save v(xdut.tp) v(xdut.tn)
+    save v(xdut.vb) v(xdut.xbias.vb_raw)
+    op
+    let vb_offset = v(xdut.vb)-v(xdut.xbias.vb_raw)
+    set vb_offset_text = "$&vb_offset"
+    destroy all
+
+    * OPERATING POINT, EN LOW
+    alterparam en_hold = 0
+    reset
+    save v(xdut.tp) v(xdut.tn) v(vdd)
     op
     let cm = (v(xdut.tp)+v(xdut.tn))/2
+    let half = v(vdd)/2
     set cmv = "$&cm"
+    set half_text = "$&half"
+    destroy all
     alterparam icm = $cmv
     reset
-    save v(xdut.tp) v(xdut.tn)
-    tran 5p 40n 0 5p
+
+    * START AND READ
+    * as in the band bench, 10 periods from 10 ns after the one-shot ends
+    save v(xdut.tp) v(xdut.tn) v(xdut.clamp) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
+    stop when time > 5n
+    tran 10p 80n 0 10p
+    delete all
+    let clamp_on = v(xdut.clamp)[length(time)-1]
+    if clamp_on < $half_text
+      echo "Error: the one-shot did not fire at control $v V, supply $s V"
+      quit 1
+    end
+    stop when v(xdut.clamp) < $half_text
+    resume
+    delete all
+    let t_release = time[length(time)-1]
+    if t_release > 70n
+      echo "Error: the one-shot did not end by 70 ns at control $v V, supply $s V"
+      quit 1
+    end
+    let t_read = t_release+10n
+    let t_end = t_read+5.5n
+    set t_read_text = "$&t_read"
+    set t_end_text = "$&t_end"
+    stop when time > $t_end_text
+    resume
+    delete all
+
     let vd = v(xdut.tp)-v(xdut.tn)
-    meas tran t_first when vd=0 rise=1 from=28n
-    meas tran t_last when vd=0 rise=21 from=28n
-    let freq = 20/(t_last-t_first)/1e6
+    let gate_mean = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/2
+    meas tran gate_avg avg gate_mean from=$t_read_text to=$t_end_text
+    meas tran vb_raw_avg avg v(xdut.xbias.vb_raw) from=$t_read_text to=$t_end_text
+    let gate_offset = 1e3*(gate_avg-vb_raw_avg-$vb_offset_text)
+    meas tran t_first when vd=0 rise=1 from=$t_read_text
+    meas tran t_last when vd=0 rise=11 from=$t_read_text
+    let freq = 10/(t_last-t_first)/1e6
     set freqs = ( $freqs "$&freq" )
+    set gate_offsets = ( $gate_offsets "$&gate_offset" )
     destroy all
   end
   echo "control $v V: $freqs[1] MHz at 1.08 V, $freqs[2] MHz at 1.2 V, $freqs[3] MHz at 1.32 V"
@@ -70,6 +118,18 @@ foreach v 0.2 0.6 1.0
   end
 end
 let mhz_per_v = $worst
-print mhz_per_v
+
+* gates' mean over VB's DC level at the reads
+let gate_offset_min_mv = 1e6
+let gate_offset_max_mv = -1e6
+foreach g $gate_offsets
+  if $g lt gate_offset_min_mv
+    let gate_offset_min_mv = $g
+  end
+  if $g gt gate_offset_max_mv
+    let gate_offset_max_mv = $g
+  end
+end
+print mhz_per_v gate_offset_min_mv gate_offset_max_mv
 .endc
 .end

@@ -1,6 +1,6 @@
 Berg-Tank test mode: counter in d_cosim against the tank frequency, then a stale test on a dead tank
 .include circuits/bt_vco.spice
-.param code=4 vc=0.6 icm=0.6
+.param code=4 vc=0.6 icm=0.6 en_hold=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -9,8 +9,10 @@ iref vdd iref 100u
 rref vdd iref 1meg
 
 * CONTROLS
-* EN falls after the first frame, so the second test sees a dead tank
-ven en_drive 0 pwl(0 {vdd} 650n {vdd} 650.5n 0)
+* EN rises at 1 ns from an operating point with EN low, as the product starts, and
+* falls after the first frame, so the second test sees a dead tank. en_hold = 1
+* holds EN high for the operating point that gives VB's offset from vb_raw.
+ven en_drive 0 pwl(0 {en_hold*vdd} 1n {en_hold*vdd} 1.1n {vdd} 650n {vdd} 650.5n 0)
 ren en_drive en 50
 vctl ctl 0 {vc}
 rctl ctl vctrl 1k
@@ -81,20 +83,38 @@ rsvalid svalid 0 100k
 * an edge of the second frame's SVALID. The figures are counts, so the bench
 * runs at reltol 1e-3 and abstol 1 nA, which carries it past the rising edge,
 * and it ends just before the falling edge, once the PASS bit has been sampled.
-* The 5 ps ceiling stays, because 10 ps moved the count by one.
 .options reltol=1e-3 abstol=1e-9
 
 .control
+* VB OVER VB_RAW, EN HIGH
+alterparam en_hold = 1
+reset
+save v(xdut.vb) v(xdut.xbias.vb_raw)
+op
+let vb_offset = v(xdut.vb)-v(xdut.xbias.vb_raw)
+set vb_offset_text = "$&vb_offset"
+destroy all
+
+* OPERATING POINT, EN LOW
+alterparam en_hold = 0
+reset
 save v(xdut.tp) v(xdut.tn)
 op
 let cm = (v(xdut.tp)+v(xdut.tn))/2
 set cmv = "$&cm"
+destroy all
 alterparam icm = $cmv
 reset
 
-save v(xdut.tp) v(xdut.tn) v(sout) v(svalid)
-tran 5p 1234n 0 5p
+save v(xdut.tp) v(xdut.tn) v(sout) v(svalid) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
+tran 10p 1234n 0 10p
 let vd = v(xdut.tp)-v(xdut.tn)
+
+* gates' mean over VB's DC level in the first window
+let gate_mean = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/2
+meas tran gate_avg avg gate_mean from=135n to=335n
+meas tran vb_raw_avg avg v(xdut.xbias.vb_raw) from=135n to=335n
+let gate_offset_mv = 1e3*(gate_avg-vb_raw_avg-$vb_offset_text)
 
 * tank frequency inside the first window
 meas tran tank_start when vd=0 rise=1 from=135n
@@ -147,6 +167,6 @@ let test_pass = $passes[1]
 let count_error = abs(count-expected_count)
 let stale_count = $counts[2]
 let stale_pass = $passes[2]
-print f_tank_mhz expected_count count test_pass count_error stale_count stale_pass
+print f_tank_mhz expected_count count test_pass count_error stale_count stale_pass gate_offset_mv
 .endc
 .end

@@ -37,15 +37,15 @@ foreach line [split $text \n] {
         continue
     }
     set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != 4} {
-        fail "line $line_number: expected code, vctrl, freq_mhz and amp_v, got \"$line\""
+    if {[llength $fields] != 5} {
+        fail "line $line_number: expected code, vctrl, freq_mhz, amp_v and gate_offset_mv, got \"$line\""
     }
     foreach field $fields {
         if {![finite_number $field]} {
             fail "line $line_number: \"$field\" is not a number"
         }
     }
-    lassign $fields code control frequency amplitude
+    lassign $fields code control frequency amplitude gate_offset
 
     if {![string is integer -strict $code] || $code ni $codes} {
         fail "line $line_number: code $code is outside 0 to 7"
@@ -71,7 +71,7 @@ foreach line [split $text \n] {
     if {($frequency == 0) != ($amplitude == 0)} {
         fail "line $line_number: frequency $frequency and amplitude $amplitude disagree on oscillation"
     }
-    set rows($key) [list [expr {double($frequency)}] [expr {double($amplitude)}]]
+    set rows($key) [list [expr {double($frequency)}] [expr {double($amplitude)}] [expr {double($gate_offset)}]]
 }
 
 set expected [expr {[llength $codes] * [llength $controls]}]
@@ -82,9 +82,11 @@ if {[array size rows] != $expected} {
 # FREQUENCY AND AMPLITUDE EXTREMES
 set live_frequencies {}
 set amplitudes {}
+set gate_offsets {}
 foreach key [array names rows] {
-    lassign $rows($key) frequency amplitude
+    lassign $rows($key) frequency amplitude gate_offset
     lappend amplitudes $amplitude
+    lappend gate_offsets $gate_offset
     if {$frequency > 0} {
         lappend live_frequencies $frequency
     }
@@ -96,6 +98,8 @@ set f_low [tcl::mathfunc::min {*}$live_frequencies]
 set f_high [tcl::mathfunc::max {*}$live_frequencies]
 set amp_min [tcl::mathfunc::min {*}$amplitudes]
 set amp_max [tcl::mathfunc::max {*}$amplitudes]
+set gate_offset_min [tcl::mathfunc::min {*}$gate_offsets]
+set gate_offset_max [tcl::mathfunc::max {*}$gate_offsets]
 
 # REACH OF EACH CODE
 # A code with a dead row is left out whole, because its remaining rows do not
@@ -133,6 +137,7 @@ if {$cursor < $band_high_mhz} {
 # FIGURES
 foreach {figure value} [list \
         f_low_mhz $f_low f_high_mhz $f_high uncovered_mhz $uncovered \
-        amp_min_v $amp_min amp_max_v $amp_max] {
+        amp_min_v $amp_min amp_max_v $amp_max \
+        gate_offset_min_mv $gate_offset_min gate_offset_max_mv $gate_offset_max] {
     puts [format "%s = %.10g" $figure $value]
 }

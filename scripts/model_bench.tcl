@@ -54,7 +54,7 @@ iref vdd iref 100u
 rref vdd iref 1meg
 
 * CONTROLS
-* en_start = 0 holds EN low until 1 ns, as in the startup bench
+* en_start = 0 holds EN low until 1 ns, as the product starts
 ven en_drive 0 pwl(0 {vdd*en_on*en_start} 1n {vdd*en_on*en_start} 1.1n {vdd*en_on})
 ren en_drive en 50
 vtest test_drive 0 0
@@ -82,8 +82,9 @@ campn ampn 0 1p
 
 .control
 set wr_singlescale
-shell rm -f model_runs.txt model_off.txt
+shell rm -f model_runs.txt model_gates.txt model_off.txt
 echo "# code vctrl freq_mhz amp_v idd_ma start_ns" > model_runs.txt
+echo "# code vctrl gate_offset_mv" > model_gates.txt
 }]
 
 set run_block {
@@ -91,62 +92,60 @@ set run_block {
 alterparam code = @CODE@
 alterparam vc = @CONTROL@
 @SETTLE@
-save v(xdut.tp) v(xdut.tn) i(vsense)
-tran 5p 40n 0 5p
+save v(xdut.tp) v(xdut.tn) i(vsense) v(xdut.clamp) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
+@START@
 let vd = v(xdut.tp)-v(xdut.tn)
-meas tran vd_max max vd from=28n to=40n
-meas tran vd_min min vd from=28n to=40n
+let gate_mean = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/2
+meas tran vd_max max vd from=$t_read_text to=$t_end_text
+meas tran vd_min min vd from=$t_read_text to=$t_end_text
+meas tran gate_avg avg gate_mean from=$t_read_text to=$t_end_text
+meas tran vb_raw_avg avg v(xdut.xbias.vb_raw) from=$t_read_text to=$t_end_text
+let gate_offset_mv = 1e3*(gate_avg-vb_raw_avg-$vb_offset_text)
 let amp = (vd_max-vd_min)/2
 let fmhz = 0
 let idd_ma = 0
-let start_ns = 0
+set start_text = "-"
 if amp > @DEAD@
-  meas tran t_first when vd=0 rise=1 from=28n
-  meas tran t_last when vd=0 rise=21 from=28n
-  let fmhz = 20/(t_last-t_first)/1e6
-  meas tran idd avg i(vsense) from=28n to=40n
+  meas tran t_first when vd=0 rise=1 from=$t_read_text
+  meas tran t_last when vd=0 rise=11 from=$t_read_text
+  let fmhz = 10/(t_last-t_first)/1e6
+  meas tran idd avg i(vsense) from=$t_read_text to=$t_end_text
   let idd_ma = idd*1e3
-  let threshold = 0.9*amp
-  set threshold_text = "$&threshold"
+  @STARTUP@
 else
   let amp = 0
-  set threshold_text = "0"
 end
-set row_text = "@CODE@ @CONTROL@ $&fmhz $&amp $&idd_ma"
+echo "@CODE@ @CONTROL@ $&fmhz $&amp $&idd_ma $start_text" >> model_runs.txt
+echo "@CODE@ @CONTROL@ $&gate_offset_mv" >> model_gates.txt
 destroy all
-@START@
-echo "$row_text $start_text" >> model_runs.txt
 }
 
-# Start-up from EN, only where the fit reads it: EN rises at 1 ns from an
-# operating point with EN low, and the 1 mV start grows to 90% of the settled
-# amplitude of the run above.
-set start_block {
-alterparam en_start = 0
-@SETTLE@
-save v(xdut.tp) v(xdut.tn)
-tran 5p 70n 0 5p
-let vd = v(xdut.tp)-v(xdut.tn)
-meas tran t_up when vd=$threshold_text rise=1
-meas tran t_down when vd=-$threshold_text fall=1
-if t_down lt t_up
-  let start_ns = (t_down-1n)*1e9
-else
-  let start_ns = (t_up-1n)*1e9
-end
-set start_text = "$&start_ns"
-destroy all
-alterparam en_start = 1
-}
+# Start-up from EN and the supply current, only where the fit reads them. The
+# 1 mV start grows to 90% of the amplitude read after the one-shot. The buffer,
+# divider and rectifier biases take about 100 ns to settle after EN, so the
+# current is read from 80 to 100 ns, once the run has gone on to its end.
+set startup_block {let threshold = 0.9*amp
+  set threshold_text = "$&threshold"
+  meas tran t_up when vd=$threshold_text rise=1
+  meas tran t_down when vd=-$threshold_text fall=1
+  if t_down lt t_up
+    let start_ns = (t_down-1n)*1e9
+  else
+    let start_ns = (t_up-1n)*1e9
+  end
+  set start_text = "$&start_ns"
+  resume
+  meas tran idd_late avg i(vsense) from=80n to=100n
+  let idd_ma = idd_late*1e3}
 
 foreach run [concat $fit_runs $check_runs] {
     lassign $run code control
     if {$code in {0 7} && $control == 0.6} {
-        set start $start_block
+        set startup $startup_block
     } else {
-        set start {set start_text = "-"}
+        set startup ""
     }
-    append deck [string map [list @START@ $start] \
+    append deck [string map [list @STARTUP@ $startup] \
         [string map [list @CODE@ $code @CONTROL@ $control @DEAD@ $dead_amplitude] $run_block]]
 }
 
@@ -156,7 +155,7 @@ append deck {
 alterparam en_on = 0
 alterparam code = 0
 alterparam vc = 0.6
-@SETTLE@
+@OFF_SETTLE@
 save i(vsense)
 tran 10p 5n 0 10p
 meas tran idd_off avg i(vsense) from=2n to=5n
@@ -165,15 +164,61 @@ destroy all
 .endc
 .end
 }
-# Every run starts 1 mV off the common mode of its own operating point.
-set settle {reset
+# Every run starts 1 mV off the common mode of its own operating point with EN
+# low, and VB's offset from vb_raw is taken at the operating point with EN high.
+set settle {alterparam en_start = 1
+reset
+save v(xdut.vb) v(xdut.xbias.vb_raw)
+op
+let vb_offset = v(xdut.vb)-v(xdut.xbias.vb_raw)
+set vb_offset_text = "$&vb_offset"
+destroy all
+alterparam en_start = 0
+reset
+save v(xdut.tp) v(xdut.tn) v(vdd)
+op
+let cm = (v(xdut.tp)+v(xdut.tn))/2
+let half = v(vdd)/2
+set cmv = "$&cm"
+set half_text = "$&half"
+destroy all
+alterparam icm = $cmv
+reset}
+set off_settle {reset
 save v(xdut.tp) v(xdut.tn)
 op
 let cm = (v(xdut.tp)+v(xdut.tn))/2
 set cmv = "$&cm"
 alterparam icm = $cmv
 reset}
-write_file [file join $folder model_bench.sp] [string map [list @SETTLE@ $settle] $deck]
+
+# The run pauses once the one-shot has fired, again when it ends, and stops
+# 15.5 ns later, or goes on to 100 ns for the current. The read takes 10 periods from 10 ns after the gates are
+# released, as in the band bench.
+set start {stop when time > 5n
+tran 10p 100n 0 10p
+delete all
+let clamp_on = v(xdut.clamp)[length(time)-1]
+if clamp_on < $half_text
+  echo "Error: the one-shot did not fire"
+  quit 1
+end
+stop when v(xdut.clamp) < $half_text
+resume
+delete all
+let t_release = time[length(time)-1]
+if t_release > 70n
+  echo "Error: the one-shot did not end by 70 ns"
+  quit 1
+end
+let t_read = t_release+10n
+let t_end = t_read+5.5n
+set t_read_text = "$&t_read"
+set t_end_text = "$&t_end"
+stop when time > $t_end_text
+resume
+delete all}
+write_file [file join $folder model_bench.sp] [string map [list @SETTLE@ $settle @OFF_SETTLE@ $off_settle @START@ $start] $deck]
 
 # TRANSISTOR RUNS
 cd $folder
@@ -232,6 +277,24 @@ if {[array size transistor] != [llength [concat $fit_runs $check_runs]]} {
     fail "$runs_path holds [array size transistor] runs"
 }
 
+# GATES AT THE READ
+set gates_path [file join $folder model_gates.txt]
+set lines [split [string trim [read_text $gates_path]] \n]
+if {[lindex $lines 0] ne "# code vctrl gate_offset_mv"} {
+    fail "$gates_path: unexpected header \"[lindex $lines 0]\""
+}
+set gate_offsets {}
+foreach line [lrange $lines 1 end] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 3 || ![finite_number [lindex $fields 2]]} {
+        fail "$gates_path: cannot parse \"$line\""
+    }
+    lappend gate_offsets [lindex $fields 2]
+}
+if {[llength $gate_offsets] != [llength [concat $fit_runs $check_runs]]} {
+    fail "$gates_path holds [llength $gate_offsets] runs"
+}
+
 set off_text [string trim [read_text [file join $folder model_off.txt]]]
 if {![regexp {^off (\S+)$} $off_text -> off_current] || ![finite_number $off_current]} {
     fail "cannot parse the disabled current \"$off_text\""
@@ -269,27 +332,38 @@ set binary [file join $folder model_tb.vvp]
 if {[catch {exec iverilog -g2012 -o $binary [file join $root benches model_tb.sv] [file join $root model bt_vco.sv] 2>@1} message]} {
     fail "iverilog failed: $message"
 }
-if {[catch {exec vvp -n $binary +bt_vco_params=$params 2>@1} model_output]} {
-    fail "vvp failed: $model_output"
-}
-set point_count ""
-foreach line [split [string trim $model_output] \n] {
-    if {[regexp {^point (\d) (\S+) (\S+) (\S+) (\S+)$} $line -> code control period amplitude current]} {
-        if {![finite_number $period] || $period <= 0} {
-            fail "model period \"$period\" at code $code, $control V"
-        }
-        set key [list $code [format %.1f $control]]
-        if {[info exists model($key)]} {
-            fail "the model bench gave code $code at $control V twice"
-        }
-        set model($key) [expr {16e3 / $period}]
-    } elseif {[regexp {^points (\d+)$} $line -> point_count]} {
-    } elseif {![regexp {: \$finish called at \d+ \(1fs\)$} $line]} {
-        fail "cannot parse the model's line \"$line\""
+
+# {code control} -> {frequency amplitude current} of the model on one parameter file
+proc model_points {binary params compared} {
+    if {[catch {exec vvp -n $binary +bt_vco_params=$params 2>@1} model_output]} {
+        fail "vvp failed on $params: $model_output"
     }
+    set point_count ""
+    set points [dict create]
+    foreach line [split [string trim $model_output] \n] {
+        if {[regexp {^point (\d) (\S+) (\S+) (\S+) (\S+)$} $line -> code control period amplitude current]} {
+            if {![finite_number $period] || $period <= 0 || ![finite_number $amplitude] || ![finite_number $current]} {
+                fail "model point \"$line\" on $params"
+            }
+            set key [list $code [format %.1f $control]]
+            if {[dict exists $points $key]} {
+                fail "the model bench gave code $code at $control V twice on $params"
+            }
+            dict set points $key [list [expr {16e3 / $period}] $amplitude $current]
+        } elseif {[regexp {^points (\d+)$} $line -> point_count]} {
+        } elseif {![regexp {: \$finish called at \d+ \(1fs\)$} $line]} {
+            fail "cannot parse the model's line \"$line\""
+        }
+    }
+    if {$point_count ne [llength $compared] || [dict size $points] != [llength $compared]} {
+        fail "the model bench gave [dict size $points] points on $params, [llength $compared] are needed"
+    }
+    return $points
 }
-if {$point_count ne [llength $compared] || [array size model] != [llength $compared]} {
-    fail "the model bench gave [array size model] points, [llength $compared] are needed"
+
+set fitted [model_points $binary $params $compared]
+foreach key [dict keys $fitted] {
+    set model($key) [lindex [dict get $fitted $key] 0]
 }
 
 # AGREEMENT
@@ -308,12 +382,34 @@ foreach point $compared {
     lappend records f_transistor_${tag}_mhz $transistor($key) f_model_${tag}_mhz $model($key) error_${tag}_pct $error
 }
 
+# COMMITTED PARAMETERS
+# The counter bench runs the model on model/bt_vco_tt.params, so at tt the
+# committed file is held to this fit on the same points.
+set drift {}
+if {$corner eq "tt"} {
+    set committed [model_points $binary [file join $root model bt_vco_tt.params] $compared]
+    foreach {index name} {0 freq 1 amp 2 current} {
+        set largest 0.0
+        foreach key [dict keys $fitted] {
+            set fresh [lindex [dict get $fitted $key] $index]
+            set held [lindex [dict get $committed $key] $index]
+            set largest [expr {max($largest, abs(100.0 * ($held - $fresh) / $fresh))}]
+        }
+        lappend drift params_${name}_drift_pct $largest
+    }
+}
+
 # FIGURES
 puts [format "freq_error_pct = %.6g" $worst(0.6)]
 puts [format "freq_error_04_pct = %.6g" $worst(0.4)]
 puts [format "fit_error_max_pct = %.6g" $fit(fit_error_max_pct)]
 puts [format "start_code0_ns = %.6g" $start_time(0)]
 puts [format "start_code7_ns = %.6g" $start_time(7)]
+puts [format "gate_offset_min_mv = %.6g" [tcl::mathfunc::min {*}$gate_offsets]]
+puts [format "gate_offset_max_mv = %.6g" [tcl::mathfunc::max {*}$gate_offsets]]
+foreach {name value} $drift {
+    puts [format "%s = %.6g" $name $value]
+}
 foreach {name value} $records {
     puts [format "%s = %.8g" $name $value]
 }
