@@ -69,7 +69,7 @@ foreach v 0.55 0.65
   alterparam icm = $cmv
   reset
   save v(xdut.tp) v(xdut.tn)
-  tran 5p 40n 0 5p
+  tran 10p 40n 0 10p
   let vd = v(xdut.tp)-v(xdut.tn)
   meas tran vd_max max vd from=28n to=40n
   meas tran vd_min min vd from=28n to=40n

@@ -6,7 +6,10 @@ work, by reviewers who had no part in it. Each finding below comes with the
 case that fails, and each has a bench or a row that covers it in the sign-off
 configuration (``signoff/berg_tank.toml``). A second reading of the plan added
 R10 to R13. After the first cut, a review of the plan's second revision and
-three runs outside CI added R14 to R21 and the lesser cases at the end. Where
+three runs outside CI added R14 to R21 and the lesser cases at the end. A
+third review, after the drawn tank, the model and the flow, found R22 to R28;
+R24 and R28 are in the table, and the others stand in ``signoff/pending`` or
+are to follow with the revision of the varactor clamps and the bias. Where
 a fix is not built yet, or a row still misses, the case stands in
 ``signoff/pending``.
 
@@ -203,6 +206,31 @@ a fix is not built yet, or a row still misses, the case stands in
      - low
      - Worst local slope over 1.08, 1.2 and 1.32 V at three controls.
      - ``pushing`` bench, row ``pushing``
+   * - R24
+     - CI took about 345 core-minutes (benches 270, planted faults 75, the
+       bank fault alone rerunning the model bench at five corners after a
+       rebuild) and 70 minutes on eight cores. On a two-core machine that is
+       about three hours against CI's 120 minutes.
+     - high
+     - A budget of 150 core-minutes for the whole run with nothing dropped:
+       trap at a 10 ps ceiling where it reads as gear at 5 ps did, every
+       frequency run stopped once its read is taken, start-up read from its
+       own two runs, and the bank fault aimed at a model row at tt alone.
+     - ``.ci/run`` prints its duration and CPU time; ``doc/ci-budget.md``
+       and the README's table of bench costs, from the same CI run
+   * - R28
+     - Every frequency was read 28 to 40 ns after a start from the EN-high
+       operating point, where the one-shot never fires, so the varactor gates
+       carried the growing swing's unclamped charge shift and the tank read up
+       to 0.46% high at tt, with local Kvco off by 7 to 50%.
+     - high
+     - Band, model, pushing, test-mode, edges and Kvco benches start from the
+       operating point with EN low and read 10 periods from 10 ns after the
+       one-shot ends; each prints the gates' mean less VB's DC level at its
+       read; the model is refitted to that state.
+     - ``band``, ``model``, ``pushing`` and ``testmode`` benches (figures
+       ``gate_offset_*``), ``edges`` at the crossings, ``make kvco``;
+       before and after in ``doc/ci-budget.md``
    * - lesser
      - The first divider's deliberate load skew could set the DIV duty
        cycle.
