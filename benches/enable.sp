@@ -62,7 +62,7 @@ set cmv = "$&cm"
 alterparam icm = $cmv
 reset
 save v(xdut.tp) v(xdut.tn) v(xdut.xbias.vb_raw)
-tran 5p 54n 0 5p
+tran 10p 54n 0 10p
 meas tran vb_running avg v(xdut.xbias.vb_raw) from=48n to=54n
 set settled_text = "$&vb_running"
 destroy all
@@ -121,6 +121,8 @@ set cmv = "$&cm"
 alterparam icm = $cmv
 reset
 
+* This run keeps a 5 ps ceiling. At 10 ps the switches' charge injection when the clamp
+* opens is not converged, and VB 50 ns after EN reads several mV off.
 save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
 tran 5p 214n 0 5p
 let gate_mean = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/2

@@ -1,6 +1,6 @@
 Berg-Tank start-up: enable to 90% of final amplitude, kicks of +1 and -1 mV
 .include circuits/bt_vco.spice
-.param code=4 vc=0.6 icm=0.6 kick=1 en_hold=0
+.param code=4 vc=0.6 icm=0.6 kick=1
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -9,8 +9,8 @@ iref vdd iref 100u
 rref vdd iref 1meg
 
 * CONTROLS
-* EN rises at 1 ns with a 100 ps edge, or is high throughout with en_hold = 1
-ven en_drive 0 pwl(0 {en_hold*vdd} 1n {en_hold*vdd} 1.1n {vdd})
+* EN rises at 1 ns with a 100 ps edge
+ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
 ren en_drive en 50
 vtest test_drive 0 0
 rtest test_drive test 50
@@ -35,49 +35,60 @@ campn ampn 0 1p
 .ic v(xdut.tp)={icm+kick*0.0005} v(xdut.tn)={icm-kick*0.0005}
 
 .control
-* SETTLED AMPLITUDE
-* EN high from the operating point, so the bias is settled from the start
-alterparam en_hold = 1
-reset
-save v(xdut.tp) v(xdut.tn)
-op
-let cm = (v(xdut.tp)+v(xdut.tn))/2
-set cmv = "$&cm"
-alterparam icm = $cmv
-alterparam kick = 1
-reset
-save v(xdut.tp) v(xdut.tn)
-tran 5p 80n 0 5p
-let vd = v(xdut.tp)-v(xdut.tn)
-meas tran vd_max max vd from=50n to=80n
-meas tran vd_min min vd from=50n to=80n
-let amp_settled_v = (vd_max-vd_min)/2
-let threshold = 0.9*amp_settled_v
-set threshold_text = "$&threshold"
-print amp_settled_v
-destroy all
-
 * START FROM EN LOW
-alterparam en_hold = 0
 reset
-save v(xdut.tp) v(xdut.tn)
+save v(xdut.tp) v(xdut.tn) v(vdd)
 op
 let cm = (v(xdut.tp)+v(xdut.tn))/2
 set cmv = "$&cm"
 alterparam icm = $cmv
+let half_supply = v(vdd)/2
+set half_text = "$&half_supply"
+destroy all
 
 set settles = ( )
 set phases = ( )
 set periods = ( )
+set amplitudes = ( )
 foreach k 1 -1
   alterparam kick = $k
   reset
-  save v(xdut.tp) v(xdut.tn)
-  tran 5p 200n 0 5p
+  save v(xdut.tp) v(xdut.tn) v(xdut.clamp)
+
+  * run length
+  * The first run pauses when the clamp opens (watched from 5 ns, as the clamp is low
+  * before EN) and ends 30 ns later, once the amplitude has settled. The second run
+  * ends at the same instant, so the phases compare directly.
+  if $k = 1
+    stop when time > 5n
+    tran 10p 200n 0 10p
+    delete all
+    stop when v(xdut.clamp) < $half_text
+    resume
+    meas tran t_open when v(xdut.clamp)=$half_text fall=1
+    let t_end = t_open+30n
+    let t_window = t_end-10n
+    set end_text = "$&t_end"
+    set window_text = "$&t_window"
+    delete all
+    stop when time > $end_text
+    resume
+  else
+    stop when time > $end_text
+    tran 10p 200n 0 10p
+  end
+  delete all
   let vd = v(xdut.tp)-v(xdut.tn)
   if $k = 1
     wrdata startup_wave.txt vd
   end
+
+  * settled amplitude over the last 10 ns
+  meas tran vd_max max vd from=$window_text to=$end_text
+  meas tran vd_min min vd from=$window_text to=$end_text
+  let amplitude = (vd_max-vd_min)/2
+  let threshold = 0.9*amplitude
+  set threshold_text = "$&threshold"
 
   * 90% of the settled amplitude
   meas tran t_up when vd=$threshold_text rise=1
@@ -88,15 +99,24 @@ foreach k 1 -1
     let settle = t_up-1n
   end
 
-  * tank phase late in the run
-  meas tran t_cross when vd=0 rise=1 from=180n
-  meas tran t_next when vd=0 rise=2 from=180n
+  * tank phase in the settled window
+  meas tran t_cross when vd=0 rise=1 from=$window_text
+  meas tran t_next when vd=0 rise=2 from=$window_text
   let period = t_next-t_cross
   set settles = ( $settles "$&settle" )
   set phases = ( $phases "$&t_cross" )
   set periods = ( $periods "$&period" )
+  set amplitudes = ( $amplitudes "$&amplitude" )
   destroy all
 end
+
+* lower amplitude of the two kicks
+if $amplitudes[2] lt $amplitudes[1]
+  let amp_settled_v = $amplitudes[2]
+else
+  let amp_settled_v = $amplitudes[1]
+end
+print amp_settled_v
 
 * the two kicks must leave the tank half a period apart
 let shift = ($phases[2]-$phases[1])/$periods[1]

@@ -94,3 +94,18 @@ The enable bench on the extracted tank, with the buffer and bank of the final de
 | VB, second rise | -5.3 | -2.3 | -0.8 | +2.9 | -12.3 |
 
 With the 6 um dummy VB missed at ff_cold (-10.3 and -14.4 mV); growing it to 8 um took back 1 to 2 mV at tt and ff_cold and left VB's second rise at ff_cold still 2.3 mV outside. The gate rows miss at tt, ss_cold and ss_hot for the rectification described above. These misses stand in `signoff/pending`.
+
+## Integrator and step of the enable bench
+
+When the benches moved to trap (see the CI budget note), trap at 10 ps read the enable rows as gear at 5 ps had, but halving the step showed that neither had converged on VB. The clamp switches and the dummy inject their channel charge in the 50 to 100 ps that the one-shot's edge takes, and VB's reading follows how finely that edge is resolved. At ff_cold the first-rise VB figure read -8.6, -18.4, -20.4 and -20.8 mV with trap at 10, 5, 2.5 and 1.25 ps, so trap converges there in second order and gear at 5 ps had been about 12 mV optimistic.
+
+The run from EN low now uses trap at 5 ps (its settled-level run stays at 10 ps, which moves the settled level by 3 uV or less). Runs of `signoff sim signoff/berg_tank.toml enable` at each corner on commit 0753856 with this deck, against gear at 5 ps:
+
+| Figure (mV, against settled) | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| gates, first rise | +14.2 | +52.6 | -2.3 | +45.2 | -4.9 |
+| VB, first rise | +0.7 | -7.4 | -3.4 | +4.0 | -18.4 |
+| gates, second rise | +15.7 | +57.3 | -3.2 | +9.2 | -6.2 |
+| VB, second rise | +1.7 | -4.7 | -0.4 | +2.9 | -5.6 |
+
+VB's first rise at ff_cold now misses (-18.4 mV) and VB's second rise there now passes (-5.6 mV), so the pending list names the first and no longer the second. Halving again to 2.5 ps moves VB's second rise at tt by 1.1 mV and VB's first rise at ff_hot by 1.2 mV, more than a tenth of their margins (0.94 and 0.54 mV). The bench stays at 5 ps, because 2.5 ps would double its cost (about 26 against 12 core-minutes for the five corners) and the rows are to be taken again when the clamps change. The drift mode (`make enable-drift`) now also runs trap and was not rerun.
