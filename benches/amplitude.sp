@@ -52,10 +52,10 @@ foreach case 1 2
   alterparam icm = $cmv
   reset
   save v(xdut.tp) v(xdut.tn)
-  tran 5p 40n 0 5p
+  tran 10p 32n 0 10p
   let vd = v(xdut.tp)-v(xdut.tn)
-  meas tran vd_max max vd from=28n to=40n
-  meas tran vd_min min vd from=28n to=40n
+  meas tran vd_max max vd from=20n to=32n
+  meas tran vd_min min vd from=20n to=32n
   let amp = (vd_max-vd_min)/2
   set amplitudes = ( $amplitudes "$&amp" )
   destroy all

@@ -39,10 +39,10 @@ foreach a 0 0.3 0.6
   alterparam amp = $a
   reset
   save v(ampp) v(ampn)
-  tran 10p 120n 0 10p
+  tran 10p 60n 0 10p
   let out = v(ampp)-v(ampn)
-  meas tran out_avg avg out from=100n to=120n
-  meas tran out_early avg out from=80n to=100n
+  meas tran out_avg avg out from=40n to=60n
+  meas tran out_early avg out from=20n to=40n
   echo "tank $a V peak: AMPP - AMPN = $&out_avg V, moved $&out_early V to $&out_avg V over the last 20 ns"
   set outputs = ( $outputs "$&out_avg" )
   destroy all

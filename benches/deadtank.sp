@@ -72,6 +72,8 @@ rsvalid svalid 0 100k
 * the tank starts from a 1 mV kick, which a disabled core must not grow
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
+.options method=trap
+
 .control
 save v(xdut.tp) v(xdut.tn)
 op
@@ -82,8 +84,9 @@ reset
 
 save v(xdut.tp) v(xdut.tn) v(div) v(divg) v(sout) v(svalid)
 
-* the tank is still, so the step ceiling is the one that still shows a divider ring
-tran 25p 650n 0 25p
+* The tank is still, so a 100 ps ceiling is enough. Trap keeps a latch ring near
+* 2 GHz alive at that step, where gear damps it away, so the method is set here.
+tran 100p 650n 0 100p
 let vd = v(xdut.tp)-v(xdut.tn)
 meas tran tank_max max vd from=100n to=650n
 meas tran divg_max max v(divg) from=100n to=650n

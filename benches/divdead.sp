@@ -43,13 +43,15 @@ cdivg divg 0 5f
 campp ampp 0 1p
 campn ampn 0 1p
 
+.options method=trap
+
 .control
 save v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(div)
 
-* The tank is still, so no 2.4 GHz step is needed, but the ceiling must stay
-* near 25 ps. At 100 ps gear damps a latch ring near 2 GHz away, and a
-* free-running divider would go unseen.
-tran 25p 350n 0 25p
+* The tank is still, so a 100 ps ceiling is enough. Trap keeps a latch ring near
+* 2 GHz alive at that step, where gear damps it away and a free-running divider
+* would go unseen, so the method is set here and not left to the default.
+tran 100p 150n 0 100p
 linearize v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(div)
 
 * level changes after the bias has settled, counted as sign changes
@@ -68,8 +70,8 @@ let div_edges = mean(changes)*length(changes)
 * held levels at the end, which carry the mismatch of each divider
 let held_first = v(half_p)-v(half_n)
 let held_second = v(quarter_p)-v(quarter_n)
-meas tran div1_hold_v find held_first at=340n
-meas tran div2_hold_v find held_second at=340n
+meas tran div1_hold_v find held_first at=140n
+meas tran div2_hold_v find held_second at=140n
 print div1_edges div2_edges div_edges div1_hold_v div2_hold_v
 .endc
 .end

@@ -42,7 +42,7 @@ alterparam icm = $cmv
 reset
 
 save v(vdd) v(xdut.tp) v(xdut.tn) v(div) v(xdut.half_p) v(xdut.half_n) v(xdut.quarter_p) v(xdut.quarter_n)
-tran 5p 135n 0 5p
+tran 10p 120n 0 10p
 let mid = mean(v(vdd))/2
 let vd = v(xdut.tp)-v(xdut.tn)
 let vdiv = v(div)-mid
@@ -50,8 +50,8 @@ let vhalf = v(xdut.half_p)-v(xdut.half_n)
 let vquarter = v(xdut.quarter_p)-v(xdut.quarter_n)
 
 * eight DIV periods and the tank periods inside them
-meas tran div_start when vdiv=0 rise=1 from=65n
-meas tran div_stop when vdiv=0 rise=9 from=65n
+meas tran div_start when vdiv=0 rise=1 from=45n
+meas tran div_stop when vdiv=0 rise=9 from=45n
 meas tran tank_start when vd=0 rise=1 from=div_start
 meas tran tank_stop when vd=0 rise=129 from=div_start
 let f_tank_mhz = 128/(tank_stop-tank_start)/1e6
@@ -70,8 +70,8 @@ foreach signal vdiv vhalf vquarter
   meas tran first_rise when $signal=0 rise=1 from=$start_text
 
   * meas misses a crossing that lies in the same time step as from=, so the
-  * count starts 20 ps (four step ceilings) before the first rise
-  let first_from = first_rise-20e-12
+  * count starts 40 ps (four step ceilings) before the first rise
+  let first_from = first_rise-40e-12
   set first_text = "$&first_from"
   let high_time = 0
   let index = 1

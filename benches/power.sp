@@ -43,9 +43,9 @@ alterparam icm = $cmv
 reset
 
 save v(vdd) i(vdd)
-tran 5p 100n 0 5p
+tran 10p 60n 0 10p
 let supply_power = -v(vdd)*i(vdd)
-meas tran power_avg avg supply_power from=70n to=100n
+meas tran power_avg avg supply_power from=40n to=60n
 let total_mw = power_avg*1e3
 print total_mw
 .endc

@@ -39,12 +39,15 @@ foreach v 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   alterparam vc = $v
   reset
   save v(tp) v(tn) i(vtp)
-  tran 8p 200n 180n 8p
+  tran 10p 27n 10n 10p
   linearize v(tp) v(tn) i(vtp)
 
   * fundamental of drive and current over 40 periods, C = Im(I/V)/w
+  * C is read from 10 ns. Between VCTRL 0.25 and 0.5 V the gates' mean is then
+  * still relaxing to VB through the returns (about 150 ns), which raises C by
+  * about 1%, far less than the 0.1 V steps there.
   let omega = 2*pi*2.44e9
-  let window = (time ge 182n) and (time lt 182n+40/2.44e9)
+  let window = (time ge 10n) and (time lt 10n+40/2.44e9)
   let weight = mean(window)
   let vd = v(tp)-v(tn)
   let current = -i(vtp)

@@ -26,3 +26,7 @@ The rings run at 1.7 to 2.2 GHz (periods of 450 to 580 ps). Gear integration dam
 Both benches run with a 25 ps ceiling. It shows the marginal rings at 25 and 30 uA within 2% of the 10 ps edge counts, and is four times finer than the ceiling that lost a ring. A still run of `divdead` at ss_cold takes 22 s against 51 s at 10 ps (13 s at 50 ps, 7 s at 100 ps).
 
 `deadtank` holds EN low, so the bias block cuts every divider current and EN holds the divide-by-4 flops in reset. A free-running CML divider cannot reach DIVG there, and the dividers' own check is `divdead`. We also ran a copy of `deadtank` with EN high at the 25 ps ceiling (tt), to show that a live chain is still counted. It gave count 30 and PASS 1. The still run of `deadtank` takes about 1 min a corner at 25 ps, against about 6 min at the old 5 ps ceiling.
+
+## Trap at 100 ps
+
+When trap became the configuration's default (see the CI budget note), the check above was repeated on trap. Trap does not damp the ring, so it shows it at every ceiling tried: forcing 25 and 30 uA into IDIV1 at ss_cold gave 1364, 1324 and 1310 first-divider edges at 25, 50 and 100 ps. Both benches now set `.options method=trap` themselves, so that a gear default cannot hide the ring again, and run at a 100 ps ceiling. With gear as the configuration's default and no such line, the same copy at 100 ps showed no edge, and with the line it showed 1310. The ring is running by 50 ns, so `divdead` now counts from 50 to 150 ns and reads the held levels at 140 ns, and `deadtank` keeps its 650 ns, which its 22 reference cycles need. A copy of `deadtank` with EN high at 100 ps still counted the live chain (count 30, PASS 1). Each `divdead` run now takes about 4 s and each `deadtank` run about 23 s.
