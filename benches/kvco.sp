@@ -36,6 +36,11 @@ campn ampn 0 1p
 
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
+* Newton tolerance
+* reltol 1e-3 against the configuration's 1e-4 takes about a tenth off the run
+* and moves the frequency by under 0.1%, a smaller part than the 10 ps step.
+.options reltol=1e-3
+
 .control
 set wr_singlescale
 

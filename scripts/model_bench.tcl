@@ -80,6 +80,9 @@ campn ampn 0 1p
 * 1 mV differential start about the operating point
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
+* Newton tolerance as in the band bench
+.options reltol=1e-3
+
 .control
 set wr_singlescale
 shell rm -f model_runs.txt model_gates.txt model_off.txt

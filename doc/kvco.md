@@ -2,14 +2,17 @@
 
 The varactor gates are AC-coupled to the tank and return to VB through 270 kOhm, so a fast VCTRL step is shared between the varactor's channel and its floating gate. Above the corner of the return resistor and the gate capacitance (about 150 kHz) part of the step couples onto the gate, and Kvco falls below its DC value. A PLL whose loop bandwidth sits near that corner sees a gain that changes within its bandwidth.
 
-`make kvco` runs benches/kvco.sp at tt (code 4) through sweeps/datasheet.toml. Two runs start settled at VCTRL 0.55 V and 0.65 V and give the DC slope. A third starts settled at 0.55 V, steps VCTRL to 0.65 V at 40 ns through the 1 kOhm source with a 200 ps edge, and reads the frequency 30 to 40 ns after the step.
+`make kvco` runs benches/kvco.sp at tt (code 4) through sweeps/datasheet.toml. Every run starts as the product does, from the operating point with EN low and EN rising at 1 ns. Two runs at VCTRL 0.55 V and 0.65 V give the DC slope, each read over 10 periods from 10 ns after the enable one-shot ends. A third starts at 0.55 V, steps VCTRL to 0.65 V at 60 ns through the 1 kOhm source with a 200 ps edge, and reads 10 periods from 90 ns, 30 ns after the step. Each run also prints the gates' mean less VB's DC level at its read.
 
 | Figure | tt, code 4 |
 |---|---|
-| Frequency, settled at 0.55 V | 2406.5 MHz |
-| Frequency, settled at 0.65 V | 2385.3 MHz |
-| Frequency 30 ns after the step | 2388.8 MHz |
-| Kvco at DC | -211.5 MHz/V |
-| Kvco, fast part | -177.0 MHz/V (84% of DC) |
+| Frequency at 0.55 V | 2395.9 MHz |
+| Frequency at 0.65 V | 2378.2 MHz |
+| Frequency 30 ns after the step | 2381.1 MHz |
+| Kvco at DC | -177.6 MHz/V |
+| Kvco, fast part | -148.9 MHz/V (84% of DC) |
+| Gates over VB's DC level, 0.55 V, 0.65 V and after the step | 14.6, 11.6 and 32.1 mV |
 
-These figures come from `make kvco` on commit b136b22 (extracted tank, gear at 5 ps), run once. The gates' own slow relaxation once the tank swings (doc/enable-settling.md) moves the frequency by about 0.1% over the first 580 ns. Between the settled runs' window (28 to 40 ns) and the step run's window (70 to 80 ns) it is a small part of that, and it is not removed from the fast figure.
+These figures come from `make kvco` on commit 0de344a (extracted tank, trap at 10 ps), run once. The step couples onto the floating gates, which then sit 20 mV higher than in the settled run at 0.65 V, and this is the fast part's shortfall. The gates' own slow relaxation after enable is not removed from the fast figure.
+
+Before the runs started from EN low, the same bench read -211.5 MHz/V at DC and -177.0 MHz/V for the fast part (commit b136b22, gear at 5 ps, from the operating point with EN high). The unclamped start left the gates up to 60 mV above VB, by an amount that changes with the control, and that made the DC slope 19% steeper than the tank has once enabled.

@@ -39,12 +39,11 @@ Five controls are needed because three leave the tanh underdetermined. `tests/ca
 
 The `model` bench of `signoff/berg_tank.toml` runs `scripts/model_bench.tcl` once a corner. It writes `model_bench.sp` into the run folder, which includes the corner's header, the bench's cells (the extracted tank and the other blocks' schematics) and `circuits/bt_vco.spice`. The circuit, loads and method are those of the band bench, so that the model predicts what the band bench reads:
 
-- operating point, then a 1 mV differential start about its common mode
-- 40 ns transient at a 5 ps ceiling (gear)
-- amplitude as half the peak-to-peak differential voltage from 28 to 40 ns
-- frequency from 20 rising zero crossings after 28 ns
+- operating points with EN high (for VB's offset from vb_raw) and with EN low, then a 1 mV differential start about the latter's common mode, with EN rising at 1 ns
+- transient at a 10 ps ceiling (trap), which pauses when the one-shot ends and stops 15.5 ns later
+- frequency from 10 rising zero crossings from 10 ns after the one-shot ends, and amplitude as half the peak-to-peak differential voltage over the same read
 
-Each run also gives the mean VDD pin current from 28 to 40 ns (a zero-volt source in the supply line, IREF excluded). The runs are codes 0 and 7 at 0.2, 0.4, 0.6, 0.8 and 1.0 V, codes 1 to 6 at 0.6 V and code 3 at 0.4 V, 17 in all. Codes 0 and 7 at 0.6 V each get a second, 70 ns run from an operating point with EN low, as in the startup bench: EN rises at 1 ns and the start-up time runs to the first crossing of 90% of the settled run's amplitude. The table's start-up column holds "-" for the other runs. A 5 ns run with EN low gives i_off. All run in one ngspice process.
+Each run also gives the mean VDD pin current over the read (a zero-volt source in the supply line, IREF excluded) and the gates' mean less VB's DC level (`model_gates.txt`). The runs are codes 0 and 7 at 0.2, 0.4, 0.6, 0.8 and 1.0 V, codes 1 to 6 at 0.6 V and code 3 at 0.4 V, 17 in all. At codes 0 and 7 at 0.6 V the same run gives the start-up time, from EN to the first crossing of 90% of the amplitude read after the one-shot, and goes on to 100 ns, so that the current that the fit takes is read from 80 to 100 ns. The buffer, divider and rectifier biases take about 100 ns to settle after EN, and the current over the read is about 16% lower. The table's start-up column holds "-" for the other runs. A 5 ns run with EN low gives i_off. All run in one ngspice process.
 
 The bench then fits, compiles `benches/model_tb.sv` with the model in Icarus, and reads the model's DIV period (20 periods after two skipped) at all eight codes at 0.6 V and at codes 0, 3 and 7 at 0.4 V. The model's frequency is 16 over that period, so the divider is part of what is compared. Any failed simulation, fit or Icarus run, a dead tank, or a line that cannot be parsed stops the bench with no figure.
 
@@ -53,6 +52,8 @@ The bench then fits, compiles `benches/model_tb.sv` with the model in Icarus, an
 | freq_error_pct | worst magnitude of the model's frequency error over the eight codes at 0.6 V | model_agreement, at most 1% |
 | freq_error_04_pct | worst magnitude over codes 0, 3 and 7 at 0.4 V | model_error_04, at most 1% |
 | fit_error_max_pct | worst frequency error of the fit at its own 10 points | none |
+| gate_offset_min_mv, gate_offset_max_mv | least and greatest gates' mean less VB's DC level over the 17 reads | none |
+| params_freq_drift_pct | at tt only, the largest difference in model frequency at the 11 compared points between `model/bt_vco_tt.params` and this run's fit (also `params_amp_drift_pct` and `params_current_drift_pct`) | model_params_current, at most 0.1% |
 
 Per-point figures (`f_transistor_code3_v06_mhz`, `f_model_code3_v06_mhz`, `error_code3_v06_pct` and so on) are printed for the record.
 
@@ -74,7 +75,7 @@ At tt (`signoff sim signoff/berg_tank.toml model --corner tt --out build/signoff
 | 3 | 0.4 | 2507.65 | 2508.22 | +0.023 |
 | 7 | 0.4 | 2269.92 | 2269.77 | -0.007 |
 
-freq_error_pct is 0.017% and freq_error_04_pct 0.023%, and the fit's worst error at its own points is 0.045%. The fitted tank is c_fixed 1.715 pF, c_unit 0.1113 pF and a tanh of 0.0987 pF centred at 0.486 V with a width of 0.224 V, which gives a Kvco at 0.6 V of -262 MHz/V at code 0 and -151 MHz/V at code 7. The amplitude is 0.678 V at code 0 and 0.690 V at code 7, the VDD pin current 6.35 and 7.28 mA, and the current with EN low 4.4 uA. The run took 9.2 min on one core.
+These and the two tables below were read before the runs started from EN low, see Start from EN low below. freq_error_pct is 0.017% and freq_error_04_pct 0.023%, and the fit's worst error at its own points is 0.045%. The fitted tank is c_fixed 1.715 pF, c_unit 0.1113 pF and a tanh of 0.0987 pF centred at 0.486 V with a width of 0.224 V, which gives a Kvco at 0.6 V of -262 MHz/V at code 0 and -151 MHz/V at code 7. The amplitude is 0.678 V at code 0 and 0.690 V at code 7, the VDD pin current 6.35 and 7.28 mA, and the current with EN low 4.4 uA. The run took 9.2 min on one core.
 
 The start-up runs from EN were added after the runs above. At tt (same command, commit de5cd24) the frequency figures were unchanged and the start-up time was 34.5 ns at code 0 and 34.4 ns at code 7, close to the startup bench's figure, because the gate clamp sets it. The run took 10.9 min on one core. `model/bt_vco_tt.params` is the parameter file of that run.
 
@@ -90,13 +91,23 @@ Every corner of the rows has been run, one bench at one corner (`signoff sim sig
 
 Both rows hold at every corner with a margin of about nine times. The fit's own error at codes 0 and 7 is of the same size as the error at the predicted codes, so the tanh shape, not the bank's linearity, sets the agreement.
 
+## Start from EN low
+
+Since the frequency benches start as the product does, the model is fitted to that state. At tt (`signoff sim` of the model bench, commit 0f4d3af with local changes that touch no file the bench reads, trap at 10 ps) the frequencies at the 11 compared points fell by 0.33% (code 7 at 0.6 V) to 0.55% (code 0 at 0.4 V) against the first table above (gear at 5 ps from the EN-high operating point), freq_error_pct was 0.024% and freq_error_04_pct 0.024%, and the fit's own worst error 0.030%. The fitted tank is c_fixed 1.719 pF, c_unit 0.1113 pF and a tanh of 0.0961 pF centred at 0.446 V with a width of 0.209 V. The amplitude is 0.672 V at code 0 and 0.687 V at code 7, the current 6.35 and 7.29 mA, and the start-up time 34.5 and 34.4 ns. The gates sat -3.5 to +22.6 mV from VB's DC level at the reads. The run took 7.4 min of CPU. `model/bt_vco_tt.params` is its parameter file, and the counter bench passed on it (0 failures, 0 unknown outputs).
+
+The same bench at half the step (trap at 5 ps) gave freq_error_pct 0.034%, and with gear at 5 ps 0.023% (`doc/ci-budget.md`).
+
+## Committed parameters
+
+The counter bench runs the model on `model/bt_vco_tt.params`. At tt the model bench also runs the model on that file and prints the largest difference from its own fresh fit at the 11 compared points, which the own row `model_params_current` holds to 0.1% in frequency. A change to the tank that moves the fit therefore fails CI until the file is refitted. We chose a row printed by the bench over a rebuilt view, because the fit's file carries the commit it was run on and can't be equal byte for byte. Before the refit the row read 0.549% (frequency), 0.93% (amplitude) and 0.04% (current).
+
 ## Limits of the model
 
-- The frequency is what the band bench reads in its 28 to 40 ns window, so the model carries that bench's reading: gear at 5 ps reads slightly low, and the varactor gates are still relaxing in that window.
+- The frequency is what the band bench reads 10 ns after the one-shot ends, so the model carries that bench's reading: trap at 10 ps reads about 0.13% low, and the varactor gates are still relaxing from the clamps' release at the read.
 - Amplitude, current and start-up time are straight lines in the code through codes 0 and 7 at 0.6 V. The control's effect on them is not modelled.
 
 ## Planted fault
 
 `tests/faults/bank_unit_bit_slip.patch` switches the last B2 unit from the B1 line, in `circuits/bt_bank.spice` and `layout/bt_tank.tcl` alike. B2 then switches three units and B1 three, while codes 0 and 7 keep their capacitance, so the fit is unchanged and codes 2 to 5 move by one unit. The fault's first form changed the layout alone, and `make extract` then refused it at LVS, so the row was never reached. With both views changed LVS matches and the fault reaches the model rows.
 
-In a scratch copy of commit 6789c07 with the patch applied (`patch -p1 --batch --forward`, `make extract`, then `signoff sim signoff/berg_tank.toml model --corner tt`), freq_error_pct was 2.61% and freq_error_04_pct 2.55%. Codes 2 to 5 at 0.6 V were off by 2.3 to 2.6%, and codes 0, 1, 6 and 7 stayed within 0.02%.
+The fault now fails `model_agreement_tt`, an own row with the same 1% limit at tt alone, so signoff reruns the model bench at one corner and not five. In a scratch copy of commit 6789c07 with the patch applied (`patch -p1 --batch --forward`, `make extract`, then `signoff sim signoff/berg_tank.toml model --corner tt`), freq_error_pct was 2.61% and freq_error_04_pct 2.55%. Codes 2 to 5 at 0.6 V were off by 2.3 to 2.6%, and codes 0, 1, 6 and 7 stayed within 0.02%.
