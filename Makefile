@@ -52,13 +52,24 @@ test: tests signoff
 tests:
 	tclsh tests/all.tcl
 
-# every configuration is run whole, even when an earlier one fails
+# Every configuration is run whole, even when another fails. They run side by
+# side, so that the short ones use the cores that the main one leaves idle while
+# its planted faults run, and each log is printed once all have ended.
 signoff: $(COSIM) layout extract
-	@status=0; \
+	@mkdir -p build/logs; \
+	pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/logs/$$name.log 2>&1 & \
+		pids="$$pids $$!:$$config"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+		pid=$${entry%%:*}; config=$${entry#*:}; \
+		wait $$pid || status=1; \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status
 
