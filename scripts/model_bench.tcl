@@ -141,15 +141,36 @@ set startup_block {let threshold = 0.9*amp
   meas tran idd_late avg i(vsense) from=80n to=100n
   let idd_ma = idd_late*1e3}
 
-foreach run [concat $fit_runs $check_runs] {
-    lassign $run code control
-    if {$code in {0 7} && $control == 0.6} {
-        set startup $startup_block
-    } else {
-        set startup ""
+# VB's offset from vb_raw comes from the varactors' gate leakage, so it follows
+# the control and not the code, and one operating point a control serves its runs.
+set offset_block {
+* VB OVER VB_RAW AT @CONTROL@ V, EN HIGH
+alterparam code = 0
+alterparam vc = @CONTROL@
+alterparam en_start = 1
+reset
+save v(xdut.vb) v(xdut.xbias.vb_raw)
+op
+let vb_offset = v(xdut.vb)-v(xdut.xbias.vb_raw)
+set vb_offset_text = "$&vb_offset"
+destroy all
+}
+
+foreach control [lsort -real -unique [lmap run [concat $fit_runs $check_runs] {lindex $run 1}]] {
+    append deck [string map [list @CONTROL@ $control] $offset_block]
+    foreach run [concat $fit_runs $check_runs] {
+        lassign $run code run_control
+        if {$run_control != $control} {
+            continue
+        }
+        if {$code in {0 7} && $control == 0.6} {
+            set startup $startup_block
+        } else {
+            set startup ""
+        }
+        append deck [string map [list @STARTUP@ $startup] \
+            [string map [list @CODE@ $code @CONTROL@ $control @DEAD@ $dead_amplitude] $run_block]]
     }
-    append deck [string map [list @STARTUP@ $startup] \
-        [string map [list @CODE@ $code @CONTROL@ $control @DEAD@ $dead_amplitude] $run_block]]
 }
 
 # EN low: the current of the disabled block, from a short transient
@@ -167,16 +188,8 @@ destroy all
 .endc
 .end
 }
-# Every run starts 1 mV off the common mode of its own operating point with EN
-# low, and VB's offset from vb_raw is taken at the operating point with EN high.
-set settle {alterparam en_start = 1
-reset
-save v(xdut.vb) v(xdut.xbias.vb_raw)
-op
-let vb_offset = v(xdut.vb)-v(xdut.xbias.vb_raw)
-set vb_offset_text = "$&vb_offset"
-destroy all
-alterparam en_start = 0
+# Every run starts 1 mV off the common mode of its own operating point with EN low.
+set settle {alterparam en_start = 0
 reset
 save v(xdut.tp) v(xdut.tn) v(vdd)
 op
