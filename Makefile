@@ -54,14 +54,15 @@ tests:
 
 # Every configuration is run whole, even when another fails. They run side by
 # side, so that the short ones use the cores that the main one leaves idle while
-# its planted faults run, and each log is printed once all have ended.
+# its planted faults run, and each log is printed once all have ended. -v prints
+# every passed item, so the log shows each figure and how each fault was caught.
 signoff: $(COSIM) layout extract
 	@mkdir -p build/logs; \
 	pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		name=$$(basename $$config .toml); \
-		signoff run $$config > build/logs/$$name.log 2>&1 & \
+		signoff run $$config -v > build/logs/$$name.log 2>&1 & \
 		pids="$$pids $$!:$$config"; \
 	done; \
 	status=0; \

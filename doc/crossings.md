@@ -47,7 +47,7 @@ Gear at 5 ps reads a frequency slightly low, and converges about in proportion t
 | ff_hot, code 7 at 1.0 V | 2256.4 | 2259.2 | +0.12% | 4.39% |
 | ss_hot, code 0 at 0.2 V | 2741.2 | 2746.2 | +0.18% | 8.63% |
 
-The band bench keeps gear at 5 ps. Trap at 10 ps read the same as gear at 5 ps and trap at 5 ps the same as gear at 2.5 ps (edges bench at tt, schematic), but trap was not taken, because the kit's models can stop it with a timestep error.
+The band bench keeps gear at 5 ps. Trap at 10 ps read the same as gear at 5 ps and trap at 5 ps the same as gear at 2.5 ps (edges bench at tt, schematic), but trap was not taken, because the kit's models can stop it with a timestep error. The benches have since moved to trap at 10 ps and start from the operating point with EN low, as the edges bench now does too. The tables of this note are the earlier runs, gear at 5 ps from the operating point with EN high, and the halving check of the present method is in the CI budget note.
 
 ## Amplitude spread and mismatch
 
