@@ -18,13 +18,13 @@ proc need {path} {
 }
 
 # BAND TABLES
-# code vctrl freq_mhz amp_v, one line a run
+# code vctrl freq_mhz amp_v gate_offset_mv, one line a run
 proc read_band {path} {
     set rows {}
     set in [open [need $path]]
     while {[gets $in line] >= 0} {
         if {[string match "#*" $line] || [string trim $line] eq ""} continue
-        if {[llength $line] != 4} {fail "unparsed line in $path: $line"}
+        if {[llength $line] != 5} {fail "unparsed line in $path: $line"}
         foreach value $line {
             if {![finite_number $value]} {fail "not a number in $path: $line"}
         }

@@ -2,7 +2,7 @@
 
 Berg-Tank is a 2.4 GHz LC voltage-controlled oscillator for the local-oscillator path of a short-range transceiver on IHP SG13G2. A complementary cross-coupled pair drives a 2 nH spiral tank. A 3-bit MIM bank tunes it coarsely and inversion-mode PMOS varactors, AC-coupled to the tank, tune it finely on VCTRL (0.2 to 1.0 V, frequency falls as VCTRL rises). The core tail is switched with the bank code, which keeps the amplitude flat across codes. A CML buffer drives a divide-by-16 that loads the tank as the radio's prescaler would, a peak rectifier reports the amplitude, and in test mode a counter measures the divided clock over eight 40 MHz reference cycles and shifts the count and a PASS bit out.
 
-The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from one run of the project's sign-off, the CI run of commit b901c68 on 2026-12-25 (`bash .ci/run` on a clean clone), unless a figure names another run.
+The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from one run of the project's sign-off, the CI run of commit 2e49131 on 2026-12-26 (`bash .ci/run` on a clean clone), unless a figure names another run.
 
 ## Block diagram
 
@@ -56,7 +56,7 @@ The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 2
 
 ## Electrical characteristics
 
-The electrical table covers the five locked corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), each with the kit's matching MOS, resistor and MIM corner. The least and greatest figures name their corner, and typical is tt. Frequencies are read with gear at a 5 ps ceiling. Halving the step raised three band edges by 0.12 to 0.18% (`doc/crossings.md`), so the true frequencies sit slightly above the figures.
+The electrical table covers the five locked corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), each with the kit's matching MOS, resistor and MIM corner. The least and greatest figures name their corner, and typical is tt. Frequencies are read as the enabled product runs: from an operating point with EN low, EN rising with the enable one-shot acting, over 10 periods from 10 ns after the one-shot ends, with trap at a 10 ps ceiling. Halving the step raised the band edges by 0.12 to 0.21% (`doc/ci-budget.md`), so the true frequencies sit slightly above the figures. At ss_hot the amplitude still rings at that read, and the least amplitude reads about 2.7% above the level it settles to.
 
 "Transistors, tank extracted" means the whole circuit (bt_vco with its loads) in ngspice, with the tank cell from its C-only extraction (Magic's netlist with its parallel fingers merged) and every other block as a schematic with estimated wire loads. signoff's own table prints such rows as "met on the schematic", because the configuration also holds schematic blocks. Three rows use a block and the bias alone, as named.
 
@@ -64,22 +64,22 @@ The table was typed out by `tclsh scripts/datasheet_table.tcl` from the run's `s
 
 | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached, any code, control 0.2 to 1.0 V | at most 2360 | 2143.4 (ss_hot) | 2210.7 | 2256.2 (ff_hot) | MHz | 5 | transistors, tank extracted |
-| Highest frequency reached, any code, control 0.2 to 1.0 V | at least 2523.5 | 2740.9 (ss_hot) | 2786.3 | 2804.8 (ff_hot) | MHz | 5 | transistors, tank extracted |
+| Lowest frequency reached, any code, control 0.2 to 1.0 V | at most 2360 | 2142.9 (ss_hot) | 2209.5 | 2255.3 (ff_hot) | MHz | 5 | transistors, tank extracted |
+| Highest frequency reached, any code, control 0.2 to 1.0 V | at least 2523.5 | 2738.7 (ss_hot) | 2778.9 | 2796.2 (ff_hot) | MHz | 5 | transistors, tank extracted |
 | Part of 2360 to 2523.5 MHz that no code reaches with control 0.2 to 1.0 V | at most 0 | 0 (tt) | 0 | 0 (tt) | MHz | 5 | transistors, tank extracted |
-| Differential tank amplitude (peak), least over codes and control | at least 0.35 | 0.40022 (ss_hot) | 0.66673 | 0.78717 (ff_cold) | V | 5 | transistors, tank extracted |
-| Differential tank amplitude (peak), greatest over codes and control | at most 0.9 | 0.52507 (ss_hot) | 0.70501 | 0.86721 (ff_cold) | V | 5 | transistors, tank extracted |
-| Differential tank amplitude (peak), least, mismatch samples | at least 0.35 | 0.66393 (tt sample 7) | - | 0.69086 (tt sample 1) | V | 10 | transistors, tank extracted, 10 samples |
-| Differential tank amplitude (peak), greatest, mismatch samples | at most 0.9 | 0.68399 (tt sample 7) | - | 0.70433 (tt sample 9) | V | 10 | transistors, tank extracted, 10 samples |
-| Enable to 90% of final amplitude, from a 1 mV differential start | at most 150 | 27.754 (ff_cold) | 34.438 | 46.23 (ss_hot) | ns | 5 | transistors, tank extracted |
-| Supply pushing, magnitude, worst over the control range | at most 120 | 79.333 (tt) | 79.333 | 79.333 (tt) | MHz/V | 1 | transistors, tank extracted |
-| Total supply power, enabled, test mode off | at most 10.5 | 8.8896 (tt) | 8.8896 | 8.8896 (tt) | mW | 1 | transistors, tank extracted, code 7 |
-| Tank frequency over DIV frequency, whole circuit, every corner | at least 15.99, at most 16.01 | 16 (tt) | 16 | 16 (ff_hot) |  | 5 | transistors, tank extracted |
-| DIV duty cycle from its crossings of mid-supply, whole circuit | at least 45, at most 55 | 49.282 (ss_cold) | 49.541 | 49.834 (ff_hot) | % | 5 | transistors, tank extracted |
-| AMPP - AMPN at 0.3 V tank peak less that of a quiet tank, 1 pF loads | at least 0.05 | 0.059896 (ff_hot) | 0.066745 | 0.074275 (ss_cold) | V | 5 | rectifier and bias, tank driven |
-| AMPP - AMPN from 0.3 to 0.6 V tank peak, over the amplitude step, 1 pF loads | at least 0.2 | 0.34246 (ff_hot) | 0.35485 | 0.36772 (ss_cold) | V/V | 5 | rectifier and bias, tank driven |
+| Differential tank amplitude (peak), least over codes and control | at least 0.35 | 0.41384 (ss_hot) | 0.66397 | 0.78326 (ff_cold) | V | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), greatest over codes and control | at most 0.9 | 0.52421 (ss_hot) | 0.70307 | 0.86293 (ff_cold) | V | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), least, mismatch samples | at least 0.35 | 0.66453 (tt sample 7) | - | 0.69142 (tt sample 1) | V | 10 | transistors, tank extracted, 10 samples |
+| Differential tank amplitude (peak), greatest, mismatch samples | at most 0.9 | 0.68526 (tt sample 7) | - | 0.70542 (tt sample 9) | V | 10 | transistors, tank extracted, 10 samples |
+| Enable to 90% of final amplitude, from a 1 mV differential start | at most 150 | 27.558 (ff_cold) | 34.436 | 46.224 (ss_hot) | ns | 5 | transistors, tank extracted |
+| Supply pushing, magnitude, worst over the control range | at most 120 | 86.583 (tt) | 86.583 | 86.583 (tt) | MHz/V | 1 | transistors, tank extracted |
+| Total supply power, enabled, test mode off | at most 10.5 | 8.8903 (tt) | 8.8903 | 8.8903 (tt) | mW | 1 | transistors, tank extracted, code 7 |
+| Tank frequency over DIV frequency, whole circuit, every corner | at least 15.99, at most 16.01 | 16 (ss_cold) | 16 | 16 (ff_hot) |  | 5 | transistors, tank extracted |
+| DIV duty cycle from its crossings of mid-supply, whole circuit | at least 45, at most 55 | 49.28 (ss_cold) | 49.54 | 49.834 (ff_hot) | % | 5 | transistors, tank extracted |
+| AMPP - AMPN at 0.3 V tank peak less that of a quiet tank, 1 pF loads | at least 0.05 | 0.059934 (ff_hot) | 0.066833 | 0.07442 (ss_cold) | V | 5 | rectifier and bias, tank driven |
+| AMPP - AMPN from 0.3 to 0.6 V tank peak, over the amplitude step, 1 pF loads | at least 0.2 | 0.34266 (ff_hot) | 0.35528 | 0.36838 (ss_cold) | V/V | 5 | rectifier and bias, tank driven |
 | VCTRL of the varactor's large-signal C-V minimum, 0.05 V steps from 0 to 0.4 V | at most 0.15 | 0 (ff_hot) | 0.05 | 0.1 (ss_cold) | V | 5 | varactor and bias |
-| Phase noise at 1 MHz offset, estimate from .noise and the tank Q | at most -110 | -116.45 (tt) | -116.45 | -116.45 (tt) | dBc/Hz | 1 | estimate from .noise, tank extracted |
+| Phase noise at 1 MHz offset, estimate from .noise and the tank Q | at most -110 | -116.35 (tt) | -116.35 | -116.35 (tt) | dBc/Hz | 1 | estimate from .noise, tank extracted |
 
 The tank's frequency against VCTRL at tt, with each corner's band edges, and the amplitude against code at every corner:
 
@@ -93,10 +93,10 @@ Kvco is negative: the frequency falls as VCTRL rises. Because the varactor gates
 
 | Figure (tt, code 4, VCTRL 0.55 to 0.65 V) | Value |
 |---|---|
-| Kvco at DC, two settled runs | -211.5 MHz/V |
-| Kvco 30 ns after a 0.1 V step | -177.0 MHz/V (84% of DC) |
+| Kvco at DC, two runs from EN low | -177.6 MHz/V |
+| Kvco 30 ns after a 0.1 V step | -148.9 MHz/V (84% of DC) |
 
-These come from `make kvco` (transistors, tank extracted, run at commit b136b22, `doc/kvco.md`). The fitted model gives -262 MHz/V at code 0 and -151 MHz/V at code 7 at 0.6 V (tt).
+These come from `make kvco` (transistors, tank extracted, trap at 10 ps, run at commit 0de344a, `doc/kvco.md`). Read after a start from the EN-high operating point, as before, Kvco at DC was -211.5 MHz/V. The fitted model gives -205 MHz/V at code 0 and -119 MHz/V at code 7 at 0.6 V (tt).
 
 ### Phase noise
 
@@ -104,25 +104,24 @@ The phase noise at 1 MHz offset is an estimate, because ngspice has no periodic 
 
 | Figure (tt, code 4, VCTRL 0.6 V) | Value |
 |---|---|
-| Tank frequency | 2395.9 MHz |
-| Amplitude (differential peak) | 0.685 V |
+| Tank frequency | 2396.2 MHz |
+| Amplitude (differential peak) | 0.686 V |
 | Loaded tank Q, core off | 9.75 (Rp 312 Ohm) |
 | Noise current at the tank | 16.0 pA/rtHz (4.8 times that of Rp alone) |
 | Varactor gate noise, at 1 MHz | 8.1 nV/rtHz (VB 31.4 nV/rtHz) |
 | Tank term at 1 MHz | -120.9 dBc/Hz |
-| Gate term at 1 MHz | -118.4 dBc/Hz |
-| Phase noise at 1 MHz, estimate | -116.5 dBc/Hz (stretch limit -110) |
+| Gate term at 1 MHz | -118.2 dBc/Hz |
+| Phase noise at 1 MHz, estimate | -116.4 dBc/Hz (stretch limit -110) |
 
 ### Rows not met
 
-These own rows of the project miss in the same run and stand in `signoff/pending` with their causes (`doc/tail-headroom.md`, `doc/enable-settling.md`). The core still starts and holds its amplitude at ss_cold, and 200 ns after enable the tank runs 0.30% (tt) and 0.37% (ss_cold) below its frequency at 580 ns (`make enable-drift`).
+These own rows of the project miss in the same run and stand in `signoff/pending` with their causes (`doc/tail-headroom.md`, `doc/enable-settling.md`). VB 50 ns after the first enable at ff_cold (-18.4 mV) was met before only because the former integrator had not converged on it. The core still starts and holds its amplitude at ss_cold, and 200 ns after enable the tank runs 0.30% (tt) and 0.37% (ss_cold) below its frequency at 580 ns (`make enable-drift`).
 
 | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |
 |---|---|---|---|---|---|---|---|
-| Varactor gates' mean level 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -6.6605 (ff_cold) | 15.568 | 52.232 (ss_cold) | mV | 5 | transistors, tank extracted |
-| Varactor gates' mean level 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -4.8544 (ff_cold) | 17.883 | 56.479 (ss_cold) | mV | 5 | transistors, tank extracted |
-| VB 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -8.2936 (ff_cold) | -6.2639 | 3.7063 (ss_hot) | mV | 5 | transistors, tank extracted |
-| VB 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -12.323 (ff_cold) | -5.2818 | 2.9297 (ss_hot) | mV | 5 | transistors, tank extracted |
+| Varactor gates' mean level 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -4.8536 (ff_cold) | 14.231 | 52.639 (ss_cold) | mV | 5 | transistors, tank extracted |
+| Varactor gates' mean level 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -6.1767 (ff_cold) | 15.738 | 57.336 (ss_cold) | mV | 5 | transistors, tank extracted |
+| VB 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -18.441 (ff_cold) | 0.72535 | 3.9558 (ss_hot) | mV | 5 | transistors, tank extracted |
 | Core tail node at DC, highest of codes 0 and 7 | at most 0.1 | 0.11073 (ss_cold) | - | 0.11073 (ss_cold) | V | 1 | transistors, tank extracted |
 | Least Vds - Vdsat of every tail, pair and clock device | at least 0 | -0.024597 (ss_cold) | - | -0.024597 (ss_cold) | V | 1 | transistors, tank extracted |
 
@@ -131,7 +130,7 @@ These own rows of the project miss in the same run and stand in `signoff/pending
 
 EN rises and the bias comes up within a few ns. A one-shot then closes each varactor gate and VB to the VB replica for 27 to 41 ns (33 ns at tt), while the tank's common mode falls to its running level, so that the coupling capacitors take their running charge. The tank starts to oscillate while the clamp is on, but the clamp loads it, and the amplitude reaches 90% of its settled value only when the clamp opens.
 
-Start-up runs from an operating point with EN low, EN rising at 1 ns and a 1 mV differential start, to 90% of the amplitude of a settled run (code 4, VCTRL 0.6 V): 34.4 ns at tt, 27.8 to 46.2 ns over the corners against the specification's 150 ns. Both kicks of +1 and -1 mV give opposite phases, so the tank starts from the kick and not from a numerical offset.
+Start-up runs from an operating point with EN low, EN rising at 1 ns and a 1 mV differential start, to 90% of the amplitude that each run settles to in its own last 10 ns (code 4, VCTRL 0.6 V): 34.4 ns at tt, 27.6 to 46.2 ns over the corners against the specification's 150 ns. Both kicks of +1 and -1 mV give opposite phases, so the tank starts from the kick and not from a numerical offset.
 
 ![Start-up at tt](plots/startup.png)
 
@@ -149,7 +148,7 @@ With TEST high, DIVG (DIV through the kit's clock gate) clocks the counter. The 
 | SOUT, SVALID | change on the rising REFCLK edge, sample on the falling edge |
 | RST_N | low clears the counter; release while TEST is low |
 
-The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted. At tt the tank ran at 2393.7 MHz, 29.92 counts were expected and 30 were framed (error 0.08, PASS 1). At ss_cold 29.52 were expected and 29 framed (error 0.52). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
+The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted. The run starts from an operating point with EN low, as the product does. At tt the tank ran at 2385.3 MHz, 29.82 counts were expected and 29 were framed (error 0.82, PASS 1). At ss_cold the tank ran at 2350.1 MHz, 29.38 counts were expected and 29 framed (error 0.38). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
 
 The counter's own verification runs in Icarus (`iverilog -g2012`) around the model (`doc/counter-test-glitch.md`): the self-checking bench (both limits at two frequencies in both orders, one count inside and outside each, overflow at 255 with a sticky fail, TEST falling mid-window and mid-frame, TEST low pulses of 20 ns and 2 ns, a dead DIV after a good test) and the reset test, which counts every output that is X or Z after RST_N rises. The counter goes through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, REFCLK at 40 MHz and DIVG at 5.4 ns, as asynchronous clock groups (`doc/flow.md`). Its routed block is 140 x 140 um with 244 cells (38 flip-flops, 3790 um2 of cell area) in that run.
 
@@ -169,19 +168,19 @@ The model's error against the transistors, the model in Icarus and the transisto
 
 | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |
 |---|---|---|---|---|---|---|---|
-| Model against transistors, frequency per code at 0.6 V, magnitude, worst code | at most 1 | 0.016687 (tt) | 0.016687 | 0.11192 (ss_hot) | % | 5 | model against transistors |
-| Model against transistors, frequency of codes 0, 3 and 7 at VCTRL 0.4 V, magnitude, worst code | at most 1 | 0.022664 (tt) | 0.022664 | 0.083346 (ff_cold) | % | 5 | model against transistors |
+| Model against transistors, frequency per code at 0.6 V, magnitude, worst code | at most 1 | 0.022733 (tt) | 0.022733 | 0.091824 (ss_hot) | % | 5 | model against transistors |
+| Model against transistors, frequency of codes 0, 3 and 7 at VCTRL 0.4 V, magnitude, worst code | at most 1 | 0.030901 (tt) | 0.030901 | 0.13649 (ss_hot) | % | 5 | model against transistors |
 
 | Parameter (tt) | Value |
 |---|---|
-| C0 (c_fixed) | 1.715 pF |
-| Cu (c_unit) | 0.1113 pF a code |
-| Cv, Vc, Vw | 0.0987 pF, 0.486 V, 0.224 V |
-| Amplitude | 0.678 V at code 0, 0.690 V at code 7 |
+| C0 (c_fixed) | 1.718 pF |
+| Cu (c_unit) | 0.1112 pF a code |
+| Cv, Vc, Vw | 0.0967 pF, 0.442 V, 0.212 V |
+| Amplitude | 0.672 V at code 0, 0.687 V at code 7 |
 | Start-up from EN | 34.5 ns at code 0, 34.4 ns at code 7 |
-| VDD current (IREF not included) | 6.35 mA at code 0, 7.28 mA at code 7, 4.4 uA with EN low |
+| VDD current (IREF not included) | 6.35 mA at code 0, 7.29 mA at code 7, 4.4 uA with EN low |
 
-These are `model/bt_vco_tt.params`, which the fit wrote in a model bench run at tt on commit de5cd24, with the same figures as the CI run. Each corner's file is written in its own run folder. The model's amplitude, current and start-up time are straight lines in the code, and the control's effect on them is not modelled.
+These are `model/bt_vco_tt.params`, which the fit wrote in a model bench run at tt on commit 4125f53 (with a local change to `.ci/run` only). The CI run's own fit at tt gave the same figures, and the row that holds the file to a fresh fit read 0% difference. Each corner's file is written in its own run folder. The model's amplitude, current and start-up time are straight lines in the code, and the control's effect on them is not modelled.
 
 ## Layout
 
@@ -189,4 +188,4 @@ The tank cell (core, bank and varactors) is drawn by `layout/bt_tank.tcl` in Mag
 
 ![Drawn tank cell](plots/bt_tank.png)
 
-The plots are generated by `make plots` (scripts/plots.tcl with gnuplot and KLayout) from the CI run of commit b901c68.
+The plots are generated by `make plots` (scripts/plots.tcl with gnuplot and KLayout) from the CI run of commit 2e49131.

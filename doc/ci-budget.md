@@ -1,0 +1,139 @@
+# CI budget
+
+CI must fit a machine with two cores: the whole of `bash .ci/run` in 150 core-minutes of CPU, and under 30 minutes on eight cores. Before this work a clean-clone run of commit 12895f9 took about 345 core-minutes (benches about 270, planted faults about 75) and 70 minutes on eight cores. No row, corner, crossing, mismatch sample or planted fault was dropped to cut it, and no limit moved.
+
+`.ci/run` now prints the duration and the CPU time of `make test`, which GNU time sums over every process that make waited for, simulator runs included. A run whose CPU time can't be read fails. `tclsh scripts/run_times.tcl build/signoff/berg_tank build/signoff/crossings build/signoff/bt_tank` prints the time of each bench's runs and each planted fault from the files of its run folders. Every simulator run is one thread and signoff runs no more of them than there are cores, so while one configuration runs alone a run's time from its first file to its last is its CPU time. GNU time's total also holds the build (layout, extraction, the counter's library), the Tcl tests, and DRC, LVS and extraction inside signoff, which the table leaves out.
+
+## Starting as the product does
+
+Every frequency bench (band, model, pushing, test mode, the crossings' edges and `make kvco`) now starts from the operating point with EN low, with EN rising at 1 ns, so the one-shot fires, clamps the varactor gates and bypasses VB's filter while the swing grows, and releases them 27.9 ns (ff_cold) to 43.0 ns (ss_hot) later. Before, every run started from the EN-high operating point, where the one-shot never fires and the gates take the growing swing's charge shift unclamped, and the tank read up to 0.46% high at tt.
+
+Each run pauses when the one-shot has fired, again when it ends, and stops 15.5 ns later (`stop when` and `resume` in the deck). The read is 10 periods from 10 ns after the one-shot ends. Each run also prints the varactor gates' mean over the read less VB's DC level, taken as vb_raw's mean over the read plus VB minus vb_raw at the EN-high operating point of the same code and control.
+
+We chose the 10 ns from a survey of runs of 100 ns at every locked corner and crossing, codes 0 (0.2 V) and 7 (1.0 V), trap at 10 ps, commit 12895f9's circuits. Ten ns after the one-shot ends the frequency is within 0.06% of its value 50 ns after it at every corner and code. At 6 ns code 7 at ss_hot is still 0.42% low, because the tank there is still starting when the gates are released. The amplitude settles more slowly. At 10 ns it reads within 0.33% of its later value except for code 7 at ss_hot (+2.7%), ss_cold (+2.4%) and ss_fast_passives (+0.3%), where it rings after the release. The band's least amplitude at ss_hot is therefore read at the top of that ring (0.414 V against about 0.403 V 50 ns after the release).
+
+| Corner | One-shot ends (ns) | Frequency at +10 ns, code 7 / code 0 | Amplitude at +10 ns, code 7 / code 0 |
+|---|---|---|---|
+| tt | 34.7 | -0.012% / -0.003% | -0.10% / -0.24% |
+| ss_cold | 42.9 | -0.059% / +0.001% | +2.39% / -0.14% |
+| ff_hot | 28.3 | -0.012% / -0.033% | -0.21% / -0.32% |
+| ss_hot | 43.0 | -0.009% / +0.003% | +2.72% / -0.09% |
+| ff_cold | 27.9 | -0.015% / -0.049% | -0.24% / -0.33% |
+| ff_slow_passives | 40.4 | -0.013% / -0.016% | -0.15% / -0.26% |
+| ss_fast_passives | 29.7 | -0.008% / +0.007% | +0.28% / -0.09% |
+| ss_cold_high_supply | 40.8 | -0.014% / -0.008% | -0.02% / -0.19% |
+| ff_hot_low_supply | 29.3 | -0.011% / -0.007% | -0.16% / -0.28% |
+
+The supply current settles over about 100 ns after EN, as the buffer, divider and rectifier biases come up (7.41 mA at 180 to 200 ns at tt with code 7, 6.24 mA at 45 to 51 ns). The model bench therefore lets its two start-up runs (codes 0 and 7 at 0.6 V) go on to 100 ns and reads the current from 80 to 100 ns.
+
+The change moved these figures (before: CI run of commit b901c68, gear at 5 ps from the EN-high operating point; after: CI run of commit 2e49131, both on clean clones):
+
+| Figure | Before | After | Change and cause |
+|---|---|---|---|
+| Lowest frequency reached, worst corner | 2256.2 MHz (ff_hot) | 2255.3 MHz (ff_hot) | -0.04%, gates clamped at the start |
+| Highest frequency reached, worst corner | 2740.9 MHz (ss_hot) | 2738.7 MHz (ss_hot) | -0.08%, the same |
+| Code 4 at 0.6 V, tt (model bench, before: its run of commit 7cf76a6) | 2395.2 MHz | 2385.6 MHz | -0.40%, the same, largest mid-band |
+| Least amplitude | 0.400 V (ss_hot) | 0.414 V (ss_hot) | +3.4%, read on the ring after the release |
+| Greatest amplitude | 0.867 V (ff_cold) | 0.863 V (ff_cold) | -0.5% |
+| Start-up | 27.8 to 46.2 ns | 27.6 to 46.2 ns | own settled window instead of an EN-high run |
+| Supply pushing, tt | 79.3 MHz/V | 86.6 MHz/V | +9%, read in the enabled state (limit 120) |
+| Test-mode count error | 0.08 (tt), 0.52 (ss_cold) | 0.82 (tt), 0.38 (ss_cold) | tank 0.35% lower at tt, so the expected count moved against the integer count |
+| Model error at 0.6 V | 0.017 to 0.112% | 0.023 to 0.092% | refitted |
+| Model error at 0.4 V | 0.023 to 0.083% | 0.031 to 0.136% | refitted |
+| Lowest edge at the crossings | 2317.3 MHz (ss_fast_passives) | 2316.5 MHz | -0.03% |
+| Phase noise at 1 MHz, estimate | -116.45 dBc/Hz | -116.35 dBc/Hz | |
+
+The gates' mean at the band's reads sat from -40.2 mV (ff_hot) to +67.2 mV (ss_cold) from VB's DC level. At the fast corners it sits below that level. There the varactors' gate leakage lifts VB 13 to 35 mV above vb_raw at the EN-high operating point (ff_hot, more at the higher control and the same at every code), and that offset is part of the level. The enable rows, which take another settled level, moved with the integrator and not with the start (see the enable note).
+
+## Integrator and step
+
+Trap with a 10 ps ceiling is now the default of `signoff/berg_tank.toml` and `signoff/crossings.toml` (`method=trap reltol=1e-4`). It reads the tank as gear at 5 ps does with half the time points. At tt (code 4, 0.6 V, 100 ns from EN low, one run each) gear at 5 ps took 75 s of CPU and trap at 10 ps 47 s. Both read 2385.8 MHz 15 ns after the one-shot, and trap at 5 ps read 2388.8 MHz.
+
+Levers measured and not taken:
+- KLU is about 10% faster than the default solver (42 against 47 s above), but its operating point with EN low failed at ss_cold (code 3, 0.6 V, singular matrix at node b0) where the default solver converged. The default solver is kept.
+- A ceiling above 10 ps gains nothing, because trap's own error control keeps the step near 9 ps once the tank swings (7643 time points over 70 ns with a 30 ps ceiling, 7448 with 10 ps).
+- reltol 1e-3 against 1e-4 saves about 10% at a 10 ps ceiling (19.2 against 21.3 s for 50 ns at tt) and moved the band edges by up to 0.075% (code 0 at 0.2 V, ff_cold), about half the halving error below. It is set in the decks of the band, model, pushing, edges and Kvco benches, and the test-mode bench had it already. With the ceiling raised as well it read 1.3% low, so the ceiling stays at 10 ps. The other benches keep the configuration's 1e-4, at which their figures were checked.
+- The test-mode run at 20 ps took as long as at 10 ps (404 against 430 s at tt, 501 against 474 s at ss_cold), so its step is set by the dividers' and counter's edges, not the ceiling. It stays at 10 ps.
+
+Each bench as it now runs, with its cost in the CI run of commit b901c68 (before) and of commit 2e49131 (after), from the run times of its folders:
+
+| Bench | Method and ceiling | Runs a corner | Before (min) | After (min) |
+|---|---|---|---|---|
+| band | trap 10 ps, reltol 1e-3 | 24 from EN low, each stopped 15.5 ns after the one-shot ends | 68.6 | 42.2 |
+| model | trap 10 ps, reltol 1e-3 | 17 from EN low, 2 of them to 100 ns for the current, and 5 ns with EN low | 59.4 | 32.6 |
+| enable | trap, 10 ps (settled level) and 5 ps (from EN low) | 54 ns and 214 ns | 14.5 | 14.3 |
+| testmode | trap 10 ps, reltol 1e-3 | 1234 ns from EN low | 26.4 | 14.2 |
+| amplitude | trap 10 ps | 2 of 32 ns a sample, 10 samples at tt | 11.3 | 7.7 |
+| main | trap 10 ps | 120 ns | 8.8 | 6.0 |
+| startup | trap 10 ps | 2 from EN low, each to 30 ns after the one-shot ends | 31.8 | 4.8 |
+| pushing | trap 10 ps, reltol 1e-3 | 9 from EN low, tt only | 4.9 | 3.0 |
+| varactor | trap 10 ps | 15 of 27 ns, bias and varactors alone | 24.3 | 2.9 |
+| deadtank | trap 100 ps, set in the deck | 650 ns | 6.5 | 1.9 |
+| ampout | trap 10 ps | 2 of 60 ns | 2.2 | 1.2 |
+| phasenoise | trap 10 ps, .ac and .noise | 2 of 40 ns, tt only | 1.3 | 0.9 |
+| divdead | trap 100 ps, set in the deck | 150 ns, and 10 samples at ss_cold | 6.4 | 0.8 |
+| power | trap 10 ps | 60 ns, tt only | 1.3 | 0.5 |
+| crossings edges | trap 10 ps, reltol 1e-3 | 2 from EN low | (not listed) | 4.5 |
+
+The startup bench now takes the final amplitude from its own two runs, whose last 10 ns are settled, instead of a separate run from the EN-high operating point, and its runs end 30 ns after the one-shot instead of at 200 ns. The varactor's capacitance settles within a few ns at both ends of the control range. Between 0.25 and 0.5 V the gates relax to VB over about 150 ns, which raises C by up to 0.7%, but neither the minimum's position nor the sign of any 0.1 V step moves (steps there are 21 to 54 fF). The still benches set trap themselves, because gear at their 100 ps ceiling damps a free-running divider's ring away (see the still-bench note). The enable bench's run from EN low keeps a 5 ps ceiling, because VB's reading after the clamps open is not converged at 10 ps (see the enable note).
+
+## Halving check
+
+For the band edges, amplitude_max at ff_cold and the model error at tt, the table gives the figure as the benches now run (trap at 10 ps, reltol 1e-3), at half the step (trap at 5 ps, reltol 1e-3) and with the former method (gear at 5 ps, reltol 1e-4), all started from EN low with the same read. The edges come from the edges bench, run at the locked corners through a scratch copy of the configuration, and the amplitude from the same deck cut to code 7 at 0.2 V, where the band bench finds its greatest amplitude at ff_cold. The change at half the step is below a tenth of each margin, and these differences are the tolerances that later runs are held to.
+
+| Figure | Trap 10 ps | Trap 5 ps | Gear 5 ps | Halving | Margin |
+|---|---|---|---|---|---|
+| ss_fast_passives, code 7 at 1.0 V (MHz) | 2316.5 | 2319.6 | 2316.5 | +0.13% | 1.84% |
+| ss_fast_passives, code 0 at 0.2 V (MHz) | 2907.2 | 2913.2 | 2907.6 | +0.21% | 15.2% |
+| ff_hot, code 7 at 1.0 V (MHz) | 2255.3 | 2258.1 | 2255.4 | +0.12% | 4.44% |
+| ff_hot, code 0 at 0.2 V (MHz) | 2796.2 | 2801.7 | 2796.6 | +0.20% | 10.8% |
+| ff_cold, code 7 at 1.0 V (MHz) | 2246.2 | 2249.0 | 2246.4 | +0.12% | 4.82% |
+| ff_cold, code 0 at 0.2 V (MHz) | 2781.0 | 2785.4 | 2782.0 | +0.16% | 10.2% |
+| ff_cold, code 7 at 0.2 V, amplitude (V) | 0.8629 | 0.8631 | 0.8627 | +0.02% | 4.12% |
+| tt, model error at 0.6 V (%) | 0.0242 | 0.0340 | 0.0235 | +0.010 | 0.976 |
+| ss_cold, start-up from 1 mV (ns) | 42.920 | 42.864 | 42.922 | -0.056 ns | 107 ns |
+
+The model error at tt comes from the model bench run whole with each method. The start-up at ss_cold comes from the start-up bench, which keeps reltol 1e-4. Gear's numerical damping would act as loss on the growth from 1 mV, but the figure is set by the one-shot's end, when the clamps release the gates and the amplitude steps up, so the two methods agree within 2 ps. The enable rows are the exception, see the enable note: their VB figures converge only near 2.5 ps.
+
+## Planted faults
+
+A fault reruns its row at every corner of that row. The bank fault (`bank_unit_bit_slip`) was aimed at `model_agreement`, so it rebuilt the layout and extraction and reran the model bench at all five corners, about 60 core-minutes. It now fails `model_agreement_tt`, an own row with the same 1% limit at tt alone on the same bench, so it reruns one corner. The other faults were already on short rows: `tail_ratio_slip` on `power` (tt), `counter_window_slip` on the counter bench and `bank_feed_via` on LVS.
+
+In the CI run of commit 2e49131 every fault was caught: `bank_unit_bit_slip` by `model_agreement_tt` (2.60% at tt, 6.6 min with its rebuild, against about 60 core-minutes before), `tail_ratio_slip` by `power` (18.54 mW, 0.8 min), `counter_window_slip` by `counter_bench` (24 failed checks) and `bank_feed_via` by LVS. `make signoff` runs signoff with `-v`, so the CI log prints each catch.
+
+## Cost of each bench
+
+The clean-clone CI run of commit 2e49131 (`bash .ci/run`, empty HOME, eight cores) passed in 25 min 10 s and took 142.8 core-minutes of CPU (user 8533 s, system 36 s), against 345 core-minutes and 70 minutes before. The three configurations now run side by side under `make signoff`, so that the short ones fill the cores that the main one leaves idle while its faults run. On two cores the same work would take about 75 minutes, inside CI's 120.
+
+Run times of each bench and fault in that run, from `scripts/run_times.tcl`. They add up to a little more than GNU time's total, because the three configurations side by side briefly run more simulations than there are cores, and a run's time then exceeds its CPU time. Builds, extraction, DRC, LVS and the Tcl tests are in the total but not in the table.
+
+| Configuration and bench | Runs | Minutes | Longest run (min) |
+|---|---|---|---|
+| berg_tank band | 5 | 42.2 | 9.9 (ss_cold) |
+| berg_tank model | 5 | 32.6 | 7.5 (ss_cold) |
+| berg_tank enable | 5 | 14.3 | 3.3 (ss_cold) |
+| berg_tank testmode | 2 | 14.2 | 7.4 (ss_cold) |
+| berg_tank amplitude | 10 | 7.7 | 1.1 (tt_sample_2) |
+| berg_tank fault bank_unit_bit_slip | 1 | 6.6 | 6.6 |
+| berg_tank main | 5 | 6.0 | 1.5 (ff_cold) |
+| berg_tank startup | 5 | 4.8 | 1.2 (ss_cold) |
+| crossings edges | 4 | 4.5 | 1.3 (ss_cold_high_supply) |
+| berg_tank pushing | 1 | 3.0 | 3.0 (tt) |
+| berg_tank varactor | 5 | 2.9 | 0.6 (ss_cold) |
+| berg_tank flow | 1 | 2.0 | 2.0 (tt) |
+| berg_tank deadtank | 5 | 1.9 | 0.4 (ff_cold) |
+| crossings main | 1 | 1.5 | 1.5 (ss_fast_passives) |
+| berg_tank ampout | 5 | 1.2 | 0.2 (ss_cold) |
+| berg_tank phasenoise | 1 | 0.9 | 0.9 (tt) |
+| berg_tank divdead | 15 | 0.8 | 0.1 (ff_cold) |
+| berg_tank fault tail_ratio_slip | 1 | 0.8 | 0.8 |
+| berg_tank power | 1 | 0.5 | 0.5 (tt) |
+| bt_tank fault bank_feed_via | 1 | 0.2 | 0.2 |
+| bt_tank tank_cap | 4 | 0.1 | 0.0 (ff_hot) |
+| berg_tank headroom | 1 | 0.1 | 0.1 (ss_cold) |
+| berg_tank inductor | 5 | 0.0 | 0.0 (ss_cold) |
+| berg_tank fault counter_window_slip | 1 | 0.0 | 0.0 |
+| berg_tank counter | 1 | 0.0 | 0.0 (tt) |
+| all | 91 | 148.7 | |
+
+The frequency benches (band, model with its fault, test mode, pushing and the crossings' edges) take 103 of the 143 core-minutes. Each run of the band and model benches spends about three quarters of its time before the one-shot ends, 28 to 43 ns that the product's start requires, so their cost now scales with the number of runs and corners.
