@@ -216,8 +216,9 @@ a fix is not built yet, or a row still misses, the case stands in
        trap at a 10 ps ceiling where it reads as gear at 5 ps did, every
        frequency run stopped once its read is taken, start-up read from its
        own two runs, and the bank fault aimed at a model row at tt alone.
-     - ``.ci/run`` prints its duration and CPU time; ``doc/ci-budget.md``
-       and the README's table of bench costs, from the same CI run
+     - ``.ci/run`` prints its duration and CPU time (CI run of commit
+       2e49131: 25 min 10 s, 142.8 core-minutes); ``doc/ci-budget.md`` and
+       the README's table of bench costs, from the same run
    * - R28
      - Every frequency was read 28 to 40 ns after a start from the EN-high
        operating point, where the one-shot never fires, so the varactor gates
@@ -230,7 +231,8 @@ a fix is not built yet, or a row still misses, the case stands in
        read; the model is refitted to that state.
      - ``band``, ``model``, ``pushing`` and ``testmode`` benches (figures
        ``gate_offset_*``), ``edges`` at the crossings, ``make kvco``;
-       before and after in ``doc/ci-budget.md``
+       before and after in ``doc/ci-budget.md`` (CI runs of commits b901c68
+       and 2e49131)
    * - lesser
      - The first divider's deliberate load skew could set the DIV duty
        cycle.
