@@ -37,7 +37,7 @@ campn ampn 0 1p
 
 * Newton tolerance
 * reltol 1e-3 against the configuration's 1e-4 takes about a tenth off the run
-* and moves the frequency by under 0.1%, a smaller part than the 10 ps step.
+* and moves the frequency by under 0.1%, less than the 10 ps step does.
 .options reltol=1e-3
 
 .control
@@ -78,7 +78,8 @@ foreach v 0.2 0.6 1.0
     * START AND READ
     * The run pauses once the one-shot has fired, again when it ends, and stops
     * 15.5 ns later. The read takes 10 periods from 10 ns after the gates are
-    * released, when the frequency has settled and no code is still starting.
+    * released, when the frequency has settled at every corner. The amplitude
+    * of the slow corners can still ring there by up to 3%.
     save v(xdut.tp) v(xdut.tn) v(xdut.clamp) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
     stop when time > 5n
     tran 10p 80n 0 10p

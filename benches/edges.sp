@@ -36,7 +36,7 @@ campn ampn 0 1p
 
 * Newton tolerance
 * reltol 1e-3 against the configuration's 1e-4 takes about a tenth off the run
-* and moves the frequency by under 0.1%, a smaller part than the 10 ps step.
+* and moves the frequency by under 0.1%, less than the 10 ps step does.
 .options reltol=1e-3
 
 .control
