@@ -77,6 +77,19 @@ Each bench as it now runs, with its cost in the CI run of commit b901c68 (before
 
 The startup bench now takes the final amplitude from its own two runs, whose last 10 ns are settled, instead of a separate run from the EN-high operating point, and its runs end 30 ns after the one-shot instead of at 200 ns. The varactor's capacitance settles within a few ns at both ends of the control range. Between 0.25 and 0.5 V the gates relax to VB over about 150 ns, which raises C by up to 0.7%, but neither the minimum's position nor the sign of any 0.1 V step moves (steps there are 21 to 54 fF). The still benches set trap themselves, because gear at their 100 ps ceiling damps a free-running divider's ring away (see the still-bench note). The enable bench's run from EN low keeps a 5 ps ceiling, because VB's reading after the clamps open is not converged at 10 ps (see the enable note).
 
+### Trap at the crossings
+
+Trap stopped nowhere. Besides the CI runs at the five locked corners, we ran the model, test-mode and enable benches as committed at the four crossing corners (`signoff sim` of a scratch configuration holding those benches with the crossings' corners, commit 69fcf69). The crossings' edges and main benches run in CI, and the start-up and varactor benches were run there by their trials.
+
+| Crossing | Model error, 0.6 V / 0.4 V (%) | Count error, stale count and PASS | Enable: gates first, second; VB first, second (mV) |
+|---|---|---|---|
+| ff_slow_passives | 0.032 / 0.027 | 0.52, 0, 0 | -2.0, -0.9; -1.7, -6.6 |
+| ss_fast_passives | 0.033 / 0.049 | 0.27, 0, 0 | +46.6, +59.2; +13.5, +15.6 |
+| ss_cold_high_supply | 0.068 / 0.064 | 0.21, 0, 0 | +25.0, +29.8; -1.6, -14.5 |
+| ff_hot_low_supply | 0.048 / 0.035 | 0.40, 0, 0 | +6.3, +6.8; +1.3, +2.1 |
+
+The enable rows are not held at the crossings, but these figures go with the enable note's pending rows: the gates miss at slow MOS with fast MIM as they do at ss_cold, and VB misses there too.
+
 ## Halving check
 
 For the band edges, amplitude_max at ff_cold and the model error at tt, the table gives the figure as the benches now run (trap at 10 ps, reltol 1e-3), at half the step (trap at 5 ps, reltol 1e-3) and with the former method (gear at 5 ps, reltol 1e-4), all started from EN low with the same read. The edges come from the edges bench, run at the locked corners through a scratch copy of the configuration, and the amplitude from the same deck cut to code 7 at 0.2 V, where the band bench finds its greatest amplitude at ff_cold. The change at half the step is below a tenth of each margin, and these differences are the tolerances that later runs are held to.

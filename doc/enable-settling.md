@@ -109,3 +109,5 @@ The run from EN low now uses trap at 5 ps (its settled-level run stays at 10 ps,
 | VB, second rise | +1.7 | -4.7 | -0.4 | +2.9 | -5.6 |
 
 VB's first rise at ff_cold now misses (-18.4 mV) and VB's second rise there now passes (-5.6 mV), so the pending list names the first and no longer the second. Halving again to 2.5 ps moves VB's second rise at tt by 1.1 mV and VB's first rise at ff_hot by 1.2 mV, more than a tenth of their margins (0.94 and 0.54 mV). The bench stays at 5 ps, because 2.5 ps would double its cost (about 26 against 12 core-minutes for the five corners) and the rows are to be taken again when the clamps change. The drift mode (`make enable-drift`) now also runs trap and was not rerun.
+
+The same deck at the four crossing corners (`signoff sim` of a scratch configuration with the crossings' corners, commit 69fcf69), where the rows are not held, gave the gates +46.6 and +59.2 mV and VB +13.5 and +15.6 mV at ss_fast_passives (first and second rise), VB -14.5 mV at the second rise at ss_cold_high_supply, and every figure within 10 mV at ff_slow_passives and ff_hot_low_supply.
