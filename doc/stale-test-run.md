@@ -44,3 +44,16 @@ The joined run takes 10.4 min at tt and 10.3 min at ss_cold on one core, against
 With the drawn tank and the new bias the run stopped again at reltol 1e-3, with a timestep too small on the vss branch at 1.0103 us, the instant the second frame's SVALID rises. Three copies of the deck, each with one more option, all ran through at tt: rshunt of 1 GOhm, abstol of 1 nA, and gmin of 1e-10 S (count 30, error 0.085, 0.079 and 0.079, stale count 0 and PASS 0 in each, 14 min each). The bench takes abstol 1 nA, because it changes only the tolerance on branch currents of milliamperes and adds nothing to the circuit.
 
 In the clean-clone CI run that followed, with the VB dummy grown to 8 um, the tt run stopped the same way at 1.2353 us, the second frame's SVALID fall. A copy with 1 GOhm from every node to ground (rshunt) and 200 ps bridge edges stopped at the same instant (tt, 16 min). The run therefore ends at 1234 ns, after the second frame's PASS bit has been sampled and just before SVALID falls. The first frame is still checked to end after its ninth bit, and the second to stay valid through it, but the second frame's fall is not seen.
+
+## Trap at 10 ps
+
+The test-mode run now starts from the operating point with EN low and uses trap at a 10 ps ceiling, still at reltol 1e-3, which reads the tank as gear at 5 ps did (see the CI budget note). Runs of copies of the deck at 10 and 5 ps (`signoff sim`, commit 4125f53, one run each):
+
+| Corner, ceiling | Tank (MHz) | Expected count | Count | Count error | Stale count and PASS |
+|---|---|---|---|---|---|
+| tt, 10 ps | 2385.3 | 29.816 | 29 | 0.816 | 0, 0 |
+| tt, 5 ps | 2389.0 | 29.862 | 30 | 0.138 | 0, 0 |
+| ss_cold, 10 ps | 2350.1 | 29.377 | 29 | 0.377 | 0, 0 |
+| ss_cold, 5 ps | | | | | stopped at 1010 ns |
+
+Halving the step again moved the count at tt by one, across the window's end, as it did with gear. The count error is the distance from a real expected count to an integer count, so any step leaves it under one count for a counter that works, and which side of the expected count the integer falls on depends on where a DIVG edge lands against the window's end. We keep 10 ps and do not hold this figure to the tenth-of-margin rule. At 5 ps trap stopped at ss_cold with a timestep too small on the vss branch at the dead frame's SVALID fall, the stop that this note began with, and gear at 5 ps would double the bench's cost. A run at 20 ps took as long as at 10 ps (404 against 430 s at tt), so the ceiling does not set this bench's cost. The counter's own window and count are checked exactly by the counter bench around the model.
