@@ -106,7 +106,7 @@ For the band edges, amplitude_max at ff_cold and the model error at tt, the tabl
 | tt, model error at 0.6 V (%) | 0.0242 | 0.0340 | 0.0235 | +0.010 | 0.976 |
 | ss_cold, start-up from 1 mV (ns) | 42.920 | 42.864 | 42.922 | -0.056 ns | 107 ns |
 
-The model error at tt comes from the model bench run whole with each method. The start-up at ss_cold comes from the start-up bench, which keeps reltol 1e-4. Gear's numerical damping would act as loss on the growth from 1 mV, but the figure is set by the one-shot's end, when the clamps release the gates and the amplitude steps up, so the two methods agree within 2 ps. The enable rows are the exception, see the enable note: their VB figures converge only near 2.5 ps.
+The model error at tt comes from the model bench run whole with each method. The start-up at ss_cold comes from the start-up bench, which keeps reltol 1e-4. Gear's numerical damping would act as loss on the growth from 1 mV, but the figure is set by the one-shot's end, when the clamps release the gates and the amplitude steps up, so the two methods agree within 2 ps. Two benches do not meet the tenth-of-margin rule on halving. The enable rows' VB figures converge only near 2.5 ps (see the enable note). The test-mode count at tt moved from 29 to 30 at 5 ps (count error 0.82 to 0.14), because the count is an integer and its error only says on which side of the expected count it falls, and at 5 ps trap stopped at ss_cold at the dead frame's SVALID edge (see the stale-test note).
 
 ## Planted faults
 

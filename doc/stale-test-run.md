@@ -47,7 +47,7 @@ In the clean-clone CI run that followed, with the VB dummy grown to 8 um, the tt
 
 ## Trap at 10 ps
 
-The test-mode run now starts from the operating point with EN low and uses trap at a 10 ps ceiling, still at reltol 1e-3, which reads the tank as gear at 5 ps did (see the CI budget note). Runs of copies of the deck at 10 and 5 ps (`signoff sim`, commit 4125f53, one run each):
+The test-mode run now starts from the operating point with EN low and uses trap at a 10 ps ceiling, still at reltol 1e-3, which reads the tank as gear at 5 ps did (see the CI budget note). The 10 ps rows are the CI run of commit 2e49131, the 5 ps rows `signoff sim` of a copy of the deck at 5 ps on commit 13c8796:
 
 | Corner, ceiling | Tank (MHz) | Expected count | Count | Count error | Stale count and PASS |
 |---|---|---|---|---|---|
