@@ -7,9 +7,10 @@ case that fails, and each has a bench or a row that covers it in the sign-off
 configuration (``signoff/berg_tank.toml``). A second reading of the plan added
 R10 to R13. After the first cut, a review of the plan's second revision and
 three runs outside CI added R14 to R21 and the lesser cases at the end. A
-third review, after the drawn tank, the model and the flow, found R22 to R28;
-R24 and R28 are in the table, and the others stand in ``signoff/pending`` or
-are to follow with the revision of the varactor clamps and the bias. Where
+third review, after the drawn tank, the model and the flow, found R22 to R28.
+R24 and R28 are in the table. R22, R23 and R27 go with the revision of the
+varactor clamps and the bias, and their rows stand in ``signoff/pending``;
+R25 and R26 go with the repairs of the drawn tank. Where
 a fix is not built yet, or a row still misses, the case stands in
 ``signoff/pending``.
 
