@@ -52,7 +52,7 @@ Trap with a 10 ps ceiling is now the default of `signoff/berg_tank.toml` and `si
 Levers measured and not taken:
 - KLU is about 10% faster than the default solver (42 against 47 s above), but its operating point with EN low failed at ss_cold (code 3, 0.6 V, singular matrix at node b0) where the default solver converged. The default solver is kept.
 - A ceiling above 10 ps gains nothing, because trap's own error control keeps the step near 9 ps once the tank swings (7643 time points over 70 ns with a 30 ps ceiling, 7448 with 10 ps).
-- reltol 1e-3 against 1e-4 saves about 10% at a 10 ps ceiling (19.2 against 21.3 s for 50 ns at tt) and moved the band edges by up to 0.075% (code 0 at 0.2 V, ff_cold), about half the halving error below. It is set in the decks of the band, model, pushing, edges and Kvco benches, and the test-mode bench had it already. With the ceiling raised as well it read 1.3% low, so the ceiling stays at 10 ps. The other benches keep the configuration's 1e-4, at which their figures were checked.
+- reltol 1e-3 against 1e-4 saves about 10% at a 10 ps ceiling (19.2 against 21.3 s for 50 ns at tt) and moved the band edges by up to 0.075% (code 0 at 0.2 V, ff_cold), about half the halving error below. It is set in the decks of the band, model, pushing, edges and Kvco benches, and the test-mode bench had it already. On a difference of two runs it weighs more: Kvco at DC over 0.1 V at tt read -174.2 MHz/V against -177.6 at 1e-4 (2%), which is about 0.3 MHz between the two runs. With the ceiling raised as well it read 1.3% low, so the ceiling stays at 10 ps. The other benches keep the configuration's 1e-4, at which their figures were checked.
 - The test-mode run at 20 ps took as long as at 10 ps (404 against 430 s at tt, 501 against 474 s at ss_cold), so its step is set by the dividers' and counter's edges, not the ceiling. It stays at 10 ps.
 
 Each bench as it now runs, with its cost in the CI run of commit b901c68 (before) and of commit 2e49131 (after), from the run times of its folders:
@@ -116,7 +116,7 @@ In the CI run of commit 2e49131 every fault was caught: `bank_unit_bit_slip` by 
 
 ## Cost of each bench
 
-The clean-clone CI run of commit 2e49131 (`bash .ci/run`, empty HOME, eight cores) passed in 25 min 10 s and took 142.8 core-minutes of CPU (user 8533 s, system 36 s), against 345 core-minutes and 70 minutes before. The three configurations now run side by side under `make signoff`, so that the short ones fill the cores that the main one leaves idle while its faults run. On two cores the same work would take about 75 minutes, inside CI's 120.
+The clean-clone CI run of commit 2e49131 (`bash .ci/run`, empty HOME, eight cores) passed in 25 min 10 s and took 142.8 core-minutes of CPU (user 8533 s, system 36 s), against 345 core-minutes and 70 minutes before. A second clean-clone run, of commit d1506ee (after it only comments, notes and the log's `-v` changed), gave the same figures in every row and took 24 min 02 s and 137.8 core-minutes. The three configurations now run side by side under `make signoff`, so that the short ones fill the cores that the main one leaves idle while its faults run. On two cores the same work would take about 75 minutes, inside CI's 120.
 
 Run times of each bench and fault in that run, from `scripts/run_times.tcl`. They add up to a little more than GNU time's total, because the three configurations side by side briefly run more simulations than there are cores, and a run's time then exceeds its CPU time. Builds, extraction, DRC, LVS and the Tcl tests are in the total but not in the table.
 

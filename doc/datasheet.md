@@ -93,10 +93,10 @@ Kvco is negative: the frequency falls as VCTRL rises. Because the varactor gates
 
 | Figure (tt, code 4, VCTRL 0.55 to 0.65 V) | Value |
 |---|---|
-| Kvco at DC, two runs from EN low | -177.6 MHz/V |
-| Kvco 30 ns after a 0.1 V step | -148.9 MHz/V (84% of DC) |
+| Kvco at DC, two runs from EN low | -174.2 MHz/V |
+| Kvco 30 ns after a 0.1 V step | -146.6 MHz/V (84% of DC) |
 
-These come from `make kvco` (transistors, tank extracted, trap at 10 ps, run at commit 0de344a, `doc/kvco.md`). Read after a start from the EN-high operating point, as before, Kvco at DC was -211.5 MHz/V. The fitted model gives -205 MHz/V at code 0 and -119 MHz/V at code 7 at 0.6 V (tt).
+These come from `make kvco` (transistors, tank extracted, trap at 10 ps, run at commit 94fdc82, `doc/kvco.md`). Read after a start from the EN-high operating point, as before, Kvco at DC was -211.5 MHz/V. The fitted model gives -205 MHz/V at code 0 and -119 MHz/V at code 7 at 0.6 V (tt).
 
 ### Phase noise
 
