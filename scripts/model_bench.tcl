@@ -209,8 +209,8 @@ alterparam icm = $cmv
 reset}
 
 # The run pauses once the one-shot has fired, again when it ends, and stops
-# 15.5 ns later, or goes on to 100 ns for the current. The read takes 10 periods from 10 ns after the gates are
-# released, as in the band bench.
+# 15.5 ns later, or goes on to 100 ns for the current. The read takes 10
+# periods from 10 ns after the gates are released, as in the band bench.
 set start {stop when time > 5n
 tran 10p 100n 0 10p
 delete all

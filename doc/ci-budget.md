@@ -150,3 +150,10 @@ Run times of each bench and fault in that run, from `scripts/run_times.tcl`. The
 | all | 91 | 148.7 | |
 
 The frequency benches (band, model with its fault, test mode, pushing and the crossings' edges) take 103 of the 143 core-minutes. Each run of the band and model benches spends about three quarters of its time before the one-shot ends, 28 to 43 ns that the product's start requires, so their cost now scales with the number of runs and corners.
+
+## Failures met
+
+- The first clean-clone run with the CPU printout (commit 0de344a) passed every check but exited 2, because `.ci/run` handed awk a variable called `system`, which is an awk function. The variables are now `user_seconds` and `system_seconds`, and the CPU line was printed in the runs of 2e49131 and d1506ee.
+- With KLU the operating point with EN low failed at ss_cold (code 3, 0.6 V, singular matrix at node b0), so the band bench stopped there. The default solver is kept.
+- The model bench first read the supply current over the frequency read, 10 ns after the one-shot ends, which gave a current 16% below the settled one because the biases were still coming up (`params_current_drift_pct` 19.98% against the former fit). The two runs that the fit reads now go on to 100 ns and read the current from 80 to 100 ns (0.04% against the former fit).
+- Trial runs side by side on a loaded machine (load 12 on eight cores) met the benches' wall-clock limits (band at ss_cold after 25 minutes, model at 20, pushing at 9) with half their CPU time used. The limits are set for CI, where signoff keeps the runs at or below the cores, so they were not raised beyond twice a run alone.
