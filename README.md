@@ -54,7 +54,7 @@ The frequencies fell by 0.04 to 0.55% with the new start, most in mid-band (code
 
 Own rows met in the same run: the model's error at 0.4 V (0.136% or less) and at tt alone (0.023%, the row that the planted bank fault fails), the committed model parameters against a fresh tt fit (0% difference), the dead tank (count 0, PASS 0, every corner), the stale test after a good one (count 0, PASS 0), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the DIV duty cycle (49.3 to 49.8%), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), VB 50 ns after a second enable (-5.6 to +2.9 mV), the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The crossings (`signoff/crossings.toml`) met their band edges (lowest edge 2316.5 MHz at ss_fast_passives) and divide ratio. The planted faults were each caught: the tail ratio slip by power (18.5 mW), the bank unit on the wrong bit line by the model at tt (2.60%), the counter window one cycle long by the counter bench (24 failed checks) and the missing bank feed via by LVS. Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), the varactor gates 50 ns after enable (up to +57.3 mV at ss_cold against 10 mV) and VB 50 ns after the first enable at ff_cold (-18.4 mV). The last was met before only because gear at 5 ps had not converged on it (see the enable note). The notes in `doc/` give their causes and the attempts made.
 
-That CI check passed (berg_tank SIGNOFF OPEN with every miss listed, bt_tank and crossings SIGNOFF PASS, 87 script tests) in 25 min 10 s on eight cores and took 142.8 core-minutes of CPU, against a budget of 150 and 345 before (`doc/ci-budget.md`). `.ci/run` prints both. A second clean-clone run, of commit d1506ee, where only comments, notes and the log's `-v` had changed, gave the same figures in every row in 24 min 02 s and 137.8 core-minutes, and its log prints each fault's catch. Run times of each bench and planted fault in the same run (runs, their sum and the longest, in minutes). Each run is one thread, so its run time is its CPU time while the runs do not outnumber the cores. The sum is a little above GNU time's total because the three configurations run side by side, and builds, extraction, DRC, LVS and the Tcl tests are in the total only:
+That CI check passed (berg_tank SIGNOFF OPEN with every miss listed, bt_tank and crossings SIGNOFF PASS, 87 script tests) in 25 min 10 s on eight cores and took 142.8 core-minutes of CPU, against a budget of 150 and 345 before (`doc/ci-budget.md`). `.ci/run` prints both. A second clean-clone run, of commit d1506ee, where only comments, notes and the log's `-v` had changed, gave the same figures in every row in 24 min 02 s and 137.8 core-minutes, and its log prints each fault's catch. A third, of commit 1eb0137, gave them again in 25 min 25 s and 146.9 core-minutes, so the run keeps 3 to 12 core-minutes of the budget. Run times of each bench and planted fault in the same run (runs, their sum and the longest, in minutes). Each run is one thread, so its run time is its CPU time while the runs do not outnumber the cores. The sum is a little above GNU time's total because the three configurations run side by side, and builds, extraction, DRC, LVS and the Tcl tests are in the total only:
 
 | Configuration and bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|

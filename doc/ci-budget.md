@@ -116,7 +116,7 @@ In the CI run of commit 2e49131 every fault was caught: `bank_unit_bit_slip` by 
 
 ## Cost of each bench
 
-The clean-clone CI run of commit 2e49131 (`bash .ci/run`, empty HOME, eight cores) passed in 25 min 10 s and took 142.8 core-minutes of CPU (user 8533 s, system 36 s), against 345 core-minutes and 70 minutes before. A second clean-clone run, of commit d1506ee (after it only comments, notes and the log's `-v` changed), gave the same figures in every row and took 24 min 02 s and 137.8 core-minutes. The three configurations now run side by side under `make signoff`, so that the short ones fill the cores that the main one leaves idle while its faults run. On two cores the same work would take about 75 minutes, inside CI's 120.
+The clean-clone CI run of commit 2e49131 (`bash .ci/run`, empty HOME, eight cores) passed in 25 min 10 s and took 142.8 core-minutes of CPU (user 8533 s, system 36 s), against 345 core-minutes and 70 minutes before. A second clean-clone run, of commit d1506ee (after it only comments, notes and the log's `-v` changed), gave the same figures in every row and took 24 min 02 s and 137.8 core-minutes. A third, of commit 1eb0137 (comments and notes changed), again gave the same figures, in 25 min 25 s and 146.9 core-minutes. The same work thus takes 138 to 147 core-minutes from run to run on this machine, so it keeps only 3 to 12 of the 150, and the next bench that is added needs a saving of its own. The three configurations now run side by side under `make signoff`, so that the short ones fill the cores that the main one leaves idle while its faults run. On two cores the same work would take about 75 minutes, inside CI's 120.
 
 Run times of each bench and fault in that run, from `scripts/run_times.tcl`. They add up to a little more than GNU time's total, because the three configurations side by side briefly run more simulations than there are cores, and a run's time then exceeds its CPU time. Builds, extraction, DRC, LVS and the Tcl tests are in the total but not in the table.
 
