@@ -1,4 +1,4 @@
-.subckt bt_bias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp
+.subckt bt_bias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp clamp_gates
 
 * ENABLE
 xinv_en en_n en vdd vss sg13g2_inv_1
@@ -51,8 +51,9 @@ xfeed_cas top pcas feed_mid vdd sg13_lv_pmos w=256u l=0.2u ng=128 as=44.2p ad=43
 
 * VB REPLICA
 * 64 fingers of the varactor's 6u/0.5u device at under 1 uA a finger, where VB
-* follows the varactor's C-V minimum over process and temperature. The source node
-* takes about 300 uA so that vb_raw can recharge the gates quickly after EN.
+* follows the varactor's C-V minimum over process and temperature. The 400 uA feed
+* sets that level as well as how fast vb_raw recharges the gates after EN, so it
+* must not be cut to save power.
 xtop top vss vss rppd w=8u l=43u
 xreplica vb_raw vb_raw top top sg13_lv_pmos w=384u l=0.5u ng=64 as=67.32p ad=65.28p ps=220.44u pd=213.76u
 xreplica_load vb_raw vss vss rppd w=8u l=18u
@@ -60,7 +61,11 @@ xreplica_load vb_raw vss vss rppd w=8u l=18u
 * PRECHARGE WHILE DISABLED
 * While EN is low, vb and the gates rest near 0.3 VDD. The tank's common mode falls
 * by about that much at enable, so the clamp has little charge left to move.
-xprecharge_switch precharge en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* T-switch: while enabled the shunt takes the first PMOS's leakage to vss, and the
+* second PMOS sees no drain bias, so no leakage reaches vb through the rhigh.
+xprecharge_top precharge_mid en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprecharge_switch precharge en_on precharge_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprecharge_shunt precharge_mid en_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xprecharge precharge vb vss rhigh w=0.5u l=1800u
 
 * vb filter, corner near 80 kHz
@@ -70,17 +75,23 @@ xfilter_cap vb vss cap_cmim w=25.8u l=25.8u
 * ENABLE ONE-SHOT
 * clamp is high for 27 to 41 ns after EN rises (33 ns at tt). The delay node is
 * cleared while EN is low, so a second enable after a short low gets the full pulse.
-xdelay_r en_on delay vss rppd w=0.5u l=144u
+* clamp_gates ends a few ns earlier, from a tap near the end of the delay resistor,
+* so that the bypass returns the gate switches' channel charge to vb_raw.
+xdelay_r en_on delay_tap vss rppd w=0.5u l=130u
+xdelay_end delay_tap delay vss rppd w=0.5u l=14u
 xdelay_c delay vss cap_cmim w=20u l=20u
 xdelay_clear delay en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdelay_inv delay_n delay vdd vss sg13g2_inv_1
 xdelay_buf delay_done delay_n vdd vss sg13g2_inv_1
 xclamp_gate clamp en_n delay_done vdd vss sg13g2_nor2_1
+xtap_inv tap_n delay_tap vdd vss sg13g2_inv_1
+xtap_buf tap_done tap_n vdd vss sg13g2_inv_1
+xclamp_gates_gate clamp_gates en_n tap_done vdd vss sg13g2_nor2_1
 
 * FILTER BYPASS
-* The dummy takes back the channel charge that the three clamp switches leave on vb
-* when they open.
+* The dummy takes back the channel charge that the bypass leaves on vb when it opens.
+* The gate switches open first, while the bypass still holds vb to vb_raw.
 xclamp_inv clamp_n clamp vdd vss sg13g2_inv_1
-xdummy vb clamp_n vb vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xdummy vb clamp_n vb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbypass vb_raw clamp vb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends bt_bias

@@ -2,10 +2,10 @@
 
 * TANK
 xind tp tn vss bt_ind
-xtank tp tn vctrl vb vbt b2 b1 b0 vdd vss clamp bt_tank
+xtank tp tn vctrl vb vbt b2 b1 b0 vdd vss clamp_gates bt_tank
 
 * BIAS
-xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp bt_bias
+xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp clamp_gates bt_bias
 
 * LO CHAIN
 xbuf tp tn lop lon ibuf vdd vss bt_buf
