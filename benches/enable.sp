@@ -1,6 +1,6 @@
 Berg-Tank enable: varactor gates and VB 50 ns after EN against their settled levels
 .include circuits/bt_vco.spice
-.param code=4 vc=0.6 icm=0.6 en_hold=0 drift=0
+.param code=4 vc=0.6 icm=0.6 en_hold=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -10,8 +10,8 @@ rref vdd iref 1meg
 
 * CONTROLS
 * EN rises at 1 ns, falls at 60 ns and rises again at 160 ns, with 100 ps edges.
-* en_hold = 1 holds EN high from the start, and drift = 1 keeps it high after 60 ns.
-ven en_drive 0 pwl(0 {en_hold*vdd} 1n {en_hold*vdd} 1.1n {vdd} 60n {vdd} 60.1n {drift*vdd} 160n {drift*vdd} 160.1n {vdd})
+* en_hold = 1 holds EN high from the start.
+ven en_drive 0 pwl(0 {en_hold*vdd} 1n {en_hold*vdd} 1.1n {vdd} 60n {vdd} 60.1n {en_hold*vdd} 160n {en_hold*vdd} 160.1n {vdd})
 ren en_drive en 50
 vtest test_drive 0 0
 rtest test_drive test 50
@@ -23,10 +23,6 @@ vb1 b1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
 rb1 b1_drive b1 1k
 vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
 rb0 b0_drive b0 1k
-
-* drift = 1 selects the long drift runs instead of the enable levels
-vdrift drift_flag 0 {drift}
-rdrift drift_flag 0 1meg
 
 * DEVICE AND ITS LOADS
 xdut vdd vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
@@ -40,76 +36,20 @@ campn ampn 0 1p
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
 .control
-* RUN SELECTION
-* drift = 1 selects the long drift runs instead of the enable levels
-save v(drift_flag)
-op
-let drift_mode = v(drift_flag) gt 0.5
-set drift_text = "$&drift_mode"
-destroy all
-
-* SETTLED LEVEL
-* EN high from the operating point, tank kicked as in every run. With no DC current
-* in the filter or the gate returns, VB and the gates' mean settle at the running
-* mean of vb_raw (VB before its filter). It is taken from a running tank because the
-* swing moves vbt, and the replica with it, by a few mV from the operating point.
+* VB OVER VB_RAW, EN HIGH
+* VB's settled level is vb_raw's running mean plus this offset, which the
+* precharge and the varactors' gate leakage drop across VB's filter.
 alterparam en_hold = 1
 reset
-save v(xdut.tp) v(xdut.tn)
+save v(xdut.vb) v(xdut.xbias.vb_raw) v(xdut.xbias.precharge)
 op
-let cm = (v(xdut.tp)+v(xdut.tn))/2
-set cmv = "$&cm"
-alterparam icm = $cmv
-reset
-save v(xdut.tp) v(xdut.tn) v(xdut.xbias.vb_raw)
-tran 10p 54n 0 10p
-meas tran vb_running avg v(xdut.xbias.vb_raw) from=48n to=54n
-set settled_text = "$&vb_running"
+let vb_offset = v(xdut.vb)-v(xdut.xbias.vb_raw)
+set vb_offset_text = "$&vb_offset"
+
+* precharge's share, from the drop on its rhigh scaled to the filter's (680 of 1800 um)
+let precharge_offset_mv = 1e3*(v(xdut.xbias.precharge)-v(xdut.vb))*680/1800
+set precharge_text = "$&precharge_offset_mv"
 destroy all
-
-if $drift_text
-  * DRIFT RUNS
-  * Bias settled from the start. The gates relax through their returns once the
-  * tank swings, read at 28 ns and 580 ns.
-  reset
-  save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
-  tran 5p 590n 0 5p
-  let vd = v(xdut.tp)-v(xdut.tn)
-  let gate_over_vb = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/2-v(xdut.vb)
-  meas tran early_gate avg gate_over_vb from=26n to=30n
-  meas tran late_gate avg gate_over_vb from=578n to=582n
-  meas tran early_first when vd=0 rise=1 from=26n
-  meas tran early_last when vd=0 rise=11 from=26n
-  meas tran late_first when vd=0 rise=1 from=576n
-  meas tran late_last when vd=0 rise=11 from=576n
-  let gate_over_vb_28ns_mv = 1e3*early_gate
-  let gate_over_vb_580ns_mv = 1e3*late_gate
-  let f_28ns_mhz = 10/(early_last-early_first)/1e6
-  let f_580ns_mhz = 10/(late_last-late_first)/1e6
-  let relax_drift_pct = 100*(f_580ns_mhz-f_28ns_mhz)/f_580ns_mhz
-  set reference_text = "$&f_580ns_mhz"
-  print gate_over_vb_28ns_mv gate_over_vb_580ns_mv f_28ns_mhz f_580ns_mhz relax_drift_pct
-  destroy all
-
-  * tank frequency 200 ns after EN, from an operating point with EN low
-  alterparam en_hold = 0
-  reset
-  save v(xdut.tp) v(xdut.tn)
-  op
-  let cm = (v(xdut.tp)+v(xdut.tn))/2
-  set cmv = "$&cm"
-  alterparam icm = $cmv
-  reset
-  save v(xdut.tp) v(xdut.tn)
-  tran 5p 211n 0 5p
-  let vd = v(xdut.tp)-v(xdut.tn)
-  meas tran enable_first when vd=0 rise=1 from=199n
-  meas tran enable_last when vd=0 rise=11 from=199n
-  let f_200ns_mhz = 10/(enable_last-enable_first)/1e6
-  let enable_drift_pct = 100*(f_200ns_mhz-$reference_text)/$reference_text
-  print f_200ns_mhz enable_drift_pct
-  quit
-end
 
 * START FROM EN LOW
 alterparam en_hold = 0
@@ -121,9 +61,9 @@ set cmv = "$&cm"
 alterparam icm = $cmv
 reset
 
-* This run keeps a 5 ps ceiling. At 10 ps the switches' charge injection when the clamp
-* opens is not converged, and VB 50 ns after EN reads several mV off.
-save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
+* This run keeps a 5 ps ceiling. At 10 ps the switches' charge injection when the
+* clamps open is not converged, and VB 50 ns after EN reads several mV off.
+save v(xdut.tp) v(xdut.tn) v(xdut.vb) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
 tran 5p 214n 0 5p
 let gate_mean = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/2
 
@@ -131,14 +71,19 @@ let gate_mean = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/
 * means over 6 ns (about 15 tank periods) centred on the instant
 meas tran gate_first avg gate_mean from=48n to=54n
 meas tran vb_first avg v(xdut.vb) from=48n to=54n
+meas tran raw_first avg v(xdut.xbias.vb_raw) from=48n to=54n
 meas tran gate_second avg gate_mean from=208n to=214n
 meas tran vb_second avg v(xdut.vb) from=208n to=214n
-let vb_settled_v = $settled_text
+meas tran raw_second avg v(xdut.xbias.vb_raw) from=208n to=214n
+let vb_offset_mv = 1e3*$vb_offset_text
+let precharge_offset_mv = $precharge_text
+let vb_settled_v = raw_first+$vb_offset_text
+let settled_second = raw_second+$vb_offset_text
 let gate_first_error_mv = 1e3*(gate_first-vb_settled_v)
 let vb_first_error_mv = 1e3*(vb_first-vb_settled_v)
-let gate_second_error_mv = 1e3*(gate_second-vb_settled_v)
-let vb_second_error_mv = 1e3*(vb_second-vb_settled_v)
-print vb_settled_v
+let gate_second_error_mv = 1e3*(gate_second-settled_second)
+let vb_second_error_mv = 1e3*(vb_second-settled_second)
+print vb_settled_v vb_offset_mv precharge_offset_mv
 print gate_first_error_mv vb_first_error_mv gate_second_error_mv vb_second_error_mv
 .endc
 .end
