@@ -11,6 +11,8 @@ set pair_n {w 5.0 l 0.25 nf 22}
 set switch_dev {w 5.0 l 0.13 nf 11}
 set varactor_dev {w 6.0 l 0.5 nf 24}
 set clamp_w 4.0              ;# varactor gate clamp, l 0.13, one finger
+set series_w 0.5             ;# rppd between each varactor gate and its clamp
+set series_l 1.7
 set bias_l 17.0              ;# bank unit bias rhigh
 set return_l 100.0           ;# varactor gate return rhigh, drawn in four pieces
 set well_top_l 25.0
@@ -677,13 +679,16 @@ proc small_switch {name x y w args} {
 }
 
 # VARACTOR GATE CLAMPS
-# Each clamp stands between its varactor well and the jumper, outer stripe to the
-# jumper's Metal3 and inner stripe up to the vb line. The gate node carries only
-# the drain stripe and a short Metal2 stub, since its capacitance sets Kvco.
+# Each clamp stands between its varactor well and the jumper, outer stripe to its
+# series rppd and inner stripe up to the vb line. The gate node's capacitance sets
+# Kvco, so the rppd stands straight under the jumper's inner edge, lower head level
+# with the drain stub and upper head meeting the jumper's Metal3 through one via.
 set clamp_y [expr {$y_var + 0.4}]
 set clamp_line_y [expr {$y_tap + 1.3}]
 set jumper_in [expr {$couple_x + $couple_half - 4.9}]
 set clamp_x [expr {$jumper_in - 1.0}]
+set series_head [expr {$series_l / 2.0 + 0.28}]   ;# body centre to a head contact
+set rppd_bodies {}
 foreach side {-1 1} {
     set xc [expr {$side * $clamp_x}]
     small_switch clamp_$side $xc $clamp_y $clamp_w diffcov 20
@@ -697,12 +702,15 @@ foreach side {-1 1} {
     end_contacts $device $outer ndiffc [expr {$clamp_y - $reach}] [expr {$clamp_y + 0.2}]
     end_contacts $device $inner ndiffc [expr {$clamp_y - 0.2}] [expr {$clamp_y + $reach}]
 
-    # drain stub under the jumper's Metal3
+    # series rppd, drain stub to its lower head
+    set xs [expr {$side * ($jumper_in + $series_w / 2.0)}]
+    set ys [expr {$clamp_y + $series_head}]
+    place rppd series_$side $xs $ys [list w $series_w l $series_l bar 0 guard 0]
+    lappend rppd_bodies $xs $ys
     set xa [expr {$side * ($clamp_x + 1.055)}]
-    set xb [expr {$side * ($jumper_in + 0.55)}]
-    rect m2 [expr {min($xa,$xb)}] [expr {$clamp_y - 0.15}] [expr {max($xa,$xb)}] [expr {$clamp_y + 0.15}]
-    set xv [expr {$side * ($jumper_in + 0.3)}]
-    rect via2 [expr {$xv - 0.1}] [expr {$clamp_y - 0.1}] [expr {$xv + 0.1}] [expr {$clamp_y + 0.1}]
+    rect m2 [expr {min($xa,$xs)}] [expr {$clamp_y - 0.15}] [expr {max($xa,$xs)}] [expr {$clamp_y + 0.15}]
+    head $xs $clamp_y 2 2
+    head $xs [expr {$clamp_y + 2 * $series_head}] 2 3
 
     # source over the tie and up to the vb line
     set xa [expr {$side * ($clamp_x - 1.055)}]
@@ -836,7 +844,7 @@ port_label vb m2 -1.0 [expr {$vb_y - 0.4}] 1.0 $vb_y
 port_label vbt m4 [expr {-[bar vbt] - 0.6}] 12.0 [expr {-[bar vbt]}] 12.5
 port_label vdd m4 [expr {-[bar vdd] - 0.6}] 12.0 [expr {-[bar vdd]}] 12.5
 port_label vss m4 [expr {-[bar vss] - 0.6}] 12.0 [expr {-[bar vss]}] 12.5
-port_label clamp m3 -1.0 [expr {$clamp_line_y - 0.2}] 1.0 [expr {$clamp_line_y + 0.2}]
+port_label clamp_gates m3 -1.0 [expr {$clamp_line_y - 0.2}] 1.0 [expr {$clamp_line_y + 0.2}]
 
 # WRITE
 select top cell
@@ -850,8 +858,10 @@ save bt_tank
 gds write bt_tank_magic.gds
 cd $here
 
-# Magic writes rhigh without nSD (7/0) and EXTBlock (111/0): both are added over
-# each SalBlock body, stretched over the contact heads as the kit's PCell draws them.
+# Magic writes rhigh without nSD (7/0) and EXTBlock (111/0), and rppd without EXTBlock.
+# They are added over each SalBlock body, stretched over the contact heads as the kit's
+# PCells draw them, nSD only where no rppd body was placed. Magic writes pSD over
+# both resistors, so the bodies are told apart by position.
 set implant_fix {
 import sys
 import klayout.db as db
@@ -860,8 +870,10 @@ layout.read(sys.argv[1])
 top = layout.cell("bt_tank")
 um = int(round(1 / layout.dbu))
 salblock = layout.layer(28, 0)
-added = [layout.layer(7, 0), layout.layer(111, 0)]
+nsd, extblock = layout.layer(7, 0), layout.layer(111, 0)
+rppd = [db.DPoint(float(x), float(y)) for x, y in zip(sys.argv[3::2], sys.argv[4::2])]
 for shape in top.shapes(salblock).each():
+    added = [extblock] if any(shape.dbbox().contains(p) for p in rppd) else [nsd, extblock]
     box = shape.bbox()
     along_x = box.width() > box.height()
     stretch, trim = int(0.61 * um), int(0.02 * um)
@@ -874,4 +886,4 @@ for shape in top.shapes(salblock).each():
 layout.write(sys.argv[2])
 }
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c $implant_fix $build/bt_tank_magic.gds $build/bt_tank.gds
+exec $python -c $implant_fix $build/bt_tank_magic.gds $build/bt_tank.gds {*}$rppd_bodies

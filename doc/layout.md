@@ -1,6 +1,6 @@
 # Tank cell layout (bt_tank)
 
-bt_tank is drawn by `layout/bt_tank.tcl`, a Magic script on the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rhigh) with every wire placed by hand. `make layout` runs it in batch with the kit's magicrc and writes `build/layout/bt_tank.mag` and `build/layout/bt_tank.gds`, the file that `signoff/bt_tank.toml` judges. The script flattens the cell, so every port is a label on metal in the top cell.
+bt_tank is drawn by `layout/bt_tank.tcl`, a Magic script on the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rhigh, rppd) with every wire placed by hand. `make layout` runs it in batch with the kit's magicrc and writes `build/layout/bt_tank.mag` and `build/layout/bt_tank.gds`, the file that `signoff/bt_tank.toml` judges. The script flattens the cell, so every port is a label on metal in the top cell.
 
 The sizes that the bank may still change (bank unit MIM, fixed MIM, coupling MIM, switch and tail fingers, resistor lengths) are variables at the top of the script, typed from `circuits/` (bank unit MIM 12.8 um, fixed MIM 17.2 um, tail sections of 144, 12, 24 and 48 fingers). Positions that depend on them are derived, so a new bank size needs only those lines.
 
@@ -17,7 +17,7 @@ The cell is 95.4 um wide and 335.4 um tall (32011 um2). It is mirror-symmetric a
 | Well bias | 42 to 66 | decoupling MIM on the left, rhigh divider on the right |
 | Bank | 66 to 206 | seven units and a dummy row at each end |
 | Fixed MIMs | 208 to 258 | fixed_p under TP, fixed_n under TN |
-| Varactors | 258 to 331 | coupling MIMs, varactor PMOS, gate clamps, gate returns, clamp and VB lines |
+| Varactors | 258 to 331 | coupling MIMs, varactor PMOS, gate clamps and their series rppd, gate returns, clamp_gates and VB lines |
 
 TP and TN run as TopMetal2 straps, 12 um wide, at x = -12 and +12 um, from the NMOS pair to the coupling MIMs (19.9 to 259.6 um). Every MIM with a tank top plate sits under its strap and is tied to it by a TopVia2 array. Bottom plates reach their strap through a Metal5 tab, TopVia1 and TopVia2. The pins tp and tn are labelled halfway along the straps (y = 139.75 um), which is where the inductor must land.
 
@@ -31,9 +31,9 @@ TP and TN run as TopMetal2 straps, 12 um wide, at x = -12 and +12 um, from the N
 
 The std-cell inverters of bt_core and bt_bank are the kit's cells, read from the kit's GDS after `gds readonly true` and flattened with the rest. The schematic keeps them unchanged.
 
-The varactor gate clamps (xclamp_p and xclamp_n, 4 um by 0.13 um, one finger) stand in the space between each varactor well and the TopMetal2 jumper that lifts the coupling MIM's top plate to its gate track, at x = -39.2 and +39.2 um and y = 308.7 to 312.7 um. The outer stripe reaches the jumper's Metal3 through a short Metal2 stub, and the inner stripe climbs on Metal2 over the clamp's own ptap strip to the VB line at the top of the cell. Both gates join the clamp line, Metal3 at y = 316.2 um between the varactor well tie and the return resistors, and the clamp pin is labelled on it at the axis.
+The varactor gate clamps (xclamp_p and xclamp_n, 4 um by 0.13 um, one finger) stand in the space between each varactor well and the TopMetal2 jumper that lifts the coupling MIM's top plate to its gate track, at x = -39.2 and +39.2 um and y = 308.7 to 312.7 um. Each reaches its gate through its series rppd (xseries_p and xseries_n, 0.5 um by 1.7 um, about 1 kOhm), drawn straight by the kit's generator without a guard ring and standing under the inner edge of the jumper's Metal3 at x = -40.45 and +40.45 um, body y = 311.0 to 312.7 um. The outer stripe reaches the rppd's lower head (y = 310.7 um) through a short Metal2 stub, and the upper head (y = 313.0 um) climbs by Via2 into the jumper's Metal3. The inner stripe climbs on Metal2 over the clamp's own ptap strip to the VB line at the top of the cell. Both gates join the clamp_gates line, Metal3 at y = 316.2 um between the varactor well tie and the return resistors, and the clamp_gates pin is labelled on it at the axis. Magic writes rppd without EXTBlock and rhigh without nSD and EXTBlock, so the script's last step adds EXTBlock over every resistor body and nSD over the rhigh bodies only. Magic writes pSD over both, so the script passes the step the rppd bodies' positions.
 
-The clamp drains sit on the varactor gates, where every femtofarad lowers Kvco, so their source and drain contacts come from opposite ends of the finger and the gate riser is drawn inboard, away from the jumper. This holds the wiring added to each gate node to 0.7 fF, against 1.3 fF with full-length contacts and the riser beside the jumper (sums of the gate nodes' wiring capacitors in build/tank/bt_tank.spice from `make extract`, with and without the clamps).
+The gate nodes set Kvco, so the clamps' source and drain contacts come from opposite ends of the finger, the gate riser is drawn inboard, away from the jumper, and the rppd lies under the jumper, whose Metal3 its upper head meets directly. This holds the wiring added to each gate node to 0.56 fF, against 0.7 fF when the clamp drain met the jumper's Metal3 directly and 1.3 fF with full-length contacts and the riser beside the jumper (sums of the gate nodes' wiring capacitors in build/tank/bt_tank.spice from `make extract`, with and without the clamps). The node between each rppd and its clamp carries another 0.72 fF of wiring, 0.13 fF of it to the gate. The other 0.58 fF is over 100 kOhm at 2.44 GHz against the rppd's 1 kOhm, so the gate sees it almost whole.
 
 ## Series resistance of the tank wiring
 
