@@ -41,14 +41,15 @@ campn ampn 0 1p
 * precharge and the varactors' gate leakage drop across VB's filter.
 alterparam en_hold = 1
 reset
-save v(xdut.vb) v(xdut.xbias.vb_raw) v(xdut.xbias.precharge)
+save v(xdut.vb) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
 op
 let vb_offset = v(xdut.vb)-v(xdut.xbias.vb_raw)
 set vb_offset_text = "$&vb_offset"
 
-* precharge's share, from the drop on its rhigh scaled to the filter's (680 of 1800 um)
-let precharge_offset_mv = 1e3*(v(xdut.xbias.precharge)-v(xdut.vb))*680/1800
-set precharge_text = "$&precharge_offset_mv"
+* gates' share, from the drop on the two returns scaled to the filter (680 of 100 um
+* of the same rhigh); the rest is the precharge switch and the other switches on vb
+let gate_offset_mv = 1e3*(v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n)-2*v(xdut.vb))*680/100
+set gate_share_text = "$&gate_offset_mv"
 destroy all
 
 * START FROM EN LOW
@@ -76,14 +77,15 @@ meas tran gate_second avg gate_mean from=208n to=214n
 meas tran vb_second avg v(xdut.vb) from=208n to=214n
 meas tran raw_second avg v(xdut.xbias.vb_raw) from=208n to=214n
 let vb_offset_mv = 1e3*$vb_offset_text
-let precharge_offset_mv = $precharge_text
+let gate_offset_mv = $gate_share_text
+let rest_offset_mv = vb_offset_mv-gate_offset_mv
 let vb_settled_v = raw_first+$vb_offset_text
 let settled_second = raw_second+$vb_offset_text
 let gate_first_error_mv = 1e3*(gate_first-vb_settled_v)
 let vb_first_error_mv = 1e3*(vb_first-vb_settled_v)
 let gate_second_error_mv = 1e3*(gate_second-settled_second)
 let vb_second_error_mv = 1e3*(vb_second-settled_second)
-print vb_settled_v vb_offset_mv precharge_offset_mv
+print vb_settled_v vb_offset_mv gate_offset_mv rest_offset_mv
 print gate_first_error_mv vb_first_error_mv gate_second_error_mv vb_second_error_mv
 .endc
 .end

@@ -61,21 +61,22 @@ xreplica_load vb_raw vss vss rppd w=8u l=18u
 * PRECHARGE WHILE DISABLED
 * While EN is low, vb and the gates rest near 0.3 VDD. The tank's common mode falls
 * by about that much at enable, so the clamp has little charge left to move.
-* T-switch: while enabled the shunt takes the first PMOS's leakage to vss, and the
-* second PMOS sees no drain bias, so no leakage reaches vb through the rhigh.
-xprecharge_top precharge_mid en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xprecharge_switch precharge en_on precharge_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The rhigh hangs from vdd, so the charge on its body stays off vb at enable. The
+* T-switch's shunt takes the first PMOS's leakage to vss while enabled, and the
+* second PMOS, with no drain bias, passes none to vb.
+xprecharge vdd precharge vss rhigh w=0.5u l=1800u
+xprecharge_top precharge_mid en_on precharge vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprecharge_switch vb en_on precharge_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprecharge_shunt precharge_mid en_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xprecharge precharge vb vss rhigh w=0.5u l=1800u
 
 * vb filter, corner near 80 kHz
 xfilter vb_raw vb vss rhigh w=0.5u l=680u
 xfilter_cap vb vss cap_cmim w=25.8u l=25.8u
 
 * ENABLE ONE-SHOT
-* clamp is high for 27 to 41 ns after EN rises (33 ns at tt). The delay node is
+* clamp is high for 27 to 42 ns after EN rises (34 ns at tt). The delay node is
 * cleared while EN is low, so a second enable after a short low gets the full pulse.
-* clamp_gates ends a few ns earlier, from a tap near the end of the delay resistor,
+* clamp_gates ends 4 to 6 ns earlier, from a tap near the end of the delay resistor,
 * so that the bypass returns the gate switches' channel charge to vb_raw.
 xdelay_r en_on delay_tap vss rppd w=0.5u l=130u
 xdelay_end delay_tap delay vss rppd w=0.5u l=14u

@@ -14,12 +14,12 @@ xvar_p vctrl gate_p vctrl vctrl sg13_lv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27
 xvar_n vctrl gate_n vctrl vctrl sg13_lv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.36p ps=165.7u pd=153.1u
 
 * ENABLE CLAMP
-* On for the first 25 to 35 ns after EN, while the tank's common mode settles and the
+* On for the first 23 to 37 ns after EN, while the tank's common mode settles and the
 * tank starts, so that the coupling capacitors take their running charge.
 * The series rppd leaves the switch a small part of the gate swing. An NMOS conducts
 * harder on the swing's low side, and without it the clamp pumps the gates up.
 xseries_p gate_p switch_p vss rppd w=0.5u l=1.7u
 xseries_n gate_n switch_n vss rppd w=0.5u l=1.7u
-xclamp_p switch_p clamp_gates vb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xclamp_n switch_n clamp_gates vb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xclamp_p switch_p clamp_gates vb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclamp_n switch_n clamp_gates vb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bt_varactor

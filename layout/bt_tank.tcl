@@ -10,7 +10,7 @@ set pair_p {w 5.0 l 0.15 nf 48}
 set pair_n {w 5.0 l 0.25 nf 22}
 set switch_dev {w 5.0 l 0.13 nf 11}
 set varactor_dev {w 6.0 l 0.5 nf 24}
-set clamp_w 4.0              ;# varactor gate clamp, l 0.13, one finger
+set clamp_w 2.0              ;# varactor gate clamp, l 0.13, one finger
 set series_w 0.5             ;# rppd between each varactor gate and its clamp
 set series_l 1.7
 set bias_l 17.0              ;# bank unit bias rhigh

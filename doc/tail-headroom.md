@@ -24,4 +24,8 @@ Attempt 3 saturates the tail but raises the node further, and it doubles the NMO
 
 ## Status
 
-While the tank oscillates the tail node averages 0.28 to 0.31 V, so the tail current recovers, and amplitude and start-up meet their rows at ss_cold. Both rows stay in `signoff/pending`. With the new VB replica and its cascode branches on the same IREF, the clean-clone CI run of commit f347ebd gave 0.1107 V and -0.0246 V for the design of attempt 4. A design that could meet both would keep the pair's current density constant across codes, for example NMOS pair slices switched with their own tail sections, so that only the PMOS pair's Vsg moves with the code. It has not been tried.
+While the tank oscillates the tail node averages 0.28 to 0.31 V, so the tail current recovers, and amplitude and start-up meet their rows at ss_cold. Both rows carry `out_of_reach` in `signoff/berg_tank.toml` with the four attempts above, and stay printed as unmet in `signoff/pending`. With a code-switched tail on one pair the two rows exclude each other. A design that could meet both would keep the pair's current density constant across codes, for example NMOS pair slices switched with their own tail sections, so that only the PMOS pair's Vsg moves with the code. It has not been tried.
+
+## Why CI reads 0.1107 V
+
+The clean-clone CI runs since commit f347ebd give 0.1107 V and -0.0246 V, against 0.1034 V and -0.0293 V for attempt 4. The difference is the tail base, which was cut from 40 to 36 units when the fixed MIMs were grown for the extracted tank (commit f61d02e). Less tail current lowers both pairs' Vgs, so the tail node rises and the tail moves a little further from triode. A copy of the present design with the base at 40 units (160 fingers in the schematic and the layout, `signoff sim signoff/berg_tank.toml headroom --corner ss_cold` on its extraction) reads 0.1033 V and -0.0293 V, as attempt 4 did, and the design at commit eceb3ef reads 0.1107 V and -0.0246 V the same way. The VB replica and the drawn tank moved neither figure (0.1033 V at commit 62ac727, after both).
