@@ -92,16 +92,37 @@ build/crossings/%.log: $(COSIM) $(TANK_NETLIST)
 	signoff sim sweeps/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
 
-# outside CI: tank frequency 200 ns after EN and the gates' slow relaxation, about 10 minutes a corner
-# The enable rows print no value in these runs, so the run is judged on its drift figures.
+# outside CI: tank frequency, VB and the varactor gates over the first 3 us after EN,
+# about 30 minutes a corner, the three corners side by side. signoff sim shortens a
+# long figure line, so the line printed here is taken from each run's log.
+DRIFT_CORNERS := tt ss_cold ff_hot
+DRIFT_FIGURES := clamp_end_ns f_band_read_mhz gate_band_read_offset_mv \
+	f_200ns_mhz vb_200ns_v gate_200ns_v vb_200ns_error_mv gate_200ns_error_mv \
+	f_1us_mhz vb_1us_v gate_1us_v vb_1us_error_mv gate_1us_error_mv \
+	f_3us_mhz vb_3us_v gate_3us_v vb_3us_error_mv gate_3us_error_mv \
+	band_read_vs_3us_pct f_200ns_vs_3us_pct f_1us_vs_3us_pct \
+	vb_worst_after_50ns_mv vb_worst_at_ns
+
 enable-drift: $(COSIM) $(TANK_NETLIST)
 	@mkdir -p build
-	@status=0; \
-	for corner in tt ss_cold; do \
-		signoff sim signoff/berg_tank.toml enable --corner $$corner --at drift=1 \
-			--out build/signoff/enable-drift-$$corner > build/enable-drift-$$corner.log 2>&1; \
-		grep "^enable $$corner" build/enable-drift-$$corner.log; \
-		grep -q "enable_drift_pct=" build/enable-drift-$$corner.log || { echo "no drift figures at $$corner"; status=1; }; \
+	@pids=""; \
+	for corner in $(DRIFT_CORNERS); do \
+		signoff sim sweeps/drift.toml drift --corner $$corner --out build/signoff/drift-$$corner \
+			> build/drift-$$corner.log 2>&1 & \
+		pids="$$pids $$!:$$corner"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+		pid=$${entry%%:*}; corner=$${entry#*:}; \
+		wait $$pid || { cat build/drift-$$corner.log; status=1; }; \
+		run_log=build/signoff/drift-$$corner/spec/drift/$$corner/run.log; \
+		line="drift $$corner:"; \
+		for figure in $(DRIFT_FIGURES); do \
+			value=$$(sed -n "s/^$$figure = //p" $$run_log 2>/dev/null | tail -1); \
+			test -n "$$value" || { echo "no $$figure at $$corner"; status=1; }; \
+			line="$$line $$figure=$$value"; \
+		done; \
+		echo "$$line"; \
 	done; \
 	exit $$status
 

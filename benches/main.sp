@@ -9,7 +9,8 @@ iref vdd iref 100u
 rref vdd iref 1meg
 
 * CONTROLS
-ven en_drive 0 {vdd}
+* EN rises at 1 ns from an operating point with EN low
+ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
 ren en_drive en 50
 vtest test_drive 0 0
 rtest test_drive test 50
@@ -34,24 +35,59 @@ campn ampn 0 1p
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
 .control
-save v(xdut.tp) v(xdut.tn)
+* OPERATING POINT, EN LOW
+save v(xdut.tp) v(xdut.tn) v(vdd)
 op
 let cm = (v(xdut.tp)+v(xdut.tn))/2
+let half = v(vdd)/2
 set cmv = "$&cm"
+set half_text = "$&half"
+destroy all
 alterparam icm = $cmv
 reset
 
-save v(vdd) v(xdut.tp) v(xdut.tn) v(div) v(xdut.half_p) v(xdut.half_n) v(xdut.quarter_p) v(xdut.quarter_n)
-tran 10p 120n 0 10p
-let mid = mean(v(vdd))/2
+* START AND READ
+* DIV is read from 100 ns after EN, once the buffer, divider and rectifier biases
+* have come up. The run pauses on each edge of DIV from there and stops 1 ns after
+* its tenth rise, the last crossing that the duty count of DIV reads. A resume after
+* the run has ended would start it again, so the end time is checked at each pause.
+save v(xdut.tp) v(xdut.tn) v(div) v(xdut.half_p) v(xdut.half_n) v(xdut.quarter_p) v(xdut.quarter_n)
+stop when time > 101n
+tran 10p 300n 0 10p
+delete all
+let rises = 0
+while rises < 10
+  stop when v(div) < $half_text
+  resume
+  delete all
+  if time[length(time)-1] > 299n
+    echo "Error: DIV did not rise ten times by 300 ns"
+    quit 1
+  end
+  stop when v(div) > $half_text
+  resume
+  delete all
+  if time[length(time)-1] > 299n
+    echo "Error: DIV did not rise ten times by 300 ns"
+    quit 1
+  end
+  let rises = rises+1
+end
+let t_stop = time[length(time)-1]+1n
+set t_stop_text = "$&t_stop"
+stop when time > $t_stop_text
+resume
+delete all
+
+let mid = $half_text
 let vd = v(xdut.tp)-v(xdut.tn)
 let vdiv = v(div)-mid
 let vhalf = v(xdut.half_p)-v(xdut.half_n)
 let vquarter = v(xdut.quarter_p)-v(xdut.quarter_n)
 
 * eight DIV periods and the tank periods inside them
-meas tran div_start when vdiv=0 rise=1 from=45n
-meas tran div_stop when vdiv=0 rise=9 from=45n
+meas tran div_start when vdiv=0 rise=1 from=101n
+meas tran div_stop when vdiv=0 rise=9 from=101n
 meas tran tank_start when vd=0 rise=1 from=div_start
 meas tran tank_stop when vd=0 rise=129 from=div_start
 let f_tank_mhz = 128/(tank_stop-tank_start)/1e6

@@ -72,6 +72,8 @@ Figures from `signoff sim signoff/berg_tank.toml enable --at drift=1`, the targe
 
 The 580 ns reference is itself still moving. The gates' common-mode rise at start-up (48 mV at tt) flows through the returns into VB's 1 pF, and VB relaxes back over microseconds, so at 580 ns the gates of the reference run still sit above their settled level. In the enable run the gates sit about 13 mV above the running VB at 200 ns, which alone would make the tank slightly fast, not slow. At ss_cold the enable run leaves the gates about 50 mV high and still reads 0.37% slow. This suggests that most of both figures is the reference's own error. A run of several microseconds would show it, and none was made.
 
+`make enable-drift` now runs the drift bench (`benches/drift.sp`, configured in `sweeps/drift.toml`) at tt, ss_cold and ff_hot side by side on the extracted tank, and no longer runs the enable bench's drift mode that gave the figures above. The bench starts as the band bench does, from the operating point with EN low at code 4 and VCTRL 0.6 V, and makes one transient to 3.01 us after EN with trap at 10 ps and reltol 1e-3. It repeats the band bench's read and its gate offset, and at 0.2, 1 and 3 us after EN it reads the tank frequency over ten periods, VB and the gates' mean. Each level is also given less VB's settled level, which is the mean of `vb_raw` over the same periods plus VB less `vb_raw` at the operating point with EN high. The band read and the 0.2 and 1 us frequencies are compared with the 3 us frequency in percent. The worst VB excursion is the largest difference, from 50 ns to 3 us after EN, between VB's 1 ns means and the mean of `vb_raw` over the 11 ns around each plus that offset. The target prints each corner's figures from its run log and fails if a run fails or a figure is missing. A run took about 32 minutes at tt on the schematic tank, and its folder also holds `drift.txt` with VB, the gates' mean and `vb_raw` as 1 ns means for a plot.
+
 ## Failures met
 
 - The clamp switches rectify the gate swing while the tank runs during the pulse. An NMOS conducts harder when the gate node dips, so the gates' mean settles above VB by about sigma^2 / (2 (VDD - Vt - VB)), with sigma the gate swing's RMS. That is about 17 mV at tt and 50 to 60 mV at ss_cold, where VDD is 1.08 V and Vt is highest. At ss_cold the tank's common mode also rises by 20 mV once the clamp stops loading the tank. Releasing the clamp before the tank swings is worse, because the common mode rises by about 60 mV when the oscillation builds, and a 2 um switch was worse at tt (+22 mV) and no better at ss_cold (+55 mV) in exploratory ngspice runs with the larger filter then in use. One transistor per gate cannot remove this. In exploratory ngspice runs outside signoff, with the larger filter then in use, an rppd of 3 kOhm in series with each gate switch brought the gates to +7.8 and +2.4 mV at tt and +11.0 and +16.5 mV at ss_cold (6 kOhm gave +12.4 and +19.5 mV at ss_cold). That needs two resistors on the gate nodes in bt_varactor, so it is not in the design. Both gate rows stay unmet at tt and ss_cold.
