@@ -19,7 +19,7 @@ xwire_tp tp vss cparasitic c=20f
 xwire_tn tn vss cparasitic c=20f
 
 * BIAS AND RECTIFIER
-xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp bt_bias
+xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp clamp_gates bt_bias
 xrect tp tn ampp ampn irec vdd vss bt_rect
 
 * LOADS

@@ -20,7 +20,7 @@ xwire_tp tp vss cparasitic c=20f
 xwire_tn tn vss cparasitic c=20f
 
 * BIAS AND LO CHAIN, wired as in bt_vco
-xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp bt_bias
+xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp clamp_gates bt_bias
 xbuf tp tn lop lon ibuf vdd vss bt_buf
 xdiv1 lop lon half_p half_n idiv1 vdd vss bt_div2
 xdiv2 half_p half_n quarter_p quarter_n idiv2 vdd vss bt_div2

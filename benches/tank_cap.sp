@@ -19,12 +19,12 @@ rb1 b1_drive b1 1k
 vb0 b0_drive 0 0
 rb0 b0_drive b0 1k
 vclamp clamp_drive 0 0
-rclamp clamp_drive clamp 1k
+rclamp clamp_drive clamp_gates 1k
 
 * TANK
 * Large inductors hold TP and TN at the running common mode (0.7 vdd, 0.84 V at
 * tt) and keep the pair from latching at DC. They are open at 2.44 GHz.
-xdut tp tn vctrl vb vbt b2 b1 b0 vdd vss clamp bt_tank
+xdut tp tn vctrl vb vbt b2 b1 b0 vdd vss clamp_gates bt_tank
 vcm cm 0 {0.7*vdd}
 lhold_p tp cm 1
 lhold_n tn cm 1

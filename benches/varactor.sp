@@ -20,8 +20,8 @@ rtp tp_drive tp 5
 rtn tn_drive tn 5
 
 * BIAS AND VARACTOR
-xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp bt_bias
-xvaractor tp tn vctrl vb vss clamp bt_varactor
+xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp clamp_gates bt_bias
+xvaractor tp tn vctrl vb vss clamp_gates bt_varactor
 
 * bias outputs sink into diodes, as in the blocks
 xdiode1 ibuf ibuf vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u

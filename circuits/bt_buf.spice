@@ -2,7 +2,7 @@
 
 * BIAS
 xdiode ibias ibias vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtail tail ibias vss vss sg13_lv_nmos w=60u l=0.3u ng=20 as=12.5p ad=11.4p ps=75.8u pd=67.6u ; 30 x diode, 1.5 mA for the second divider at ss with fast rppd
+xtail tail ibias vss vss sg13_lv_nmos w=60u l=0.3u ng=20 as=12.5p ad=11.4p ps=75.8u pd=67.6u ; 30 x the diode, about 1.2 mA at tt
 
 * common-mode replica of the loads
 xcm_sink vcm ibias vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

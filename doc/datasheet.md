@@ -32,7 +32,7 @@ The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 2
 | Tank | bt_tank (drawn): bt_core, bt_bank, bt_varactor | cross-coupled pair and switched tail, 3-bit MIM bank, varactors with gate clamps |
 | Inductor | bt_ind | 2 nH differential spiral on TopMetal2, Q 10 at 2.44 GHz (model, not drawn) |
 | Bias | bt_bias | tail diode from IREF, VB replica of the varactor, block currents, enable clamp one-shot |
-| Buffer | bt_buf | CML buffer, 1.5 mA tail |
+| Buffer | bt_buf | CML buffer, about 1.2 mA tail at tt |
 | Dividers | bt_div2 (x2), bt_c2c, bt_div4 | two CML divide-by-2 stages, CML-to-CMOS, CMOS divide-by-4 with the TEST clock gate |
 | Rectifier | bt_rect | peak detector for AMPP and AMPN |
 | Counter | rtl/bt_counter.sv | test-mode counter, SystemVerilog |
