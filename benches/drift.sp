@@ -66,7 +66,7 @@ reset
 * START
 * As in the band bench, the run pauses once the one-shot has fired and again when
 * it ends, then goes on to 3.01 us after EN.
-save v(xdut.tp) v(xdut.tn) v(xdut.clamp) v(xdut.vb) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor.gate_p) v(xdut.xtank.xvaractor.gate_n)
+save v(xdut.tp) v(xdut.tn) v(xdut.clamp) v(xdut.vb) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
 stop when time > 5n
 tran 10p 3.011u 0 10p
 delete all
@@ -90,7 +90,7 @@ if time[length(time)-1] < 3.01u
 end
 
 let vd = v(xdut.tp)-v(xdut.tn)
-let gate_mean = (v(xdut.xtank.xvaractor.gate_p)+v(xdut.xtank.xvaractor.gate_n))/2
+let gate_mean = (v(xdut.xtank.xvaractor_gate_p)+v(xdut.xtank.xvaractor_gate_n))/2
 let clamp_end_ns = 1e9*(t_release-1n)
 print clamp_end_ns
 
