@@ -113,6 +113,38 @@ foreach v 0.2 0.6 1.0
     meas tran vb_raw_avg avg v(xdut.xbias.vb_raw) from=$t_read_text to=$t_end_text
     let gate_offset_mv = 1e3*(gate_avg-vb_raw_avg-$vb_offset_text)
     let amp = (vd_max-vd_min)/2
+
+    * AMPLITUDE WHERE SETTLED
+    * At the slow corners the amplitude can still fall after the release. Where the
+    * read's two halves differ by more than 0.15%, the run goes on in 10 ns steps,
+    * up to six, until two reads 10 ns apart agree within 0.3%.
+    let t_half = t_read+2.75n
+    set t_half_text = "$&t_half"
+    meas tran first_max max vd from=$t_read_text to=$t_half_text
+    meas tran first_min min vd from=$t_read_text to=$t_half_text
+    meas tran second_max max vd from=$t_half_text to=$t_end_text
+    meas tran second_min min vd from=$t_half_text to=$t_end_text
+    let amp_first = (first_max-first_min)/2
+    let amp_second = (second_max-second_min)/2
+    let moving = abs(amp_first-amp_second) gt 0.0015*amp
+    let extensions = 0
+    let t_stop = t_end
+    while moving
+      let t_stop = t_stop+10n
+      set t_stop_text = "$&t_stop"
+      stop when time > $t_stop_text
+      resume
+      delete all
+      let vd = v(xdut.tp)-v(xdut.tn)
+      let t_from = t_stop-5.5n
+      set t_from_text = "$&t_from"
+      meas tran late_max max vd from=$t_from_text to=$t_stop_text
+      meas tran late_min min vd from=$t_from_text to=$t_stop_text
+      let amp_late = (late_max-late_min)/2
+      let extensions = extensions+1
+      let moving = (abs(amp_late-amp) gt 0.003*amp_late) and (extensions lt 6)
+      let amp = amp_late
+    end
     let fmhz = 0
     if amp > 0.02
       meas tran t_first when vd=0 rise=1 from=$t_read_text

@@ -7,12 +7,10 @@ case that fails, and each has a bench or a row that covers it in the sign-off
 configuration (``signoff/berg_tank.toml``). A second reading of the plan added
 R10 to R13. After the first cut, a review of the plan's second revision and
 three runs outside CI added R14 to R21 and the lesser cases at the end. A
-third review, after the drawn tank, the model and the flow, found R22 to R28.
-R24 and R28 are in the table. R22, R23 and R27 go with the revision of the
-varactor clamps and the bias, and their rows stand in ``signoff/pending``;
-R25 and R26 go with the repairs of the drawn tank. Where
-a fix is not built yet, or a row still misses, the case stands in
-``signoff/pending``.
+third review, after the drawn tank, the model and the flow, found R22 to R28,
+and a fourth, after the CI budget, R29. R25 and R26 go with the repairs of the
+drawn tank and are not in the table yet. Where a fix is not built yet, or a
+row still misses, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -234,6 +232,53 @@ a fix is not built yet, or a row still misses, the case stands in
        ``gate_offset_*``), ``edges`` at the crossings, ``make kvco``;
        before and after in ``doc/ci-budget.md`` (CI runs of commits b901c68
        and 2e49131)
+   * - R22
+     - The off precharge PMOS leaked about 5.6 nA into VB through its 4.9 MOhm
+       at ff_hot, so VB sat 15.9 mV above ``vb_raw`` (code 4, 0.6 V), and the
+       enable rows, which took their settled level from ``vb_raw`` alone,
+       could not see it.
+     - high
+     - Precharge T-switch (two PMOS in series, their middle node held at VSS
+       by an NMOS while enabled), with its rhigh hung from VDD above it; the
+       enable bench's settled level adds VB minus ``vb_raw`` at the EN-high
+       operating point, as the band bench does.
+     - ``enable`` bench, every corner, with the offset split into the gates'
+       share and the rest (@@R22@@); ``make enable-drift`` at tt, ss_cold and
+       ff_hot; ``doc/enable-settling.md``
+   * - R23
+     - An NMOS gate clamp conducts harder when the gate dips, so it rectified
+       the gate swing that starts while it is on: the gates sat up to
+       +57.3 mV high at ss_cold 50 ns after EN, and VB read -18.4 mV at
+       ff_cold after its first rise.
+     - high
+     - 1 kOhm of rppd on the gate side of each clamp, the clamps cut to 2 um,
+       their own one-shot line ``clamp_gates`` that opens 4 to 6 ns before
+       the filter bypass, and the dummy sized for the bypass alone.
+     - ``enable`` rows at every corner (@@R23@@); ``startup`` bench
+       (27.1 ns at worst, 46.2 ns before); the second rise's gate row at
+       ss_cold, ss_hot and ff_hot stays in ``signoff/pending`` with its
+       attempts in ``doc/enable-settling.md``
+   * - R27
+     - The 50 ns rows read before the gates' extra charge reaches VB, which
+       settles with a slow mode near 15 us (about 1.85 MOhm by 8 pF), and at
+       ff_hot the off clamps, conducting on the negative peaks, hold the
+       gates above VB.
+     - medium
+     - The clamp rows remove the source; the drift target records VB and the
+       gates' mean to 3 us, and the enable note states the worst VB
+       excursion after 50 ns and the gates' steady offset at the fast
+       corners.
+     - ``make enable-drift`` at tt, ss_cold and ff_hot, and the same bench at
+       ff_cold (@@R27@@); ``doc/enable-settling.md``
+   * - R29
+     - At the slow corners the clamps' rectification left the gates 28 to
+       67 mV above VB's level at the band bench's read, so every frequency
+       bench read the tank about 0.3% above its settled frequency at ss_cold.
+     - medium
+     - The clamp revision of R23.
+     - ``band`` bench's printed gate offsets at every corner (@@R29@@);
+       ``make enable-drift``: the band's read against the 3 us frequency at
+       tt, ss_cold and ff_hot
    * - lesser
      - The first divider's deliberate load skew could set the DIV duty
        cycle.

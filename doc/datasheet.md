@@ -113,6 +113,18 @@ The phase noise at 1 MHz offset is an estimate, because ngspice has no periodic 
 | Gate term at 1 MHz | -118.2 dBc/Hz |
 | Phase noise at 1 MHz, estimate | -116.4 dBc/Hz (stretch limit -110) |
 
+### Substrate current of the PMOS pair's well
+
+The PMOS pair's n-well sits at 0.72 VDD, so each p+ source is forward-biased against its well by 0.28 VDD (0.30 V at 1.08 V, 0.37 V at 1.32 V), and the drains by up to about 0.3 V at the swing's peaks. The source, the well and the substrate form a vertical PNP, which the kit's MOS model does not contain: the model returns the junction current through the well, not into the substrate. We estimate it by hand from the kit's PMOS junction parameters (saturation current 2.67e-8 A/m2 of area and 1.11e-15 A/m of perimeter at 21 C, band gap 1.204 eV, ideality 1), over the two pair sources (94 um2 and 538 um of perimeter), and take every injected hole as collected by the substrate, which bounds the PNP's current from above.
+
+| Corner | Source forward bias | Injected current, both sources |
+|---|---|---|
+| tt (1.2 V, 27 C) | 0.34 V | about 4 pA |
+| ff_hot (1.32 V, 105 C) | 0.37 V | about 21 nA |
+| ss_cold (1.08 V, -40 C) | 0.30 V | under 1 fA |
+
+The drains add at most as much again at the swing's peaks. Against the core's 5 to 7 mA this is negligible, and the substrate ties beside the pair rows collect it.
+
 ### Rows not met
 
 These own rows of the project miss in the same run and stand in `signoff/pending` with their causes (`doc/tail-headroom.md`, `doc/enable-settling.md`). VB 50 ns after the first enable at ff_cold (-18.4 mV) was met before only because the former integrator had not converged on it. The core still starts and holds its amplitude at ss_cold, and 200 ns after enable the tank runs 0.30% (tt) and 0.37% (ss_cold) below its frequency at 580 ns (`make enable-drift`).
@@ -147,6 +159,8 @@ With TEST high, DIVG (DIV through the kit's clock gate) clocks the counter. The 
 | LO, HI | static from TEST rising to the end of the frame |
 | SOUT, SVALID | change on the rising REFCLK edge, sample on the falling edge |
 | RST_N | low clears the counter; release while TEST is low |
+
+DIVG must run faster than REFCLK. The counter's DIV domain sees the window's end two DIVG rising edges late, and the count is captured two REFCLK cycles after the window closes, so two DIVG edges must fall within those 50 ns. A DIVG below 40 MHz undercounts. The product's DIV is 134 MHz or more (the lowest band edge, 2142.9 MHz at ss_hot, over 16).
 
 The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted. The run starts from an operating point with EN low, as the product does. At tt the tank ran at 2385.3 MHz, 29.82 counts were expected and 29 were framed (error 0.82, PASS 1). At ss_cold the tank ran at 2350.1 MHz, 29.38 counts were expected and 29 framed (error 0.38). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
 
