@@ -93,7 +93,7 @@ make test          # script tests, then signoff run on each configuration in sig
 make layout        # draws the tank cell into build/layout/ (Magic, the kit's generators)
 make extract       # Magic's extraction of the tank with its fingers merged, build/tank/bt_tank.spice
 make crossings     # edges, main, start-up and varactor benches at the four crossings, outside CI
-make enable-drift  # frequency and gate drift after enable at tt and ss_cold, outside CI
+make enable-drift  # tank frequency, VB and the gates 0.2, 1 and 3 us after EN at tt, ss_cold, ff_hot and ff_cold, outside CI
 make kvco          # Kvco at DC and 30 ns after a VCTRL step at tt, outside CI
 make flow          # the counter through the kit's stock OpenROAD flow, timed at slow and fast
 make plots PLOT_NAME="..."   # the datasheet's plots from a run of berg_tank (gnuplot)

@@ -71,3 +71,27 @@ Mismatch at tt (amplitude bench, 10 fixed-seed samples, extracted tank): the cod
 Both start-up kicks gave opposite phases at every crossing, and the sign of every 0.1 V step of the varactor's capacitance is positive. The first run found no DIV edge at ss_fast_passives. The buffer tail was raised to mend it (see the divider chain note), and that case is now a row in `signoff/crossings.toml`.
 
 The frequency 200 ns after EN against its settled value, and the gates' slow relaxation once the tank swings, are recorded in the enable settling note (`make enable-drift`).
+
+## After the clamp revision
+
+With the varactor gate clamps behind their rppd and the new precharge, `make crossings` was run again (commit 5d9717a, extracted tank, trap at 10 ps, started from EN low as the product is). Start-up fell with the lighter clamp, which no longer holds the amplitude down until the one-shot ends.
+
+| Crossing | Code 0, 0.2 V (MHz) | Code 7, 1.0 V (MHz) | Divide ratio | DIV duty (%) | Start-up (ns) | C-V minimum, VCTRL (V) | Least 0.1 V step (fF) |
+|---|---|---|---|---|---|---|---|
+| ff_slow_passives | 2661.6 | 2111.5 | 16.000 | 49.8 | 9.7 | 0.05 | 1.64 |
+| ss_fast_passives | 2901.2 | 2316.4 | 16.000 | 49.2 | 16.6 | 0.05 | 1.60 |
+| ss_cold_high_supply | 2717.4 | 2145.5 | 16.000 | 49.6 | 12.1 | 0.10 | 1.56 |
+| ff_hot_low_supply | 2813.6 | 2268.1 | 16.000 | 49.8 | 11.6 | 0 | 1.41 |
+
+The main bench now starts from EN low and reads DIV from 100 ns after EN, so its divide ratio and duty cycle are those of the settled biases. The lowest edge is still at ss_fast_passives (2316.4 MHz, 1.85% below 2360 MHz, against 2316.5 MHz in the CI run of commit 2e49131).
+
+The enable bench at the four crossings (a scratch configuration holding it with the crossings' corners, commit 5d9717a), where its rows are not held, in mV against the settled level, with the figures before the revision (commit 69fcf69) in brackets:
+
+| Crossing | Gates, first rise | VB, first rise | Gates, second rise | VB, second rise |
+|---|---|---|---|---|
+| ff_slow_passives | -9.7 (-2.0) | -6.7 (-1.7) | -9.9 (-0.9) | -6.7 (-6.6) |
+| ss_fast_passives | +12.1 (+46.6) | +1.3 (+13.5) | +33.4 (+59.2) | +5.1 (+15.6) |
+| ss_cold_high_supply | -2.7 (+25.0) | -1.5 (-1.6) | +3.6 (+29.8) | -1.2 (-14.5) |
+| ff_hot_low_supply | -7.3 (+6.3) | -6.0 (+1.3) | -6.7 (+6.8) | -6.0 (+2.1) |
+
+Slow MOS with fast MIM behaves as ss_hot does at the locked corners: the second start comes up late and the gates read high (see the enable note). The before figures took the settled level from `vb_raw` alone, so the fast crossings read a few mV lower now for the filter drop alone.

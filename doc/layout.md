@@ -31,9 +31,9 @@ TP and TN run as TopMetal2 straps, 12 um wide, at x = -12 and +12 um, from the N
 
 The std-cell inverters of bt_core and bt_bank are the kit's cells, read from the kit's GDS after `gds readonly true` and flattened with the rest. The schematic keeps them unchanged.
 
-The varactor gate clamps (xclamp_p and xclamp_n, 4 um by 0.13 um, one finger) stand in the space between each varactor well and the TopMetal2 jumper that lifts the coupling MIM's top plate to its gate track, at x = -39.2 and +39.2 um and y = 308.7 to 312.7 um. Each reaches its gate through its series rppd (xseries_p and xseries_n, 0.5 um by 1.7 um, about 1 kOhm), drawn straight by the kit's generator without a guard ring and standing under the inner edge of the jumper's Metal3 at x = -40.45 and +40.45 um, body y = 311.0 to 312.7 um. The outer stripe reaches the rppd's lower head (y = 310.7 um) through a short Metal2 stub, and the upper head (y = 313.0 um) climbs by Via2 into the jumper's Metal3. The inner stripe climbs on Metal2 over the clamp's own ptap strip to the VB line at the top of the cell. Both gates join the clamp_gates line, Metal3 at y = 316.2 um between the varactor well tie and the return resistors, and the clamp_gates pin is labelled on it at the axis. Magic writes rppd without EXTBlock and rhigh without nSD and EXTBlock, so the script's last step adds EXTBlock over every resistor body and nSD over the rhigh bodies only. Magic writes pSD over both, so the script passes the step the rppd bodies' positions.
+The varactor gate clamps (xclamp_p and xclamp_n, 2 um by 0.13 um, one finger) stand in the space between each varactor well and the TopMetal2 jumper that lifts the coupling MIM's top plate to its gate track, at x = -39.2 and +39.2 um and y = 309.7 to 311.7 um. Each reaches its gate through its series rppd (xseries_p and xseries_n, 0.5 um by 1.7 um, about 1 kOhm), drawn straight by the kit's generator without a guard ring and standing under the inner edge of the jumper's Metal3 at x = -40.45 and +40.45 um, body y = 311.0 to 312.7 um. The outer stripe reaches the rppd's lower head (y = 310.7 um) through a short Metal2 stub, and the upper head (y = 313.0 um) climbs by Via2 into the jumper's Metal3. The inner stripe climbs on Metal2 over the clamp's own ptap strip to the VB line at the top of the cell. Both gates join the clamp_gates line, Metal3 at y = 316.2 um between the varactor well tie and the return resistors, and the clamp_gates pin is labelled on it at the axis. Magic writes rppd without EXTBlock and rhigh without nSD and EXTBlock, so the script's last step adds EXTBlock over every resistor body and nSD over the rhigh bodies only. Magic writes pSD over both, so the script passes the step the rppd bodies' positions.
 
-The gate nodes set Kvco, so the clamps' source and drain contacts come from opposite ends of the finger, the gate riser is drawn inboard, away from the jumper, and the rppd lies under the jumper, whose Metal3 its upper head meets directly. This holds the wiring added to each gate node to 0.56 fF, against 0.7 fF when the clamp drain met the jumper's Metal3 directly and 1.3 fF with full-length contacts and the riser beside the jumper (sums of the gate nodes' wiring capacitors in build/tank/bt_tank.spice from `make extract`, with and without the clamps). The node between each rppd and its clamp carries another 0.72 fF of wiring, 0.13 fF of it to the gate. The other 0.58 fF is over 100 kOhm at 2.44 GHz against the rppd's 1 kOhm, so the gate sees it almost whole.
+The gate nodes set Kvco, so the clamps' source and drain contacts come from opposite ends of the finger, the gate riser is drawn inboard, away from the jumper, and the rppd lies under the jumper, whose Metal3 its upper head meets directly. This holds the wiring added to each gate node to 0.54 fF, against 0.7 fF when the 4 um clamp drain met the jumper's Metal3 directly and 1.3 fF with full-length contacts and the riser beside the jumper (sums of the gate nodes' wiring capacitors in build/tank/bt_tank.spice from `make extract`, with and without the clamps). The node between each rppd and its clamp carries another 0.57 fF of wiring, 0.11 fF of it to the gate. The other 0.46 fF is over 100 kOhm at 2.44 GHz against the rppd's 1 kOhm, so the gate sees it almost whole.
 
 ## Series resistance of the tank wiring
 
@@ -72,12 +72,12 @@ LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide
 
 | Corner | Schematic (pF) | Limit (pF) | Extracted (pF) | Margin (fF) |
 |---|---|---|---|---|
-| tt | 1.6185 | 1.7185 | 1.5508 | 168 |
-| ss_cold | 1.6645 | 1.7645 | 1.6139 | 151 |
-| ff_hot | 1.5768 | 1.6768 | 1.4922 | 185 |
-| ss_hot | 1.6791 | 1.7791 | 1.6244 | 155 |
+| tt | 1.6179 | 1.7179 | 1.5503 | 168 |
+| ss_cold | 1.6639 | 1.7639 | 1.6133 | 151 |
+| ff_hot | 1.5762 | 1.6762 | 1.4917 | 185 |
+| ss_hot | 1.6784 | 1.7784 | 1.6239 | 155 |
 
-Schematic figures are from `signoff sim signoff/bt_tank.toml tank_cap --corner CORNER --schematic --out build/signoff/tankcap_sch_CORNER` and extracted figures from the same command without `--schematic`, both on the cell with the 17.2 um fixed MIMs, the 144-finger tail base and the gate clamps. The extracted figures are from the merged netlist (see Extraction), so the margins are wide. The same cell finger by finger was within 1.6 fF of its limit at ss_cold before the clamps were added, and the drawn wiring alone adds 0.114 pF at tt against the plan's 0.10 pF.
+Schematic figures are from `signoff sim signoff/bt_tank.toml tank_cap --corner CORNER --schematic --out build/signoff/tankcap_sch_CORNER` and extracted figures from the same command without `--schematic`, both on the cell with the 17.2 um fixed MIMs, the 144-finger tail base and the 2 um gate clamps behind their rppd (commit 16be319). The rppd and the smaller clamps moved every schematic figure by -0.6 to -0.7 fF, and the limits were typed again. The extracted figures are from the merged netlist (see Extraction), so the margins are wide. The same cell finger by finger was within 1.6 fF of its limit at ss_cold before the clamps were added, and the drawn wiring alone adds 0.114 pF at tt against the plan's 0.10 pF.
 
 After every bank change the schematic figures must be taken again and typed into the four rows:
 
