@@ -34,8 +34,9 @@ campn ampn 0 1p
 
 .ic v(xdut.tp)={icm+0.0005} v(xdut.tn)={icm-0.0005}
 
-* reltol 1e-3 as in the band bench, whose read this run repeats
-.options reltol=1e-3
+* reltol 1e-4: at 1e-3 the floating gate nodes drift by about 7 mV/us from the
+* solver's current error alone (ss_cold, 3 us run against a 1 us run at 1e-4)
+.options reltol=1e-4
 
 .control
 set wr_singlescale
