@@ -243,8 +243,9 @@ row still misses, the case stands in ``signoff/pending``.
        enable bench's settled level adds VB minus ``vb_raw`` at the EN-high
        operating point, as the band bench does.
      - ``enable`` bench, every corner, with the offset split into the gates'
-       share and the rest (@@R22@@); ``make enable-drift`` at tt, ss_cold and
-       ff_hot; ``doc/enable-settling.md``
+       share and the rest (signoff run of commit 98be7ee: 0.55 to 4.12 mV,
+       against 15.9 mV at ff_hot before); ``make enable-drift`` at tt,
+       ss_cold, ff_hot and ff_cold; ``doc/enable-settling.md``
    * - R23
      - An NMOS gate clamp conducts harder when the gate dips, so it rectified
        the gate swing that starts while it is on: the gates sat up to
@@ -254,7 +255,9 @@ row still misses, the case stands in ``signoff/pending``.
      - 1 kOhm of rppd on the gate side of each clamp, the clamps cut to 2 um,
        their own one-shot line ``clamp_gates`` that opens 4 to 6 ns before
        the filter bypass, and the dummy sized for the bypass alone.
-     - ``enable`` rows at every corner (@@R23@@); ``startup`` bench
+     - ``enable`` rows at every corner (signoff run of commit 98be7ee: gates
+       -9.0 to +9.4 mV after the first rise, VB -7.9 to -0.4 and -8.8 to
+       +1.8 mV); ``startup`` bench
        (27.1 ns at worst, 46.2 ns before); the second rise's gate row at
        ss_cold, ss_hot and ff_hot stays in ``signoff/pending`` with its
        attempts in ``doc/enable-settling.md``
@@ -268,17 +271,22 @@ row still misses, the case stands in ``signoff/pending``.
        gates' mean to 3 us, and the enable note states the worst VB
        excursion after 50 ns and the gates' steady offset at the fast
        corners.
-     - ``make enable-drift`` at tt, ss_cold and ff_hot, and the same bench at
-       ff_cold (@@R27@@); ``doc/enable-settling.md``
+     - ``make enable-drift`` at tt, ss_cold, ff_hot and ff_cold
+       (its 3 us runs at reltol 1e-4 not taken yet; at 1e-3 the gate nodes
+       drift from the solver's error; one run to 1 us at 1e-4 at ss_cold
+       holds VB and the gates within 6 mV of the settled level); ``doc/enable-settling.md``
    * - R29
      - At the slow corners the clamps' rectification left the gates 28 to
        67 mV above VB's level at the band bench's read, so every frequency
        bench read the tank about 0.3% above its settled frequency at ss_cold.
      - medium
      - The clamp revision of R23.
-     - ``band`` bench's printed gate offsets at every corner (@@R29@@);
-       ``make enable-drift``: the band's read against the 3 us frequency at
-       tt, ss_cold and ff_hot
+     - ``band`` bench's printed gate offsets at every corner (signoff run of
+       commit 98be7ee: -3.5 to +11.5 mV at ss_cold, +1.2 to +14.0 mV at ss_hot, over 10 mV at codes
+       5 to 7, which lie below the band there);
+       ``make enable-drift`` (the band's read against the 3 us frequency
+       not taken yet at reltol 1e-4; at ss_cold within 0.015% of the 1 us
+       frequency)
    * - lesser
      - The first divider's deliberate load skew could set the DIV duty
        cycle.

@@ -27,34 +27,45 @@ Every block is built from the kit's devices (sg13_lv MOS, cap_cmim, rppd, rhigh 
 
 ## Results
 
-Figures from the clean-clone CI run of commit 2e49131 (`bash .ci/run`, 2026-12-26). Every bench of `signoff/berg_tank.toml` simulates the whole circuit, or the block named, with the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. The frequency benches (band, model, pushing, test mode, the crossings' edges) start as the product does, from the operating point with EN low and EN rising at 1 ns, and read 10 periods from 10 ns after the enable one-shot ends, with trap at a 10 ps ceiling (`doc/ci-budget.md`). The before column is the CI run of commit b901c68, which read every frequency after a start from the EN-high operating point, with gear at 5 ps. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figures of the same run.
+Figures from `signoff run signoff/berg_tank.toml` at commit 98be7ee (2026-12-26, in the working copy, not a clean clone), with the bias-and-block benches (varactor, amplitude output, still dividers) from `signoff sim` at commit 22fa602 and the drawn tank's configuration from `signoff run signoff/bt_tank.toml` at commit dbabcaf. That machine ran about 2.5 times slower than the one that set the benches' time limits (a 50 ns run at tt took 52 s against 19.2 s recorded in the CI budget note), and other runs shared it, so the test-mode, main and dead-tank benches and the model's ss_cold run timed out; their rows are marked. Every bench of `signoff/berg_tank.toml` simulates the whole circuit, or the block named, with the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. The frequency benches (band, model, pushing, test mode, the crossings' edges) start as the product does, from the operating point with EN low and EN rising at 1 ns, and read 10 periods from 10 ns after the enable one-shot ends, with trap at a 10 ps ceiling (`doc/ci-budget.md`). The before column is the CI run of commit 2e49131, whose figures the runs up to commit 8d84f25 repeated, before the varactor clamps and the VB precharge were revised (`doc/enable-settling.md`). The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figures of the same run.
 
 | Row | Limit | Worst | Where | Before | Status |
 |---|---|---|---|---|---|
-| Lowest frequency reached | at most 2360 MHz | 2255.3 MHz | ff_hot | 2256.2 MHz | met, tank extracted |
-| Highest frequency reached | at least 2523.5 MHz | 2738.7 MHz | ss_hot | 2740.9 MHz | met, tank extracted |
+| Lowest frequency reached | at most 2360 MHz | 2255.5 MHz | ff_hot | 2255.3 MHz | met, tank extracted |
+| Highest frequency reached | at least 2523.5 MHz | 2733.8 MHz | ss_hot | 2738.7 MHz | met, tank extracted |
 | Uncovered part of 2360 to 2523.5 MHz | 0 MHz | 0 MHz | every corner | 0 MHz | met, tank extracted |
-| Tank amplitude, least | at least 0.35 V | 0.414 V | ss_hot | 0.400 V | met, tank extracted |
-| Tank amplitude, greatest | at most 0.9 V | 0.863 V | ff_cold | 0.867 V | met, tank extracted |
-| Tank amplitude, 10 mismatch samples | 0.35 to 0.9 V | 0.665 to 0.705 V | tt | 0.664 to 0.704 V | met, tank extracted |
-| Start-up to 90% of settled amplitude | at most 150 ns | 46.2 ns | ss_hot | 46.2 ns | met, tank extracted |
-| Supply pushing, worst local slope, 1.08 to 1.32 V | at most 120 MHz/V | 86.6 MHz/V | tt | 79.3 MHz/V | met, tank extracted |
-| Test-mode count error, counter in d_cosim | at most 1 count | 0.82 | tt | 0.52 | met, tank extracted |
+| Tank amplitude, least | at least 0.35 V | 0.404 V | ss_hot | 0.414 V | met, tank extracted |
+| Tank amplitude, greatest | at most 0.9 V | 0.863 V | ff_cold | 0.863 V | met, tank extracted |
+| Tank amplitude, 10 mismatch samples | 0.35 to 0.9 V | 0.657 to 0.714 V | tt | 0.665 to 0.705 V | met, tank extracted |
+| Start-up to 90% of settled amplitude | at most 150 ns | 27.1 ns | ss_hot | 46.2 ns | met, tank extracted |
+| Supply pushing, worst local slope, 1.08 to 1.32 V | at most 120 MHz/V | 78.3 MHz/V | tt | 86.6 MHz/V | met, tank extracted |
+| Test-mode count error, counter in d_cosim | at most 1 count | not measured | | 0.82 | timed out on the loaded machine |
 | Total power, code 7 | at most 10.5 mW | 8.89 mW | tt | 8.89 mW | met, tank extracted |
-| Tank frequency over DIV frequency | 15.99 to 16.01 | 16.000 | every corner | 16.000 | met, tank extracted |
-| Model against transistors, 8 codes at 0.6 V | at most 1% | 0.092% | ss_hot | 0.112% | met, model against transistors with the tank extracted |
+| Tank frequency over DIV frequency | 15.99 to 16.01 | 16.000 | tt (other corners timed out) | 16.000 | met at tt, tank extracted |
+| Model against transistors, 8 codes at 0.6 V | at most 1% | 0.063% | ss_hot (ss_cold timed out) | 0.092% | met at four corners, model against transistors with the tank extracted |
 | Counter bench around the model, failed checks | 0 | 0 of 32 | Icarus | 0 | met |
 | Counter outputs unknown after reset | 0 | 0 | Icarus | 0 | met |
 | Routed counter, setup slack at slow and fast, 5% derate | at least 0 ns | 3.72 ns | slow | 3.72 ns | met |
 | Routed counter, hold slack at slow and fast, 5% derate | at least 0 ns | 0.12 ns | fast | 0.12 ns | met |
 | Routed counter, routing and DRC violations | 0 | 0 | | 0 | met |
-| Phase noise at 1 MHz (stretch, estimate from .noise) | at most -110 dBc/Hz | -116.4 dBc/Hz | tt | -116.5 dBc/Hz | met, tank extracted |
+| Phase noise at 1 MHz (stretch, estimate from .noise) | at most -110 dBc/Hz | -116.5 dBc/Hz | tt | -116.4 dBc/Hz | met, tank extracted |
 
-The frequencies fell by 0.04 to 0.55% with the new start, most in mid-band (code 4 at 0.6 V, tt: 2395.2 to 2385.6 MHz), because the one-shot now clamps the varactor gates while the swing grows. The least amplitude rose by 3.4% because at ss_hot the amplitude still rings 10 ns after the clamps open, so it is read about 2.7% above the level it settles to. The count error moved because the tank at tt now reads 0.35% lower against an integer count. `doc/ci-budget.md` gives each change, the halving check of the new method and the tolerances that later runs are held to.
+The revision moved these figures:
+- The band edges moved by +0.01% (2255.3 to 2255.5 MHz at ff_hot) and -0.18% (2738.7 to 2733.8 MHz at ss_hot). With the gates no longer pumped up by the clamps at the slow corners, the tank there reads lower, and nearer where it settles.
+- The least amplitude fell from 0.414 V to 0.404 V (ss_hot). It was read on the ring that followed the clamps' release, about 2.7% above the settled level; the lighter clamp no longer holds the amplitude down, so the read is now within 0.4% of the level 60 ns later. At ss_cold code 7 still fell by 1.2% after the read, so the band bench now reads the amplitude where it has settled.
+- The greatest amplitude, at ff_cold, the thinnest margin of the specification's rows, is 0.863 V against 0.863 V before (4.1% below 0.9 V).
+- Start-up fell from 46.2 to 27.1 ns at ss_hot (27.6 to 46.2 ns over the corners before, 8.3 to 27.1 ns now), because the 1 kOhm in series with each clamp no longer holds the amplitude near 0.5 V until the one-shot ends.
+- Supply pushing fell from 86.6 to 78.3 MHz/V, and the model error at 0.6 V from 0.092% to 0.063% at worst over four corners, with the model refitted (`model/bt_vco_tt.params`).
+- Power is unchanged at 8.89 mW, and the phase-noise estimate improved from -116.35 to -116.49 dBc/Hz.
+- The varactor gates 50 ns after the first enable now read -9.0 to +9.4 mV (+52.6 mV at ss_cold before), and VB -7.9 to -0.4 mV after the first enable (-18.4 mV at ff_cold before) and -8.8 to +1.8 mV after the second.
 
-Own rows met in the same run: the model's error at 0.4 V (0.136% or less) and at tt alone (0.023%, the row that the planted bank fault fails), the committed model parameters against a fresh tt fit (0% difference), the dead tank (count 0, PASS 0, every corner), the stale test after a good one (count 0, PASS 0), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the DIV duty cycle (49.3 to 49.8%), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), VB 50 ns after a second enable (-5.6 to +2.9 mV), the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The crossings (`signoff/crossings.toml`) met their band edges (lowest edge 2316.5 MHz at ss_fast_passives) and divide ratio. The planted faults were each caught: the tail ratio slip by power (18.5 mW), the bank unit on the wrong bit line by the model at tt (2.60%), the counter window one cycle long by the counter bench (24 failed checks) and the missing bank feed via by LVS. Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), the varactor gates 50 ns after enable (up to +57.3 mV at ss_cold against 10 mV) and VB 50 ns after the first enable at ff_cold (-18.4 mV). The last was met before only because gear at 5 ps had not converged on it (see the enable note). The notes in `doc/` give their causes and the attempts made.
+Own rows met in the same runs: the model's error at 0.4 V (0.073% or less at four corners) and at tt alone (0.034%, the row that the planted bank fault fails), the committed model parameters against a fresh tt fit (0% difference), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), the varactor gates 50 ns after the first enable and VB 50 ns after both enables, the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`, SIGNOFF PASS: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The planted faults were each caught: the tail ratio slip by power (18.5 mW), the bank unit on the wrong bit line by the model at tt (2.61%), the counter window one cycle long by the counter bench, and the missing bank feed via by LVS. `make crossings` met the crossings' band edges (lowest edge 2316.4 MHz at ss_fast_passives) and divide ratio (`doc/crossings.md`).
 
-That CI check passed (berg_tank SIGNOFF OPEN with every miss listed, bt_tank and crossings SIGNOFF PASS, 87 script tests) in 25 min 10 s on eight cores and took 142.8 core-minutes of CPU, against a budget of 150 and 345 before (`doc/ci-budget.md`). `.ci/run` prints both. A second clean-clone run, of commit d1506ee, where only comments, notes and the log's `-v` had changed, gave the same figures in every row in 24 min 02 s and 137.8 core-minutes, and its log prints each fault's catch. A third, of commit 1eb0137, gave them again in 25 min 25 s and 146.9 core-minutes, so the run keeps 3 to 12 core-minutes of the budget. Run times of each bench and planted fault in the same run (runs, their sum and the longest, in minutes). Each run is one thread, so its run time is its CPU time while the runs do not outnumber the cores. The sum is a little above GNU time's total because the three configurations run side by side, and builds, extraction, DRC, LVS and the Tcl tests are in the total only:
+Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), which now carries `out_of_reach` with its four recorded attempts because the two headroom rows exclude each other with a code-switched tail, and the varactor gates 50 ns after the second enable (+33.5 mV at ss_hot, +22.4 mV at ss_cold, -12.2 mV at ff_hot). The notes in `doc/` give their causes and the attempts made.
+
+A clean-clone CI run of commit 1c775ae (`bash .ci/run`, empty HOME) shared the machine with four 3 us drift runs and failed on time-outs (58 min 27 s, 292.5 core-minutes). A second, of commit 0ad30e3, was started alone on the same machine. The benches' time-outs are now tripled (commit 6e37717). The run times below are those of the CI run of commit 2e49131, on the faster machine that set the limits, for comparison.
+
+
 
 | Configuration and bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|
@@ -111,7 +122,7 @@ The configurations are `signoff/berg_tank.toml` (every locked row and the projec
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | in | 100 uA reference current sunk into the IP |
-| EN | in | enable, CMOS; low turns every tail and bias off, leaving about 4 uA of leakage and VB precharge (4.4 uA at tt, model bench) |
+| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, commit 98be7ee; ss_cold timed out) |
 | VCTRL | in | fine tuning, 0.2 to 1.0 V |
 | B2, B1, B0 | in | bank code; 7 is the most capacitance and the most tail current |
 | LOP, LON | out | CML buffer output |

@@ -151,6 +151,16 @@ Run times of each bench and fault in that run, from `scripts/run_times.tcl`. The
 
 The frequency benches (band, model with its fault, test mode, pushing and the crossings' edges) take 103 of the 143 core-minutes. Each run of the band and model benches spends about three quarters of its time before the one-shot ends, 28 to 43 ns that the product's start requires, so their cost now scales with the number of runs and corners.
 
+## The clamp revision
+
+The revised varactor clamps and bias changed four benches' cost:
+- The enable bench no longer makes its own 54 ns run with EN high for the settled level. It takes `vb_raw`'s mean over each read from the run itself and adds VB minus `vb_raw` at the EN-high operating point, as the band bench does.
+- The main bench starts from EN low and reads DIV from 100 ns after EN, once the buffer and divider biases have settled, so each run lasts about 165 ns instead of 120 ns (about 2.7 core-minutes more over the five corners, and 0.4 more for the crossings' main bench).
+- The band bench reads the amplitude where it has settled. Where the two halves of its read differ by more than 0.15%, the run goes on in 10 ns steps until two reads 10 ns apart agree within 0.3%, at most six. In trial runs of codes 0 and 7 only code 7 at ss_cold needed it (two steps each at 0.2 and 1.0 V).
+- The drift target, outside CI, now runs at reltol 1e-4 (see the enable note): at 1e-3 the floating gate nodes drift by several mV/us over microseconds from the solver's error, which the 15 ns reads of the frequency benches do not feel.
+
+The machine of this revision ran the same work about 2.5 times slower than the one that measured the table above: a 50 ns run of the band deck at tt (code 4, 0.6 V, trap at 10 ps, reltol 1e-3, from EN low) took 52 s of CPU at commit 8d84f25's circuits, against 19.2 s recorded above. A trial `signoff run signoff/berg_tank.toml` at commit 98be7ee, beside other runs, timed out in the test-mode, main and dead-tank benches and the model's ss_cold run, and a clean-clone `bash .ci/run` of commit 1c775ae, beside four drift runs, timed out in many benches and took 58 min 27 s and 292.5 core-minutes. Each bench's `minutes` was set near twice its run on the faster machine, so the configurations now triple every time-out (`patience = 3`). At today's speed the whole run needs about 2.5 times its former 128 to 147 core-minutes, which no change of the benches can bring inside 150; on the machine that set the budget the revision adds about 2 core-minutes (main and crossings main +3.1, the adaptive amplitude read about +0.5 for the seven 10 ns steps that the CI run of commit 0ad30e3 took, six at ss_cold and one at ff_hot, and the enable bench's settled-level run -1.5).
+
 ## Failures met
 
 - The first clean-clone run with the CPU printout (commit 0de344a) passed every check but exited 2, because `.ci/run` handed awk a variable called `system`, which is an awk function. The variables are now `user_seconds` and `system_seconds`, and the CPU line was printed in the runs of 2e49131 and d1506ee.

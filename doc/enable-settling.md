@@ -2,106 +2,169 @@
 
 ## Design
 
-VB comes from a replica of the varactor PMOS (64 fingers of its 6u/0.5u device, well on source) whose source node `top` is fed by a cascoded copy of IREF into an rppd. The copy is a quarter of IREF taken from the tail diode by a cascoded NMOS and mirrored up sixteen times by a cascoded PMOS mirror. The replica's drain `vb_raw` is loaded by an rppd, so it runs at under 1 uA a finger, where its Vsg follows the varactor's C-V minimum (see the note on VB and the varactor's C-V minimum). The replica is passive. `vb_raw` is filtered into VB by rhigh and cap_cmim with its corner near 86 kHz, as in the first cut.
+VB comes from a replica of the varactor PMOS (64 fingers of its 6u/0.5u device, well on source) whose source node `top` is fed by a cascoded copy of IREF into an rppd. The copy is a quarter of IREF taken from the tail diode by a cascoded NMOS and mirrored up sixteen times by a cascoded PMOS mirror, so the source node takes 400 uA. The replica's drain `vb_raw` is loaded by an rppd, so it runs at under 1 uA a finger, where its Vsg follows the varactor's C-V minimum (see the note on VB and the varactor's C-V minimum). The feed sets that level as well as how fast `vb_raw` recharges the gates after EN, so it cannot be cut to save power without moving VB off the minimum. The replica is passive. `vb_raw` is filtered into VB by 1.85 MOhm of rhigh and 1 pF of cap_cmim, with its corner near 86 kHz.
 
-When EN rises, the tank's common mode falls from about 1.17 V to 0.84 V (tt) within 5 ns, and the 2.5 pF coupling capacitors carry that step onto the varactor gates. The fix acts on that charge:
+When EN rises, the tank's common mode falls from about 1.17 V to 0.84 V (tt) within 5 ns, and the 2.5 pF coupling capacitors carry that step onto the varactor gates. The enable circuit acts on that charge:
 
-- While EN is low, a PMOS switch and 4.9 MOhm of rhigh, against the filter resistor, hold VB and through the returns the gates near 0.27 VDD. That is about the fall of the common mode at enable, so the gates land near VB when it comes.
-- For 27 to 41 ns after EN (33 ns at tt), the one-shot `clamp` closes a 4 um NMOS from each gate to VB and a 4 um NMOS across VB's filter resistor. The gates, VB and the coupling capacitors then settle to the replica's level while the common mode settles and the tank starts. The one-shot is an rppd and cap_cmim delay after EN, two inverters and a NOR2 from the kit's standard cells. Its delay node is cleared while EN is low, so a second enable gets the full pulse.
-- A 6 um NMOS dummy on VB, driven by the inverted clamp, takes back the channel charge that the three switches leave on VB when they open.
+- While EN is low, 4.9 MOhm of rhigh from VDD and a PMOS T-switch, against the filter resistor, hold VB and through the returns the gates near 0.27 VDD. That is about the fall of the common mode at enable, so the gates land near VB when it comes.
+- For the first 23 to 37 ns after EN (29 ns at tt), the one-shot `clamp_gates` closes a 2 um NMOS from each gate to VB, each behind 1 kOhm of rppd on the gate side. For 27 to 42 ns (34 ns at tt), the one-shot `clamp` closes a 4 um NMOS across VB's filter resistor. The gates, VB and the coupling capacitors then settle to the replica's level while the common mode settles and the tank starts.
+- The gate clamps open 4 to 6 ns before the bypass, so the bypass returns their channel charge to `vb_raw`. A 2 um NMOS dummy on VB, driven by the inverted `clamp`, takes back the bypass's own charge.
 
-The replica's source node takes about 300 uA so that `vb_raw` can recharge the gates within the pulse. The cascode gates are each a diode at the cascode's current density plus about 0.2 V of IR drop, fed so that they come up within a few ns of EN. Together with the cascode branches the block draws about 0.4 mA more than the first cut, and total power at tt is 7.71 mW against 7.22 mW before (power bench, `signoff sim`, commit b816319).
+The one-shot is an rppd and cap_cmim delay after EN, with two inverters and a NOR2 from the kit's standard cells for each output. `clamp_gates` comes from a tap at nine tenths of the delay resistor, so both outputs track over the corners. The delay node is cleared while EN is low, so a second enable gets the full pulses.
 
 | Port | Direction | Function |
 |---|---|---|
-| clamp (bt_bias) | out | high for the first 27 to 41 ns after EN |
-| clamp (bt_varactor, last port) | in | closes each varactor gate to VB |
+| clamp (bt_bias) | out | high for the first 27 to 42 ns after EN, drives the filter bypass |
+| clamp_gates (bt_bias) | out | high for the first 23 to 37 ns after EN |
+| clamp_gates (bt_varactor and bt_tank, last port) | in | closes each varactor gate to VB through its rppd |
 
-`bt_tank` passes `clamp` as its last port, and `bt_vco` wires it between `bt_bias` and `bt_tank` as an inner net.
+`bt_vco` wires `clamp_gates` between `bt_bias` and `bt_tank` as an inner net. `clamp` stays inside the bias block's port list because the benches read the one-shot's end from it.
 
-## Noise
+### Why the gate clamps have a series resistor
 
-While running, the clamp, bypass and dummy switches are off. Each gate node gains the drain junction and overlap of one 4 um NMOS (a few fF beside 2.5 pF) and the junction's leakage. At the lowest VB the gates swing about 0.3 V below ground, so that junction is slightly forward-biased at the swing's negative peaks. The returns and the filter are unchanged. The precharge resistor hangs from VB with its far end on an off PMOS.
+An NMOS clamp conducts harder when the gate node dips, so while the tank swings it rectifies the gate swing and pumps the gates' mean above VB. Without the resistor that left the gates 52 to 57 mV above their settled level at ss_cold, where VDD is 1.08 V and the switch's overdrive least. The 1 kOhm rppd leaves the switch about a third of the swing at ss_cold, and the rectified offset goes as the square of the switch's share. A CMOS transmission gate does not help, because with VB at 4 to 71 mV its PMOS half stays off.
 
-| Noise at 1 MHz, tt (nV/rtHz) | First cut | Now |
-|---|---|---|
-| one varactor gate | 9.90 | 9.25 |
-| VB | 33.9 | 31.5 |
+The resistor also lightens the clamp's load on the tank. Before, the clamp held the amplitude near 0.5 V until it opened, so start-up ended when the one-shot did. Now the tank reaches its amplitude while the clamps are on (see Start-up).
 
-These come from an exploratory .noise run of bt_bias and bt_varactor alone with the tank nodes and VCTRL held (ngspice outside signoff, tt). A filter of a quarter of the resistance and four times the capacitance halved VB's noise but raised the gate noise to 10.3 nV/rtHz, because the stiffer VB passes more of the return's own noise to the gate. It was therefore not kept.
+### Why the precharge rhigh hangs from VDD
+
+In the first cut the precharge rhigh ran from the switch to VB. While EN is low its switch end sits at VDD, and after enable that node fell from 1.32 V to 1.11 V in the first 60 ns at ff_hot (scratch run of the enable bench, schematic tank), which puts about 70 fF of the resistor's body at that end. Its charge, about 90 fC, drained into VB and the gates over about 0.4 us after every enable. With the rhigh hung from VDD above the T-switch, that charge stays on the supply side. While enabled the T-switch's shunt NMOS holds the middle node at VSS, so the first PMOS's leakage goes to ground and the second PMOS, with both ends near ground, passes none to VB.
+
+## VB's settled level
+
+VB's settled level is `vb_raw`'s running mean plus VB minus `vb_raw` at the operating point with EN high, as the band bench takes it. The difference is the DC current into VB's filter times its 1.85 MOhm. The enable bench prints it and splits it into the gates' share (the drop on the two 270 kOhm returns, scaled to the filter) and the rest (the precharge switch and the other switches on VB). Code 4, VCTRL 0.6 V, extracted tank:
+
+| Corner | VB - vb_raw (mV) | gates' share | precharge and switches |
+|---|---|---|---|
+| tt | 1.54 | 1.42 | 0.12 |
+| ss_cold | 0.55 | 0.54 | 0.02 |
+| ff_hot | 4.12 | 3.51 | 0.61 |
+| ss_hot | 0.66 | 0.58 | 0.07 |
+| ff_cold | 3.08 | 2.58 | 0.50 |
+
+Before the T-switch the same figure was 15.9 mV at ff_hot, about 10 mV of it the off precharge PMOS leaking through its rhigh. The gates' share is the varactors' gate leakage, which grows with VCTRL.
+
+These are from the enable bench at each corner, from the same runs as the table below. The drift runs (see Drift after enable) show how close the gates and VB come to that level over microseconds.
 
 ## Results
 
-Figures from `signoff sim signoff/berg_tank.toml enable` at commit 0daea07 (schematic, code 4, VCTRL 0.6 V, from an operating point with EN low, about 4 minutes a corner). The settled level comes from a second run with EN high from its operating point. It is the mean of `vb_raw` 48 to 54 ns into that run, with the tank running, because no DC current flows in the filter or the gate returns once settled, so VB and the gates' mean settle there. It is taken with the tank running because the swing moves vbt, and with it the replica, by up to 4 mV from the operating point (ff_hot). Each level is a mean over 48 to 54 ns after EN.
+The enable bench runs the whole circuit with the extracted tank from the operating point with EN low (code 4, VCTRL 0.6 V, trap at 5 ps) and reads each level as a mean over 48 to 54 ns after each rise of EN. Figures in mV against the settled level, signoff run of commit 98be7ee, with the figures before the revision (runs of commit 0753856, settled level from `vb_raw` alone, see Integrator and step) in brackets:
 
-| Figure (mV, against settled) | tt | ss_cold | ff_hot |
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| gates, first rise | -3.5 (+14.2) | +7.3 (+52.6) | -8.4 (-2.3) | +9.4 (+45.2) | -9.0 (-4.9) |
+| VB, first rise | -2.5 (+0.7) | -0.7 (-7.4) | -7.7 (-3.4) | -0.4 (+4.0) | -7.9 (-18.4) |
+| gates, second rise | +1.2 (+15.7) | +22.4 (+57.3) | -12.2 (-3.2) | +33.5 (+9.2) | -7.7 (-6.2) |
+| VB, second rise | -2.1 (+1.7) | -0.1 (-4.7) | -8.8 (-0.4) | +1.8 (+2.9) | -7.8 (-5.6) |
+
+Three of the four rows are now met at every corner: the gates' first rise, and VB after both rises. The gates' second rise misses at ss_cold, ss_hot and ff_hot (below). The fast corners read lower than before for two reasons that the old bench could not see. The settled level now holds VB's filter drop (4.1 mV at ff_hot, 3.1 mV at ff_cold), which is still missing at 50 ns. And the precharge rhigh's charge, which used to push VB up after enable, is gone. The thinnest margins are the gates' first rise at ss_hot (0.6 mV) and VB's second rise at ff_hot (1.2 mV).
+
+## The second rise
+
+The gates' second-rise row misses at ss_cold, ss_hot and ff_hot. After 100 ns with EN low the tank has decayed, and the second start grows from a few microvolts (the disturbance of EN's edges in the simulation) instead of the 1 mV of the first. At ss_hot the swing then grows 33 to 40 ns after EN, against 25 to 29 ns at the first rise, which is at the end of the one-shot. The swing's charge shift must leave the gates through the clamp path (1 kOhm, the switch, the bypass and `vb_raw`'s own output resistance near 0.5 kOhm), which settles with a time constant near 10 ns, so the read 8 to 14 ns later finds the gates high.
+
+At ff_hot three things add up. VB's filter drop (4.1 mV) is still missing at 50 ns, because the bypass held VB at `vb_raw`. The off clamps conduct on the swing's negative peaks and draw VB down (at ff_cold by about 0.14 mV/ns with the 2 um clamps and 0.29 mV/ns with 4 um ones, and 0.57 mV/ns with 2 um at L 0.2 um, which leaks more than the minimum length does in this kit). And the tank's common mode drifts down by about 3 mV after the release, which the AC-coupled gates follow.
+
+We tried the resistor's value, the clamp's width and the release timing, and one structure each for the clamp's source and stack. Exploratory runs of the enable bench on the schematic tank (scratch copies of the circuits, code 4, VCTRL 0.6 V, trap at 5 ps), in mV against the settled level, first and second rise:
+
+| Attempt | ss_cold gates | ss_hot gates | ff_hot gates | ff_hot VB | ff_cold VB |
+|---|---|---|---|---|---|
+| 1 kOhm, 4 um, gates 5.6 ns early, precharge rhigh on VB | +9.4, +19.4 | +10.9, +28.3 | -7.9, -12.1 | -3.2, -4.4 | -5.5, -5.9 |
+| as above, 8 um clamp | +8.7, +17.5 | +11.2, +31.1 | -8.0, -11.8 | -6.2, -7.7 | |
+| as above, gates released with the bypass | +6.4, +13.3 | +7.5, +24.2 | -8.5, -11.3 | -12.4, -14.3 | |
+| as above, one-shot 12% longer | +6.8, +13.7 | +8.7, +25.2 | -7.9, -10.8 | -3.5, -4.2 | |
+| as above, 2 kOhm | +7.0, +17.1 | +6.2, +26.8 | -5.9, -12.1 | -2.8, -4.4 | |
+| 1 kOhm, 4 um, clamp sources on `vb_raw` | +8.2, +17.8 | +10.4, +29.6 | | | |
+| 1 kOhm, 4 um, precharge rhigh from VDD | +6.0, +19.0 | +8.7, +30.0 | -9.5, -12.5 | -9.9, -11.0 | -11.8, -11.5 |
+| as above, gate clamps on until after the read | +3.3, +11.1 | +1.8, +12.9 | | | |
+| 1 kOhm, 2 um (kept) | +7.7, +23.1 | +8.0, +32.4 | -8.8, -12.5 | -7.7, -8.8 | -8.2, -7.9 |
+| 500 Ohm, 2 um, L 0.2 um | +13.6, +25.3 | +11.8, +34.0 | -7.4, -9.7 | -11.3, -12.4 | -18.5, -17.8 |
+| 500 Ohm, 1 um | +26.0, +45.2 | +11.0, +32.5 | -5.5, -9.3 | -6.1, -7.1 | -5.7, -5.4 |
+| 1 kOhm, two 4 um in series | +6.9, +28.2 | +7.0, +29.3 | -9.7, -12.9 | -7.9, -8.9 | -7.6, -7.4 |
+| 1 kOhm, two 8 um in series | +4.6, +20.3 | +7.4, +31.5 | -11.3, -14.3 | -9.7, -10.8 | -9.5, -9.2 |
+
+With the gate clamps held on through the read, the gates and VB still read +11 to +13 mV at the slow corners' second rise, because the swing's charge is still draining through `vb_raw` then. So no width, resistance or timing of these clamps meets the row at the slow corners: it needs the swing up well before the one-shot ends, or a clamp that releases on the amplitude rather than on a timer. A smaller clamp cuts the off-state drain at the fast corners (1 um: -5.5 and -9.3 mV at ff_hot) but raises the on-state rectification at ss_cold (+26 and +45 mV), where the switch's share of the swing grows. The 2 um clamp behind 1 kOhm is kept as the best balance: every first-rise row and both VB rows are met at every corner.
+
+## Start-up
+
+Start-up runs from the operating point with EN low, EN rising at 1 ns and a 1 mV differential start, to 90% of the amplitude that each run settles to in its own last 10 ns (code 4, VCTRL 0.6 V, `startup` bench, extracted tank). Before the series resistor the clamp held the amplitude near 0.5 V until it opened, so start-up ended with the one-shot. Now the tank reaches 90% of its amplitude while the clamps are still on.
+
+| Corner | Before (ns) | Now (ns) | Settled amplitude now (V) |
 |---|---|---|---|
-| gates, 50 ns after EN | +13.5 | +49.9 | -3.0 |
-| VB, 50 ns after EN | -0.9 | -7.0 | -2.9 |
-| gates, 50 ns after EN rises again after 100 ns low | +16.4 | +54.2 | -3.4 |
-| VB, same instant | -7.6 | -7.1 | -3.8 |
-| settled VB (V) | 0.0294 | 0.0038 | 0.0710 |
+| tt | 34.4 | 11.8 | 0.681 |
+| ss_cold | 42.9 | 18.2 | 0.707 |
+| ff_hot | 27.8 | 9.7 | 0.632 |
+| ss_hot | 46.2 | 27.1 | 0.436 |
+| ff_cold | 27.6 | 8.3 | 0.829 |
 
-The first-cut bias gave -456 mV for the gates and -278 mV for VB 50 ns after EN at tt (exploratory ngspice run of the same bench, settled level from the operating point). VB now meets its rows at all three corners. The gates miss at tt and ss_cold, for the reason given under the clamp's rectification below.
+Before is `signoff sim signoff/berg_tank.toml startup` on commit 8d84f25, now signoff run of commit 98be7ee. Both kicks of +1 and -1 mV give opposite phases at every corner.
 
-The start-up bench now takes its final amplitude from a run with EN high from its operating point (50 to 80 ns), so the amplitude is judged against a settled bias. Because the clamp loads the tank while it is on, the tank reaches 90% of that amplitude only when the clamp opens.
+## Noise
 
-| Corner | Settled amplitude (V) | Start-up (ns) |
+While running, the clamp, bypass and dummy switches are off. Each gate node gains its 1 kOhm rppd, behind which sit the drain junction and wiring of one 2 um NMOS (about 1.1 fF with the wiring, see the layout note). At the lowest VB the gates swing about 0.3 V below ground, so that junction is slightly forward-biased at the swing's negative peaks. The returns and the filter are unchanged, and the precharge switch now meets VB through an off PMOS alone.
+
+The phase-noise bench (tt, code 4, VCTRL 0.6 V, extracted tank) gives the noise of the varactor gates' mean and of VB at 1 MHz, in the same .noise run as its estimate. Its check resistors read 1.00 times 4kTR for an rppd and 1.0017 times for an rhigh, so the kit's rppd, the new series resistor's model, does make noise in .noise.
+
+| Figure at 1 MHz, tt | Before | Now |
 |---|---|---|
-| tt | 0.686 | 34.6 |
-| ss_cold | 0.716 | 43.1 |
-| ff_hot | 0.635 | 27.8 |
+| varactor gates' mean (nV/rtHz) | 8.08 | 7.93 |
+| VB (nV/rtHz) | 31.4 | 33.0 |
+| loaded tank Q, core off | 9.75 (Rp 312 Ohm) | 9.67 (Rp 306 Ohm) |
+| phase noise, estimate (dBc/Hz) | -116.35 | -116.49 |
 
-Both kicks gave opposite phases at every corner (`signoff sim ... startup`, about 6 minutes a corner). The tt and ss_cold figures are from commit 0daea07. The ff_hot figure is from commit b816319, which differs only in VB's filter and precharge resistor, and the start-up bench was not rerun there after that change.
+Before is the same bench on commit 8d84f25, now signoff run of commit 98be7ee. VB's noise rose by 5%, but the gates' fell by 2%, and the estimate improved by 0.14 dB. The clamp branch costs 2% of the tank's parallel resistance.
+
+## The band bench's read
+
+The band bench reads 10 periods from 10 ns after the bypass opens and prints the gates' mean over that read less VB's settled level, for every code at 0.2, 0.6 and 1.0 V. Before is the CI run of commit 8d84f25, now signoff run of commit 98be7ee:
+
+| Corner | Before (mV) | Now (mV) |
+|---|---|---|
+| tt | -3.5 to +19.8 | -12.6 to -3.2 |
+| ss_cold | +39.5 to +67.2 | -3.5 to +11.5 |
+| ff_hot | -40.2 to -13.5 | -28.4 to -7.0 |
+| ss_hot | +27.7 to +57.3 | +1.2 to +14.0 |
+| ff_cold | -34.0 to -4.0 | -26.0 to -8.3 |
+
+At the slow corners the offset now grows with the code, because the tank starts later with more capacitance, and it passes 10 mV at codes 6 and 7 at ss_cold (up to +11.5 mV) and codes 5 to 7 at ss_hot (up to +14.0 mV). These codes lie below 2360 MHz at those corners, so they serve none of the specified band there. At code 7 the frequency falls by about 170 MHz/V of control between 0.2 and 0.6 V at ss_hot, so +14 mV at the gates reads the tank about 2.4 MHz (0.1%) high, against about 0.3% before.
+
+The negative offsets at tt and the fast corners, largest at 1.0 V, are VB's filter drop, which the bypass hid during the one-shot and which returns over microseconds. The varactors' gate leakage, and with it the drop, grows with VCTRL (4.1 mV at ff_hot at 0.6 V, enable bench). At 1.0 V the tank's Kvco is under about 30 MHz/V, so -28 mV moves the read by under 1 MHz (0.03%) at ff_hot. At 0.6 V the drift runs below give the effect directly.
 
 ## Drift after enable
 
-`make enable-drift` runs the enable bench with drift = 1 at tt and ss_cold. A 590 ns run with EN high from its operating point gives the gates' mean less VB at 28 and 580 ns and the tank frequency over ten periods at each. A run from EN low gives the tank frequency 200 ns after EN, which is compared with the 580 ns frequency of the first run. That reference is not fully settled, since the gates and VB still relax with time constants of about 0.7 us and 2 us.
+`make enable-drift` runs the drift bench (`benches/drift.sp`, configured in `sweeps/drift.toml`) at tt, ss_cold, ff_hot and ff_cold side by side on the extracted tank. The bench starts as the band bench does, from the operating point with EN low at code 4 and VCTRL 0.6 V, and makes one transient to 3.01 us after EN with trap at 10 ps and reltol 1e-4. It repeats the band bench's read and its gate offset, and at 0.2, 1 and 3 us after EN it reads the tank frequency over ten periods, VB and the gates' mean. Each level is also given less VB's settled level (the mean of `vb_raw` over the same periods plus VB less `vb_raw` at the EN-high operating point). The worst VB excursion is the largest difference, from 50 ns to 3 us after EN, between VB's 1 ns means and the mean of `vb_raw` over the 11 ns around each plus that offset.
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| gates less VB at 28 ns (mV) | 48.3 | 88.8 |
-| gates less VB at 580 ns (mV) | 5.1 | 13.3 |
-| frequency at 28 ns (MHz) | 2381.5 | 2359.6 |
-| frequency at 580 ns (MHz) | 2379.3 | 2356.8 |
-| drift from 28 to 580 ns (%) | -0.095 | -0.117 |
-| frequency 200 ns after EN (MHz) | 2372.2 | 2348.1 |
-| against the 580 ns frequency (%) | -0.296 | -0.369 |
+The target at reltol 1e-4 has not been run to 3 us: its four runs were started at commit 0ad30e3 and stopped after about 10 minutes, unfinished, to leave the machine to a CI run. What has been run at 1e-4 is one scratch copy of the deck cut to 1 us at ss_cold (circuits of commit 1c775ae, 17 minutes on a loaded machine):
 
-Figures from `signoff sim signoff/berg_tank.toml enable --at drift=1`, the target's own command, at commit 0daea07, one corner at a time (about 12 minutes a corner). The target itself was run once on an earlier version, which stopped after tt because the enable rows print no value in a drift run. It now checks the drift figures instead.
+| Figure, ss_cold, reltol 1e-4 | Band's read | 0.2 us | 0.5 us | 1 us |
+|---|---|---|---|---|
+| frequency (MHz) | 2343.77 | 2344.12 | 2344.01 | 2344.12 |
+| VB against settled (mV) | | +2.2 | +3.5 | +3.6 |
+| gates against settled (mV) | +7.6 | +5.3 | +4.3 | +3.8 |
 
-The 580 ns reference is itself still moving. The gates' common-mode rise at start-up (48 mV at tt) flows through the returns into VB's 1 pF, and VB relaxes back over microseconds, so at 580 ns the gates of the reference run still sit above their settled level. In the enable run the gates sit about 13 mV above the running VB at 200 ns, which alone would make the tank slightly fast, not slow. At ss_cold the enable run leaves the gates about 50 mV high and still reads 0.37% slow. This suggests that most of both figures is the reference's own error. A run of several microseconds would show it, and none was made.
+The band's read lies 0.015% below the 1 us frequency there, and VB and the gates stay within 6 mV of the settled level from 0.2 to 1 us. The 3 us figures at tt, ss_cold, ff_hot and ff_cold, against the 0.1% the read is held to, remain to be taken with `make enable-drift`.
 
-`make enable-drift` now runs the drift bench (`benches/drift.sp`, configured in `sweeps/drift.toml`) at tt, ss_cold and ff_hot side by side on the extracted tank, and no longer runs the enable bench's drift mode that gave the figures above. The bench starts as the band bench does, from the operating point with EN low at code 4 and VCTRL 0.6 V, and makes one transient to 3.01 us after EN with trap at 10 ps and reltol 1e-3. It repeats the band bench's read and its gate offset, and at 0.2, 1 and 3 us after EN it reads the tank frequency over ten periods, VB and the gates' mean. Each level is also given less VB's settled level, which is the mean of `vb_raw` over the same periods plus VB less `vb_raw` at the operating point with EN high. The band read and the 0.2 and 1 us frequencies are compared with the 3 us frequency in percent. The worst VB excursion is the largest difference, from 50 ns to 3 us after EN, between VB's 1 ns means and the mean of `vb_raw` over the 11 ns around each plus that offset. The target prints each corner's figures from its run log and fails if a run fails or a figure is missing. A run took about 32 minutes at tt on the schematic tank, and its folder also holds `drift.txt` with VB, the gates' mean and `vb_raw` as 1 ns means for a plot.
+### The drift bench at reltol 1e-3
+
+The drift bench first ran at reltol 1e-3, as the band bench does (commit 5d9717a, about 50 minutes a corner on a loaded machine). From about 0.5 us on, VB and the gates' mean fell together, almost linearly, at about 5 mV/us at tt and ff_cold and 7 mV/us at ss_cold, while `vb_raw` held within 0.1 mV, and VB passed below ground at ss_cold and ff_cold before 3 us. The band's read then lay +0.080% (tt), +0.173% (ss_cold), -0.038% (ff_hot) and +0.017% (ff_cold) from the 3 us frequency, and at ff_cold the gates sat about 19 mV above VB at 3 us. A fall of 7 mV/us in about 8 pF is about 55 nA at -40 C, which no leakage of these devices reaches there. The same run to 1 us at reltol 1e-4 at ss_cold (scratch copy of the deck) held VB at +2.2, +3.5 and +3.6 mV and the gates at +5.3, +4.3 and +3.8 mV against the settled level at 0.2, 0.5 and 1 us, with the frequency at 2344.12 MHz at 0.2 us and at 1 us. So the fall was the solver's: each step's current balance at the floating gate nodes holds only to reltol of a gate current of several mA, and at 1e-3 the error accumulates on a node whose only DC paths are 270 kOhm and 1.85 MOhm. The drift bench now runs at 1e-4. The band bench's own reads come 10 to 15 ns after the one-shot, where the same error amounts to well under 1 mV, and reltol 1e-3 moved its edges by 0.075% or less (CI budget note).
+
+In the first cut the precharge rhigh's charge pushed VB up by up to 21 mV over the first microsecond (review run).
+
+The datasheet gives these figures, with their caveat, as the frequency settling after enable.
 
 ## Failures met
 
-- The clamp switches rectify the gate swing while the tank runs during the pulse. An NMOS conducts harder when the gate node dips, so the gates' mean settles above VB by about sigma^2 / (2 (VDD - Vt - VB)), with sigma the gate swing's RMS. That is about 17 mV at tt and 50 to 60 mV at ss_cold, where VDD is 1.08 V and Vt is highest. At ss_cold the tank's common mode also rises by 20 mV once the clamp stops loading the tank. Releasing the clamp before the tank swings is worse, because the common mode rises by about 60 mV when the oscillation builds, and a 2 um switch was worse at tt (+22 mV) and no better at ss_cold (+55 mV) in exploratory ngspice runs with the larger filter then in use. One transistor per gate cannot remove this. In exploratory ngspice runs outside signoff, with the larger filter then in use, an rppd of 3 kOhm in series with each gate switch brought the gates to +7.8 and +2.4 mV at tt and +11.0 and +16.5 mV at ss_cold (6 kOhm gave +12.4 and +19.5 mV at ss_cold). That needs two resistors on the gate nodes in bt_varactor, so it is not in the design. Both gate rows stay unmet at tt and ss_cold.
 - The first replica, loaded by an NMOS current sink, held VB at the sink's knee (0.01 to 0.09 V) at every corner, so it did not act as a replica. An rppd load replaced the sink.
 - The cascode gates first hung on the pbias line and on PMOS mirrors at L = 0.5 um, whose gate capacitance of about 2 pF took 30 to 115 ns to charge after EN. The mirrors moved to L = 0.2 um and the cascode gates to their own fast diode branches.
-- With about 80 uA into the source node, `top` sagged through its rppd while the replica recharged the gates, which took 30 ns to come back from -0.2 V. The source node current was raised to about 300 uA, and the precharge while EN is low cut the charge left to move.
-- The three clamp switches left about 7 mV on VB when they opened. The dummy was added. A filter capacitor four times larger also cut the step, but it raised the gate noise (see Noise) and was taken out again, so VB still ends 7 mV low at ss_cold.
-- An rhigh delay made the pulse 21 ns at ff_hot, too short for VB to settle at the second enable (-9.2 mV). An rppd delay with its smaller temperature coefficient gives 27 to 41 ns.
-- The enable bench first took its settled level from the operating point with EN high, which sits 4 mV above the running level at ff_hot. It now takes it from a running tank.
-
-## On the drawn tank, all five corners
-
-The enable bench on the extracted tank, with the buffer and bank of the final design (`signoff sim signoff/berg_tank.toml enable` at each corner):
-
-| Figure (mV, against settled) | tt | ss_cold | ff_hot | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| gates, first rise | +15.6 | +52.2 | -2.8 | +45.0 | -6.7 |
-| VB, first rise | -6.3 | -4.3 | +0.4 | +3.7 | -8.3 |
-| gates, second rise | +17.9 | +56.5 | -3.1 | +9.2 | -4.9 |
-| VB, second rise | -5.3 | -2.3 | -0.8 | +2.9 | -12.3 |
-
-With the 6 um dummy VB missed at ff_cold (-10.3 and -14.4 mV); growing it to 8 um took back 1 to 2 mV at tt and ff_cold and left VB's second rise at ff_cold still 2.3 mV outside. The gate rows miss at tt, ss_cold and ss_hot for the rectification described above. These misses stand in `signoff/pending`.
+- With about 80 uA into the source node, `top` sagged through its rppd while the replica recharged the gates, which took 30 ns to come back from -0.2 V. The feed was raised, and the precharge while EN is low cut the charge left to move.
+- An rhigh delay made the pulse 21 ns at ff_hot, too short for VB to settle at the second enable (-9.2 mV). An rppd delay with its smaller temperature coefficient gives 27 to 42 ns.
+- The enable bench first took its settled level from the operating point with EN high, and then from `vb_raw`'s running mean alone. During the one-shot the bypass ties VB to `vb_raw`, so neither could see the leakage's drop across the filter, and the fast corners passed whether or not the precharge leaked. It now adds VB minus `vb_raw` at the EN-high operating point, as the band bench does.
+- With one `clamp` line for the gate clamps and the bypass, and no series resistor, the gates read +52.6 mV (first rise) and +57.3 mV (second) at ss_cold, and VB -18.4 mV at ff_cold after its first rise, where three switches' charge fell on VB as they opened together and the dummy (6 um, then 8 um) could not take all of it back at every corner. The series rppd, the early gate release and a dummy sized for the bypass alone replaced it.
+- The precharge rhigh's own capacitance drained into VB for about 0.4 us after every enable (see Design). Hung from VDD, it no longer does. Note that it had hidden part of the fast corners' miss at 50 ns: at ff_cold VB read -5.5 mV with it and -11.8 mV without it and the 4 um clamps (scratch runs of the enable bench on the schematic tank), because its charge pushed VB up while the off clamps drew it down (see below). The 2 um clamps take the second part away.
 
 ## Integrator and step of the enable bench
 
-When the benches moved to trap (see the CI budget note), trap at 10 ps read the enable rows as gear at 5 ps had, but halving the step showed that neither had converged on VB. The clamp switches and the dummy inject their channel charge in the 50 to 100 ps that the one-shot's edge takes, and VB's reading follows how finely that edge is resolved. At ff_cold the first-rise VB figure read -8.6, -18.4, -20.4 and -20.8 mV with trap at 10, 5, 2.5 and 1.25 ps, so trap converges there in second order and gear at 5 ps had been about 12 mV optimistic.
-
-The run from EN low now uses trap at 5 ps (its settled-level run stays at 10 ps, which moves the settled level by 3 uV or less). Runs of `signoff sim signoff/berg_tank.toml enable` at each corner on commit 0753856 with this deck, against gear at 5 ps:
+When the benches moved to trap (see the CI budget note), halving the step showed that neither trap nor gear had converged on VB with the switches then in use. The three clamp switches and the dummy injected their channel charge within the 50 to 100 ps of the one-shot's edge, and at ff_cold VB's first-rise figure read -8.6, -18.4, -20.4 and -20.8 mV with trap at 10, 5, 2.5 and 1.25 ps. The run from EN low therefore uses trap at 5 ps. Runs of `signoff sim signoff/berg_tank.toml enable` at each corner on commit 0753856, before the revision, with that deck (settled level from `vb_raw` alone):
 
 | Figure (mV, against settled) | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -110,6 +173,14 @@ The run from EN low now uses trap at 5 ps (its settled-level run stays at 10 ps,
 | gates, second rise | +15.7 | +57.3 | -3.2 | +9.2 | -6.2 |
 | VB, second rise | +1.7 | -4.7 | -0.4 | +2.9 | -5.6 |
 
-VB's first rise at ff_cold now misses (-18.4 mV) and VB's second rise there now passes (-5.6 mV), so the pending list names the first and no longer the second. Halving again to 2.5 ps moves VB's second rise at tt by 1.1 mV and VB's first rise at ff_hot by 1.2 mV, more than a tenth of their margins (0.94 and 0.54 mV). The bench stays at 5 ps, because 2.5 ps would double its cost (about 26 against 12 core-minutes for the five corners) and the rows are to be taken again when the clamps change. The drift mode (`make enable-drift`) now also runs trap and was not rerun.
+With the revised clamps only the bypass and its dummy switch at VB's node, and the figures converge at 5 ps. Halving the step to 2.5 ps at each row's worst corner (scratch copy of the deck with only the step changed, commit dbabcaf, extracted tank):
 
-The same deck at the four crossing corners (`signoff sim` of a scratch configuration with the crossings' corners, commit 69fcf69), where the rows are not held, gave the gates +46.6 and +59.2 mV and VB +13.5 and +15.6 mV at ss_fast_passives (first and second rise), VB -14.5 mV at the second rise at ss_cold_high_supply, and every figure within 10 mV at ff_slow_passives and ff_hot_low_supply.
+| Row, worst corner | 5 ps | 2.5 ps | Change | Margin at 5 ps |
+|---|---|---|---|---|
+| gates, first rise, ss_hot | +9.412 | +9.398 | -0.014 | 0.59 |
+| gates, first rise, ff_cold | -8.955 | -9.003 | -0.048 | 1.04 |
+| VB, first rise, ff_cold | -7.896 | -7.900 | -0.004 | 2.10 |
+| VB, second rise, ff_hot | -8.842 | -8.849 | -0.007 | 1.16 |
+| gates, second rise, ss_hot (missed) | +33.47 | +33.14 | -0.33 | |
+
+Every change is under a tenth of its row's margin, so the bench keeps 5 ps. At 10 ps the gates' first rise at ss_hot read 9.26 mV against 9.41 mV at 5 ps, a change of a quarter of its 0.59 mV margin, so 10 ps would not do.

@@ -97,6 +97,10 @@ Since the frequency benches start as the product does, the model is fitted to th
 
 The same bench at half the step (trap at 5 ps) gave freq_error_pct 0.034%, and with gear at 5 ps 0.023% (`doc/ci-budget.md`).
 
+## Revised varactor clamps
+
+With the gate clamps behind their rppd and the new precharge, the model frequencies of the former fit lay up to 0.212% from a fresh fit at tt, against the 0.1% of its row, so the file was refitted. The fit at tt (`signoff sim signoff/berg_tank.toml model --corner tt`, commit dbabcaf) is c_fixed 1.718 pF, c_unit 0.1114 pF and a tanh of 0.0958 pF centred at 0.425 V with a width of 0.211 V, with freq_error_pct 0.034% and freq_error_04_pct 0.017%. Start-up in the fit fell from 34.5 to 9.8 ns at code 0 and 13.2 ns at code 7, because the tank now reaches 90% of its amplitude while the clamps are still on, and the current with EN low is 4.38 uA.
+
 ## Committed parameters
 
 The counter bench runs the model on `model/bt_vco_tt.params`. At tt the model bench also runs the model on that file and prints the largest difference from its own fresh fit at the 11 compared points, which the own row `model_params_current` holds to 0.1% in frequency. A change to the tank that moves the fit therefore fails CI until the file is refitted. We chose a row printed by the bench over a rebuilt view, because the fit's file carries the commit it was run on and can't be equal byte for byte. Before the refit the row read 0.549% (frequency), 0.93% (amplitude) and 0.04% (current).
