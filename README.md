@@ -41,7 +41,7 @@ Figures from `signoff run signoff/berg_tank.toml` at commit 98be7ee (2026-12-26,
 | Supply pushing, worst local slope, 1.08 to 1.32 V | at most 120 MHz/V | 78.3 MHz/V | tt | 86.6 MHz/V | met, tank extracted |
 | Test-mode count error, counter in d_cosim | at most 1 count | not measured | | 0.82 | timed out on the loaded machine |
 | Total power, code 7 | at most 10.5 mW | 8.89 mW | tt | 8.89 mW | met, tank extracted |
-| Tank frequency over DIV frequency | 15.99 to 16.01 | 16.000 | tt (other corners timed out) | 16.000 | met at tt, tank extracted |
+| Tank frequency over DIV frequency, main bench from EN low | 15.99 to 16.01 | 15.9987 | ss_cold | 16.000 | met at tt, ss_cold, ff_hot and ss_hot (CI run of commit 0ad30e3, stopped before ff_cold), tank extracted |
 | Model against transistors, 8 codes at 0.6 V | at most 1% | 0.063% | ss_hot (ss_cold timed out) | 0.092% | met at four corners, model against transistors with the tank extracted |
 | Counter bench around the model, failed checks | 0 | 0 of 32 | Icarus | 0 | met |
 | Counter outputs unknown after reset | 0 | 0 | Icarus | 0 | met |
@@ -59,11 +59,11 @@ The revision moved these figures:
 - Power is unchanged at 8.89 mW, and the phase-noise estimate improved from -116.35 to -116.49 dBc/Hz.
 - The varactor gates 50 ns after the first enable now read -9.0 to +9.4 mV (+52.6 mV at ss_cold before), and VB -7.9 to -0.4 mV after the first enable (-18.4 mV at ff_cold before) and -8.8 to +1.8 mV after the second.
 
-Own rows met in the same runs: the model's error at 0.4 V (0.073% or less at four corners) and at tt alone (0.034%, the row that the planted bank fault fails), the committed model parameters against a fresh tt fit (0% difference), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), the varactor gates 50 ns after the first enable and VB 50 ns after both enables, the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`, SIGNOFF PASS: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The planted faults were each caught: the tail ratio slip by power (18.5 mW), the bank unit on the wrong bit line by the model at tt (2.61%), the counter window one cycle long by the counter bench, and the missing bank feed via by LVS. `make crossings` met the crossings' band edges (lowest edge 2316.4 MHz at ss_fast_passives) and divide ratio (`doc/crossings.md`).
+Own rows met in the same runs: the model's error at 0.4 V (0.073% or less at four corners) and at tt alone (0.034%, the row that the planted bank fault fails), the committed model parameters against a fresh tt fit (0% difference), the dead tank (count 0, PASS 0 at every corner, `signoff sim` at commit 5cca6f8), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), the varactor gates 50 ns after the first enable and VB 50 ns after both enables, the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`, SIGNOFF PASS: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The planted faults were each caught: the tail ratio slip by power (18.5 mW), the bank unit on the wrong bit line by the model at tt (2.61%), the counter window one cycle long by the counter bench, and the missing bank feed via by LVS. `make crossings` met the crossings' band edges (lowest edge 2316.4 MHz at ss_fast_passives) and divide ratio (`doc/crossings.md`).
 
 Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), which now carries `out_of_reach` with its four recorded attempts because the two headroom rows exclude each other with a code-switched tail, and the varactor gates 50 ns after the second enable (+33.5 mV at ss_hot, +22.4 mV at ss_cold, -12.2 mV at ff_hot). The notes in `doc/` give their causes and the attempts made.
 
-A clean-clone CI run of commit 1c775ae (`bash .ci/run`, empty HOME) shared the machine with four 3 us drift runs and failed on time-outs (58 min 27 s, 292.5 core-minutes). A second, of commit 0ad30e3, was started alone on the same machine. The benches' time-outs are now tripled (commit 6e37717). The run times below are those of the CI run of commit 2e49131, on the faster machine that set the limits, for comparison.
+A clean-clone CI run of commit 1c775ae (`bash .ci/run`, empty HOME) shared the machine with four 3 us drift runs and failed on time-outs (58 min 27 s, 292.5 core-minutes). A second, of commit 0ad30e3, ran alone on the same machine and was stopped after 27 minutes, when its band run at ss_cold and its test-mode runs were reaching their time limits at this machine's speed. By then its main bench, now started from EN low and read 100 ns after EN, had read the divide ratio at four corners (15.9987 to 16.0000, DIV duty 49.29 to 49.83%, code 4 at 0.6 V at tt 2383.3 MHz against 2395.1 MHz from the EN-high start). The benches' time-outs are now tripled (commit 6e37717), and no clean-clone run of that commit or a later one was made in this session, so no CI run of the revised design has passed yet. At this machine's speed CI needs about 2.5 times its former 128 to 147 core-minutes (see the CI budget note). The run times below are those of the CI run of commit 2e49131, on the faster machine that set the limits, for comparison.
 
 
 

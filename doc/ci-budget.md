@@ -159,7 +159,7 @@ The revised varactor clamps and bias changed four benches' cost:
 - The band bench reads the amplitude where it has settled. Where the two halves of its read differ by more than 0.15%, the run goes on in 10 ns steps until two reads 10 ns apart agree within 0.3%, at most six. In trial runs of codes 0 and 7 only code 7 at ss_cold needed it (two steps each at 0.2 and 1.0 V).
 - The drift target, outside CI, now runs at reltol 1e-4 (see the enable note): at 1e-3 the floating gate nodes drift by several mV/us over microseconds from the solver's error, which the 15 ns reads of the frequency benches do not feel.
 
-The machine of this revision ran the same work about 2.5 times slower than the one that measured the table above: a 50 ns run of the band deck at tt (code 4, 0.6 V, trap at 10 ps, reltol 1e-3, from EN low) took 52 s of CPU at commit 8d84f25's circuits, against 19.2 s recorded above. A trial `signoff run signoff/berg_tank.toml` at commit 98be7ee, beside other runs, timed out in the test-mode, main and dead-tank benches and the model's ss_cold run, and a clean-clone `bash .ci/run` of commit 1c775ae, beside four drift runs, timed out in many benches and took 58 min 27 s and 292.5 core-minutes. Each bench's `minutes` was set near twice its run on the faster machine, so the configurations now triple every time-out (`patience = 3`). At today's speed the whole run needs about 2.5 times its former 128 to 147 core-minutes, which no change of the benches can bring inside 150; on the machine that set the budget the revision adds about 2 core-minutes (main and crossings main +3.1, the adaptive amplitude read about +0.5 for the seven 10 ns steps that the CI run of commit 0ad30e3 took, six at ss_cold and one at ff_hot, and the enable bench's settled-level run -1.5).
+The machine of this revision ran the same work about 2.5 times slower than the one that measured the table above: a 50 ns run of the band deck at tt (code 4, 0.6 V, trap at 10 ps, reltol 1e-3, from EN low) took 52 s of CPU at commit 8d84f25's circuits, against 19.2 s recorded above. A trial `signoff run signoff/berg_tank.toml` at commit 98be7ee, beside other runs, timed out in the test-mode, main and dead-tank benches and the model's ss_cold run, and a clean-clone `bash .ci/run` of commit 1c775ae, beside four drift runs, timed out in many benches and took 58 min 27 s and 292.5 core-minutes. Each bench's `minutes` was set near twice its run on the faster machine, so the configurations now triple every time-out (`patience = 3`). At today's speed the whole run needs about 2.5 times its former 128 to 147 core-minutes, which no change of the benches can bring inside 150. A second clean-clone run, of commit 0ad30e3, ran alone and was stopped after 27 minutes, when its band run at ss_cold and its test-mode runs were reaching their time limits; on the machine that set the budget the revision adds about 2 core-minutes (main and crossings main +3.1, the adaptive amplitude read about +0.5 for the seven 10 ns steps that the CI run of commit 0ad30e3 took, six at ss_cold and one at ff_hot, and the enable bench's settled-level run -1.5).
 
 ## Failures met
 

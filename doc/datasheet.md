@@ -2,7 +2,7 @@
 
 Berg-Tank is a 2.4 GHz LC voltage-controlled oscillator for the local-oscillator path of a short-range transceiver on IHP SG13G2. A complementary cross-coupled pair drives a 2 nH spiral tank. A 3-bit MIM bank tunes it coarsely and inversion-mode PMOS varactors, AC-coupled to the tank, tune it finely on VCTRL (0.2 to 1.0 V, frequency falls as VCTRL rises). The core tail is switched with the bank code, which keeps the amplitude flat across codes. A CML buffer drives a divide-by-16 that loads the tank as the radio's prescaler would, a peak rectifier reports the amplitude, and in test mode a counter measures the divided clock over eight 40 MHz reference cycles and shifts the count and a PASS bit out.
 
-The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from one run of the project's sign-off, `signoff run signoff/berg_tank.toml` at commit 98be7ee on 2026-12-26 (not a clean clone), and the bias-and-block rows from `signoff sim` of the varactor, ampout and divdead benches at commit 22fa602, unless a figure names another run. The test-mode, main and dead-tank benches and the model's other corners timed out in that run on a loaded machine, so their figures are those of the CI run of commit 2e49131, before the clamps were revised, and are marked so.
+The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from one run of the project's sign-off, `signoff run signoff/berg_tank.toml` at commit 98be7ee on 2026-12-26 (not a clean clone), and the bias-and-block rows from `signoff sim` of the varactor, ampout and divdead benches at commit 22fa602, unless a figure names another run. The test-mode, main and dead-tank benches and the model's ss_cold run timed out in that run on a loaded machine; the dead tank was then run alone (`signoff sim` at commit 5cca6f8: count 0 and PASS 0 at every corner). The main bench's figures come from the clean-clone CI run of commit 0ad30e3, which was stopped before its end, and the test-mode figures are those of the CI run of commit 2e49131, before the clamps were revised, marked so.
 
 ## Block diagram
 
@@ -81,6 +81,8 @@ The table was typed out by `tclsh scripts/datasheet_table.tcl` from the two runs
 | AMPP - AMPN from 0.3 to 0.6 V tank peak, over the amplitude step, 1 pF loads | at least 0.2 | 0.34266 (ff_hot) | 0.35528 | 0.36838 (ss_cold) | V/V | 5 | schematic: rectifier and bias, tank driven |
 | VCTRL of the varactor's large-signal C-V minimum, 0.05 V steps from 0 to 0.4 V | at most 0.15 | 0 (ff_hot) | 0.05 | 0.1 (ss_cold) | V | 5 | schematic: varactor and bias |
 | Phase noise at 1 MHz offset, estimate from .noise and the tank Q | at most -110 | -116.49 (tt) | -116.49 | -116.49 (tt) | dBc/Hz | 1 | estimate from .noise, tank extracted |
+
+The main bench, started from EN low and read 100 ns after EN (CI run of commit 0ad30e3, tt, ss_cold, ff_hot and ss_hot; it was stopped before ff_cold), gives a tank frequency over DIV frequency of 15.9987 (ss_cold) to 16.0000 against 15.99 to 16.01, and a DIV duty cycle of 49.29% (ss_cold) to 49.83% (ff_hot) against 45 to 55% (49.54% at tt).
 
 The tank's frequency against VCTRL at tt, with each corner's band edges, and the amplitude against code at every corner:
 
