@@ -2,7 +2,7 @@
 
 Berg-Tank is a 2.4 GHz LC voltage-controlled oscillator for the local-oscillator path of a short-range transceiver on IHP SG13G2. A complementary cross-coupled pair drives a 2 nH spiral tank. A 3-bit MIM bank tunes it coarsely and inversion-mode PMOS varactors, AC-coupled to the tank, tune it finely on VCTRL (0.2 to 1.0 V, frequency falls as VCTRL rises). The core tail is switched with the bank code, which keeps the amplitude flat across codes. A CML buffer drives a divide-by-16 that loads the tank as the radio's prescaler would, a peak rectifier reports the amplitude, and in test mode a counter measures the divided clock over eight 40 MHz reference cycles and shifts the count and a PASS bit out.
 
-The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from one run of the project's sign-off, `signoff run signoff/berg_tank.toml` at commit 98be7ee on 2026-12-26 (not a clean clone), and the bias-and-block rows from `signoff sim` of the varactor, ampout and divdead benches at commit 22fa602, unless a figure names another run. The test-mode, main and dead-tank benches and the model's ss_cold run timed out in that run on a loaded machine; the dead tank was then run alone (`signoff sim` at commit 5cca6f8: count 0 and PASS 0 at every corner). The main bench's figures come from the clean-clone CI run of commit 0ad30e3, which was stopped before its end, and the test-mode figures are those of the CI run of commit 2e49131, before the clamps were revised, marked so.
+The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from one run of the project's sign-off, `signoff run signoff/berg_tank.toml` at commit 98be7ee on 2026-12-26 (not a clean clone), and the bias-and-block rows from `signoff sim` of the varactor, ampout and divdead benches at commit 22fa602, unless a figure names another run. The test-mode, main and dead-tank benches and the model's ss_cold run timed out in that run on a loaded machine; the dead tank was then run alone (`signoff sim` at commit 5cca6f8: count 0 and PASS 0 at every corner). The main bench's figures come from the clean-clone CI run of commit 1c775ae, whose other time-outs are listed in the README, and the test-mode figures are those of the CI run of commit 2e49131, before the clamps were revised, marked so.
 
 ## Block diagram
 
@@ -82,7 +82,7 @@ The table was typed out by `tclsh scripts/datasheet_table.tcl` from the two runs
 | VCTRL of the varactor's large-signal C-V minimum, 0.05 V steps from 0 to 0.4 V | at most 0.15 | 0 (ff_hot) | 0.05 | 0.1 (ss_cold) | V | 5 | schematic: varactor and bias |
 | Phase noise at 1 MHz offset, estimate from .noise and the tank Q | at most -110 | -116.49 (tt) | -116.49 | -116.49 (tt) | dBc/Hz | 1 | estimate from .noise, tank extracted |
 
-The main bench, started from EN low and read 100 ns after EN (CI run of commit 0ad30e3, tt, ss_cold, ff_hot and ss_hot; it was stopped before ff_cold), gives a tank frequency over DIV frequency of 15.9987 (ss_cold) to 16.0000 against 15.99 to 16.01, and a DIV duty cycle of 49.29% (ss_cold) to 49.83% (ff_hot) against 45 to 55% (49.54% at tt).
+The main bench, started from EN low and read 100 ns after EN (clean-clone CI run of commit 1c775ae, every corner), gives a tank frequency over DIV frequency of 15.9987 (ss_cold) to 16.0000 against 15.99 to 16.01, and a DIV duty cycle of 49.29% (ss_cold) to 49.83% (ff_hot) against 45 to 55% (49.54% at tt).
 
 The tank's frequency against VCTRL at tt, with each corner's band edges, and the amplitude against code at every corner:
 
@@ -189,7 +189,7 @@ The counter's own verification runs in Icarus (`iverilog -g2012`) around the mod
 
 `model/bt_vco.sv` is a real-number SystemVerilog model of the VCO for Icarus (`-g2012`, time precision 1 fs). Its tank frequency is f = 1 / (2 pi sqrt(L C)) with C = C0 + code Cu + Cv tanh((VCTRL - Vc) / Vw), L held at 2 nH. Amplitude, start-up delay from EN and VDD current are a base value plus a step per code. DIV toggles every 8 tank periods once the start-up delay has passed, and DIVG follows the kit's clock gate. The model bench fits C0, Cu and the tanh from transistor runs of codes 0 and 7 at five controls at each corner, then compares the model's DIV frequency with transistor runs of all eight codes at 0.6 V and of codes 0, 3 and 7 at 0.4 V (`doc/model.md`). Codes 1 to 6 are never fitted.
 
-The model's error against the transistors, the model in Icarus and the transistors with the tank extracted, from the model bench of the same run (its ss_cold run timed out on the loaded machine, so four corners):
+The model's error against the transistors, the model in Icarus and the transistors with the tank extracted, from the model bench of the same run (its ss_cold run timed out on the loaded machine, so four corners; the clean-clone CI run of commit 1c775ae gave 0.034 to 0.063% at 0.6 V and 0.017 to 0.073% at 0.4 V over all five):
 
 | Figure | tt | ff_hot | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
