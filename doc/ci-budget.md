@@ -167,3 +167,5 @@ The machine of this revision ran the same work about 2.5 times slower than the o
 - With KLU the operating point with EN low failed at ss_cold (code 3, 0.6 V, singular matrix at node b0), so the band bench stopped there. The default solver is kept.
 - The model bench first read the supply current over the frequency read, 10 ns after the one-shot ends, which gave a current 16% below the settled one because the biases were still coming up (`params_current_drift_pct` 19.98% against the former fit). The two runs that the fit reads now go on to 100 ns and read the current from 80 to 100 ns (0.04% against the former fit).
 - Trial runs side by side on a loaded machine (load 12 on eight cores) met the benches' wall-clock limits (band at ss_cold after 25 minutes, model at 20, pushing at 9) with half their CPU time used. The limits are set for CI, where signoff keeps the runs at or below the cores, so they were not raised beyond twice a run alone.
+- The headroom rows' `out_of_reach` first held the attempts as text, and signoff read each entry as a file and failed the row ("there is no file"). The attempts are now records of their own in `doc/headroom-attempts/`.
+- A clean-clone CI run beside four long drift runs timed out in many benches and took twice its usual CPU, and the machine itself ran about 2.5 times slower than the one that set the limits. CI runs must have the machine to themselves, and the configurations now triple their time-outs.

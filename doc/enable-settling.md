@@ -162,6 +162,9 @@ The datasheet gives these figures, with their caveat, as the frequency settling 
 - With one `clamp` line for the gate clamps and the bypass, and no series resistor, the gates read +52.6 mV (first rise) and +57.3 mV (second) at ss_cold, and VB -18.4 mV at ff_cold after its first rise, where three switches' charge fell on VB as they opened together and the dummy (6 um, then 8 um) could not take all of it back at every corner. The series rppd, the early gate release and a dummy sized for the bypass alone replaced it.
 - The precharge rhigh's own capacitance drained into VB for about 0.4 us after every enable (see Design). Hung from VDD, it no longer does. Note that it had hidden part of the fast corners' miss at 50 ns: at ff_cold VB read -5.5 mV with it and -11.8 mV without it and the 4 um clamps (scratch runs of the enable bench on the schematic tank), because its charge pushed VB up while the off clamps drew it down (see below). The 2 um clamps take the second part away.
 
+- The varactor, amplitude-output and still-divider benches instantiate the bias block and the varactor themselves, and after the second clamp port was added they gave ngspice's "too few parameters" in a sign-off run. They now pass `clamp_gates`.
+- The drift bench first probed the gates by their schematic names (`xvaractor.gate_p`), which the extracted tank does not have, so its first four 3 us runs gave no gate figures. It now uses the extracted names, as the other benches do.
+
 ## Integrator and step of the enable bench
 
 When the benches moved to trap (see the CI budget note), halving the step showed that neither trap nor gear had converged on VB with the switches then in use. The three clamp switches and the dummy injected their channel charge within the 50 to 100 ps of the one-shot's edge, and at ff_cold VB's first-rise figure read -8.6, -18.4, -20.4 and -20.8 mV with trap at 10, 5, 2.5 and 1.25 ps. The run from EN low therefore uses trap at 5 ps. Runs of `signoff sim signoff/berg_tank.toml enable` at each corner on commit 0753856, before the revision, with that deck (settled level from `vb_raw` alone):
