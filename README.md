@@ -27,7 +27,7 @@ Every block is built from the kit's devices (sg13_lv MOS, cap_cmim, rppd, rhigh 
 
 ## Results
 
-Figures from `signoff run signoff/berg_tank.toml` at commit 98be7ee (2026-12-26, in the working copy, not a clean clone), with the bias-and-block benches (varactor, amplitude output, still dividers) from `signoff sim` at commit 22fa602 and the drawn tank's configuration from the clean-clone CI run of commit 1c775ae, where `signoff run signoff/bt_tank.toml` gave SIGNOFF PASS. That machine ran about 2.5 times slower than the one that set the benches' time limits (a 50 ns run at tt took 52 s against 19.2 s recorded in the CI budget note), and other runs shared it, so the test-mode, main and dead-tank benches and the model's ss_cold run timed out; their rows are marked. Every bench of `signoff/berg_tank.toml` simulates the whole circuit, or the block named, with the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. The frequency benches (band, model, pushing, test mode, the crossings' edges) start as the product does, from the operating point with EN low and EN rising at 1 ns, and read 10 periods from 10 ns after the enable one-shot ends, with trap at a 10 ps ceiling (`doc/ci-budget.md`). The before column is the CI run of commit 2e49131, whose figures the runs up to commit 8d84f25 repeated, before the varactor clamps and the VB precharge were revised (`doc/enable-settling.md`). The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figures of the same run.
+Figures from `signoff run signoff/berg_tank.toml` at commit 98be7ee (2026-12-26, in the working copy, not a clean clone), with the bias-and-block benches (varactor, amplitude output, still dividers) from `signoff sim` at commit 22fa602 and the drawn tank's configuration from the clean-clone CI run of commit 1c775ae, where `signoff run signoff/bt_tank.toml` gave SIGNOFF PASS. That machine ran about 2.5 times slower than the one that set the benches' time limits (a 50 ns run at tt took 52 s against 19.2 s recorded in the CI budget note), and other runs shared it, so the test-mode, main and dead-tank benches and the model's ss_cold run timed out there; they were run again alone or taken from the CI run named in their rows. Every bench of `signoff/berg_tank.toml` simulates the whole circuit, or the block named, with the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. The frequency benches (band, model, pushing, test mode, the crossings' edges) start as the product does, from the operating point with EN low and EN rising at 1 ns, and read 10 periods from 10 ns after the enable one-shot ends, with trap at a 10 ps ceiling (`doc/ci-budget.md`). The before column is the CI run of commit 2e49131, whose figures the runs up to commit 8d84f25 repeated, before the varactor clamps and the VB precharge were revised (`doc/enable-settling.md`). The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figures of the same run.
 
 | Row | Limit | Worst | Where | Before | Status |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Figures from `signoff run signoff/berg_tank.toml` at commit 98be7ee (2026-12-26,
 | Tank amplitude, 10 mismatch samples | 0.35 to 0.9 V | 0.657 to 0.714 V | tt | 0.665 to 0.705 V | met, tank extracted |
 | Start-up to 90% of settled amplitude | at most 150 ns | 27.1 ns | ss_hot | 46.2 ns | met, tank extracted |
 | Supply pushing, worst local slope, 1.08 to 1.32 V | at most 120 MHz/V | 78.3 MHz/V | tt | 86.6 MHz/V | met, tank extracted |
-| Test-mode count error, counter in d_cosim | at most 1 count | not measured | | 0.82 | timed out on the loaded machine |
+| Test-mode count error, counter in d_cosim | at most 1 count | 0.79 | tt | 0.82 | met at tt and ss_cold (`signoff sim` at commit 5cca6f8), tank extracted |
 | Total power, code 7 | at most 10.5 mW | 8.89 mW | tt | 8.89 mW | met, tank extracted |
 | Tank frequency over DIV frequency, main bench from EN low | 15.99 to 16.01 | 15.9987 | ss_cold | 16.000 | met at every corner (CI run of commit 1c775ae), tank extracted |
 | Model against transistors, 8 codes at 0.6 V | at most 1% | 0.063% | ss_hot | 0.092% | met at every corner (CI run of commit 1c775ae), model against transistors with the tank extracted |
@@ -59,7 +59,7 @@ The revision moved these figures:
 - Power is unchanged at 8.89 mW, and the phase-noise estimate improved from -116.35 to -116.49 dBc/Hz.
 - The varactor gates 50 ns after the first enable now read -9.0 to +9.4 mV (+52.6 mV at ss_cold before), and VB -7.9 to -0.4 mV after the first enable (-18.4 mV at ff_cold before) and -8.8 to +1.8 mV after the second.
 
-Own rows met in the same runs: the model's error at 0.4 V (0.073% or less at every corner, CI run of commit 1c775ae) and at tt alone (0.034%, the row that the planted bank fault fails), the committed model parameters against a fresh tt fit (0% difference), the dead tank (count 0, PASS 0 at every corner, `signoff sim` at commit 5cca6f8), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), the varactor gates 50 ns after the first enable and VB 50 ns after both enables, the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`, SIGNOFF PASS: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The planted faults were each caught: the tail ratio slip by power (18.5 mW), the bank unit on the wrong bit line by the model at tt (2.61%), the counter window one cycle long by the counter bench, and the missing bank feed via by LVS. `make crossings` met the crossings' band edges (lowest edge 2316.4 MHz at ss_fast_passives) and divide ratio (`doc/crossings.md`).
+Own rows met in the same runs: the model's error at 0.4 V (0.073% or less at every corner, CI run of commit 1c775ae) and at tt alone (0.034%, the row that the planted bank fault fails), the committed model parameters against a fresh tt fit (0% difference), the dead tank (count 0, PASS 0 at every corner, `signoff sim` at commit 5cca6f8), the stale test after a good one (count 0, PASS 0 at tt and ss_cold, same runs as the count error), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), the varactor gates 50 ns after the first enable and VB 50 ns after both enables, the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`, SIGNOFF PASS: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The planted faults were each caught: the tail ratio slip by power (18.5 mW), the bank unit on the wrong bit line by the model at tt (2.61%), the counter window one cycle long by the counter bench, and the missing bank feed via by LVS. `make crossings` met the crossings' band edges (lowest edge 2316.4 MHz at ss_fast_passives) and divide ratio (`doc/crossings.md`).
 
 Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), which now carries `out_of_reach` with its four recorded attempts because the two headroom rows exclude each other with a code-switched tail, and the varactor gates 50 ns after the second enable (+33.5 mV at ss_hot, +22.4 mV at ss_cold, -12.2 mV at ff_hot). The notes in `doc/` give their causes and the attempts made.
 
@@ -122,7 +122,7 @@ The configurations are `signoff/berg_tank.toml` (every locked row and the projec
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | in | 100 uA reference current sunk into the IP |
-| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, commit 98be7ee; ss_cold timed out) |
+| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, commits 98be7ee and 5cca6f8) |
 | VCTRL | in | fine tuning, 0.2 to 1.0 V |
 | B2, B1, B0 | in | bank code; 7 is the most capacitance and the most tail current |
 | LOP, LON | out | CML buffer output |

@@ -2,7 +2,7 @@
 
 Berg-Tank is a 2.4 GHz LC voltage-controlled oscillator for the local-oscillator path of a short-range transceiver on IHP SG13G2. A complementary cross-coupled pair drives a 2 nH spiral tank. A 3-bit MIM bank tunes it coarsely and inversion-mode PMOS varactors, AC-coupled to the tank, tune it finely on VCTRL (0.2 to 1.0 V, frequency falls as VCTRL rises). The core tail is switched with the bank code, which keeps the amplitude flat across codes. A CML buffer drives a divide-by-16 that loads the tank as the radio's prescaler would, a peak rectifier reports the amplitude, and in test mode a counter measures the divided clock over eight 40 MHz reference cycles and shifts the count and a PASS bit out.
 
-The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from one run of the project's sign-off, `signoff run signoff/berg_tank.toml` at commit 98be7ee on 2026-12-26 (not a clean clone), and the bias-and-block rows from `signoff sim` of the varactor, ampout and divdead benches at commit 22fa602, unless a figure names another run. The test-mode, main and dead-tank benches and the model's ss_cold run timed out in that run on a loaded machine; the dead tank was then run alone (`signoff sim` at commit 5cca6f8: count 0 and PASS 0 at every corner). The main bench's figures come from the clean-clone CI run of commit 1c775ae, whose other time-outs are listed in the README, and the test-mode figures are those of the CI run of commit 2e49131, before the clamps were revised, marked so.
+The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from one run of the project's sign-off, `signoff run signoff/berg_tank.toml` at commit 98be7ee on 2026-12-26 (not a clean clone), and the bias-and-block rows from `signoff sim` of the varactor, ampout and divdead benches at commit 22fa602, unless a figure names another run. The test-mode, main and dead-tank benches and the model's ss_cold run timed out in that run on a loaded machine; the dead tank was then run alone (`signoff sim` at commit 5cca6f8: count 0 and PASS 0 at every corner). The main bench's figures come from the clean-clone CI run of commit 1c775ae, whose other time-outs are listed in the README, and the test-mode, dead-tank and ss_cold model figures from `signoff sim` of those benches alone at commit 5cca6f8.
 
 ## Block diagram
 
@@ -43,7 +43,7 @@ The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 2
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | in | 100 uA reference current sunk into the IP |
-| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, commit 98be7ee; ss_cold timed out) |
+| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, commits 98be7ee and 5cca6f8) |
 | VCTRL | in | fine tuning, 0.2 to 1.0 V |
 | B2, B1, B0 | in | bank code; 7 is the most capacitance and the most tail current |
 | LOP, LON | out | CML buffer output |
@@ -173,7 +173,7 @@ With TEST high, DIVG (DIV through the kit's clock gate) clocks the counter. The 
 
 DIVG must run faster than REFCLK. The counter's DIV domain sees the window's end two DIVG rising edges late, and the count is captured two REFCLK cycles after the window closes, so two DIVG edges must fall within those 50 ns. A DIVG below 40 MHz undercounts. The product's DIV is 134 MHz or more (the lowest band edge, 2143.1 MHz at ss_hot, over 16).
 
-The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted. The run starts from an operating point with EN low, as the product does. In the CI run of commit 2e49131, before the clamps were revised, the tank ran at 2385.3 MHz at tt, 29.82 counts were expected and 29 were framed (error 0.82, PASS 1), and at ss_cold it ran at 2350.1 MHz, 29.38 counts expected and 29 framed (error 0.38). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners. The bench timed out in this revision's runs on a loaded machine, so it has no figure on the revised clamps yet.
+The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted (`signoff sim` at each corner, commit 5cca6f8). The run starts from an operating point with EN low, as the product does. At tt the tank ran at 2382.9 MHz, 29.79 counts were expected and 29 were framed (error 0.79, PASS 1). At ss_cold it ran at 2341.7 MHz, 29.27 counts were expected and 29 framed (error 0.27). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
 
 The counter's own verification runs in Icarus (`iverilog -g2012`) around the model (`doc/counter-test-glitch.md`): the self-checking bench (both limits at two frequencies in both orders, one count inside and outside each, overflow at 255 with a sticky fail, TEST falling mid-window and mid-frame, TEST low pulses of 20 ns and 2 ns, a dead DIV after a good test) and the reset test, which counts every output that is X or Z after RST_N rises. The counter goes through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, REFCLK at 40 MHz and DIVG at 5.4 ns, as asynchronous clock groups (`doc/flow.md`). Its routed block is 140 x 140 um with 244 cells (38 flip-flops, 3790 um2 of cell area) in that run.
 
