@@ -55,7 +55,7 @@ The revision moved these figures:
 - The least amplitude fell from 0.414 V to 0.404 V (ss_hot). It was read on the ring that followed the clamps' release, about 2.7% above the settled level; the lighter clamp no longer holds the amplitude down, so the read is now within 0.4% of the level 60 ns later. At ss_cold code 7 still fell by 1.2% after the read, so the band bench now reads the amplitude where it has settled.
 - The greatest amplitude, at ff_cold, the thinnest margin of the specification's rows, is 0.863 V against 0.863 V before (4.1% below 0.9 V).
 - Start-up fell from 46.2 to 27.1 ns at ss_hot (27.6 to 46.2 ns over the corners before, 8.3 to 27.1 ns now), because the 1 kOhm in series with each clamp no longer holds the amplitude near 0.5 V until the one-shot ends.
-- Supply pushing fell from 86.6 to 78.3 MHz/V, and the model error at 0.6 V from 0.092% to 0.063% at worst over four corners, with the model refitted (`model/bt_vco_tt.params`).
+- Supply pushing fell from 86.6 to 78.3 MHz/V, the count error moved from 0.82 to 0.79 (tt) and from 0.38 to 0.27 (ss_cold), and the model error at 0.6 V from 0.092% to 0.063% at worst over four corners, with the model refitted (`model/bt_vco_tt.params`).
 - Power is unchanged at 8.89 mW, and the phase-noise estimate improved from -116.35 to -116.49 dBc/Hz.
 - The varactor gates 50 ns after the first enable now read -9.0 to +9.4 mV (+52.6 mV at ss_cold before), and VB -7.9 to -0.4 mV after the first enable (-18.4 mV at ff_cold before) and -8.8 to +1.8 mV after the second.
 
