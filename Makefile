@@ -93,7 +93,8 @@ build/crossings/%.log: $(COSIM) $(TANK_NETLIST)
 		--out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
 
 # outside CI: tank frequency, VB and the varactor gates over the first 3 us after EN,
-# about 30 minutes a corner, the four corners side by side. signoff sim shortens a
+# near an hour a corner at reltol 1e-4 (a run to 1 us took 17 minutes), the four
+# corners side by side. signoff sim shortens a
 # long figure line, so the line printed here is taken from each run's log.
 DRIFT_CORNERS := tt ss_cold ff_hot ff_cold
 DRIFT_FIGURES := clamp_end_ns f_band_read_mhz gate_band_read_offset_mv \
