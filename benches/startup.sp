@@ -1,6 +1,6 @@
-Berg-Tank start-up: enable to 90% of final amplitude, kicks of +1 and -1 mV
+Berg-Tank start-up: enable to 90% of final amplitude, with the product's kick, from starts of +1 and -1 mV
 .include circuits/bt_vco.spice
-.param code=4 vc=0.6 icm=0.6 kick=1
+.param code=4 vc=0.6 icm=0.6 start_sign=1
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -32,7 +32,7 @@ cdivg divg 0 5f
 campp ampp 0 1p
 campn ampn 0 1p
 
-.ic v(xdut.tp)={icm+kick*0.0005} v(xdut.tn)={icm-kick*0.0005}
+.ic v(xdut.tp)={icm+start_sign*0.0005} v(xdut.tn)={icm-start_sign*0.0005}
 
 .control
 * START FROM EN LOW
@@ -51,7 +51,7 @@ set phases = ( )
 set periods = ( )
 set amplitudes = ( )
 foreach k 1 -1
-  alterparam kick = $k
+  alterparam start_sign = $k
   reset
   save v(xdut.tp) v(xdut.tn) v(xdut.clamp)
 
@@ -118,7 +118,8 @@ else
 end
 print amp_settled_v
 
-* the two kicks must leave the tank half a period apart
+* The product's kick and what is left of the bench's start add with their own phases,
+* so the two runs can differ by about a ns. The later one is the figure.
 let shift = ($phases[2]-$phases[1])/$periods[1]
 let shift = shift-floor(shift)
 if $settles[2] gt $settles[1]
@@ -126,10 +127,6 @@ if $settles[2] gt $settles[1]
 else
   let t_settle_ns = 1e9*$settles[1]
 end
-if (shift gt 0.25) and (shift lt 0.75)
-  print shift t_settle_ns
-else
-  echo "kicks of +1 and -1 mV gave the same phase (shift $&shift of a period), no figure"
-end
+print shift t_settle_ns
 .endc
 .end

@@ -4,6 +4,9 @@
 xind tp tn vss bt_ind
 xtank tp tn vctrl vb vbt b2 b1 b0 vdd vss clamp_gates bt_tank
 
+* START-UP KICK
+xkick en vdd vss tp tn bt_kick
+
 * BIAS
 xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp clamp_gates bt_bias
 
