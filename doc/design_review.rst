@@ -8,7 +8,9 @@ configuration (``signoff/berg_tank.toml``). A second reading of the plan added
 R10 to R13. After the first cut, a review of the plan's second revision and
 three runs outside CI added R14 to R21 and the lesser cases at the end. A
 third review, after the drawn tank, the model and the flow, found R22 to R28,
-and a fourth, after the CI budget, R29. R25 and R26 go with the repairs of the
+and a fourth, after the CI budget, R29. The start-up kick was reviewed as a change of the
+architecture, by a reader who had no part in it, from its plan and scratch
+runs; that reading found R30 to R32 and the last lesser cases. R25 and R26 go with the repairs of the
 drawn tank and are not in the table yet. Where a fix is not built yet, or a
 row still misses, the case stands in ``signoff/pending``.
 
@@ -287,6 +289,34 @@ row still misses, the case stands in ``signoff/pending``.
        ``make enable-drift`` (the band's read against the 3 us frequency
        not taken yet at reltol 1e-4; at ss_cold within 0.015% of the 1 us
        frequency)
+   * - R30
+     - The bench's 1 mV start dies in the unpumped tank before the core has
+       gain, so the tank grew from tens of microvolts and at ss_hot, code 7,
+       swung only 33 ns after EN, 3 ns before the gate clamps opened. The
+       gates then read up to 14 mV high at the band's read and 22 to 34 mV
+       high after a second enable. The kick alone does not close the second
+       rise at ss_cold or ff_hot, where other causes remain.
+     - high
+     - ``bt_kick``: a delayed differential step of about 5 mV through 10 fF a
+       side, 5 to 9 ns after EN (``doc/late-start.md``).
+     - ``band`` bench's gate offsets; ``enable`` rows at every corner, with
+       ``enable_gate_second`` pending at ss_cold and ff_hot
+   * - R31
+     - With the kick, both of the start-up bench's starts give one phase,
+       which shows only that some kick exists, and no bench shows the tank
+       starting without it, as when EN is high while the supply ramps.
+     - medium
+     - The phase test moves to ``startup_free``, which wires the blocks
+       without ``bt_kick`` and must start from the bench's +1 and -1 mV in
+       opposite phases.
+     - ``startup_free`` bench, row ``startup_without_kick`` at every corner
+   * - R32
+     - With the kick capacitors alone, TP has 10 fF to VDD and TN 10 fF to
+       VSS while running, so supply noise reaches the tank differentially.
+     - low
+     - A dummy cap_cmim of the same size from TP to VSS and from TN to VDD.
+     - ``circuits/bt_kick.spice``; the tank's frequency falls by about 0.2%,
+       which the band rows and the refitted model carry
    * - lesser
      - The first divider's deliberate load skew could set the DIV duty
        cycle.
@@ -304,3 +334,15 @@ row still misses, the case stands in ``signoff/pending``.
      - low
      - Datasheet gives Kvco at DC and its fast part.
      - ``make kvco``; ``doc/kvco.md`` and the datasheet
+   * - lesser
+     - The kick is about 2 mV a side at code 7 and 1.08 V, not 3, and kick_p
+       rises one inverter after kick_n falls, which costs up to a fifth of it
+       at 2.15 GHz.
+     - low
+     - Stated in the circuit and the late-start note.
+     - ``doc/late-start.md``
+   * - lesser
+     - The kick lines had no wire load, and the delay hung on the EN pin.
+     - low
+     - 5 fF of wire on each kick line, and the delay fed from a buffered EN.
+     - ``circuits/bt_kick.spice``

@@ -12,7 +12,8 @@ Every block is built from the kit's devices (sg13_lv MOS, cap_cmim, rppd, rhigh 
    |  bt_bank, bt_core; TP / TN     |<--------+ (tail diode,  |
    |  bt_ind (model, not drawn)     |  clamp  |  VB replica,  |
    +---------------+----------------+         |  block biases)|
-                   |                          +---------------+
+                   |      ^                   +---------------+
+                   |      +---- bt_kick (start-up kick from EN)
         +----------+-----------+
         |                      |
      bt_buf                 bt_rect ---> AMPP, AMPN

@@ -14,7 +14,8 @@ The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 2
    |  bt_bank, bt_core; TP / TN     |<--------+ (tail diode,  |
    |  bt_ind (model, not drawn)     |  clamp  |  VB replica,  |
    +---------------+----------------+         |  block biases)|
-                   |                          +---------------+
+                   |      ^                   +---------------+
+                   |      +---- bt_kick (start-up kick from EN)
         +----------+-----------+
         |                      |
      bt_buf                 bt_rect ---> AMPP, AMPN
@@ -35,6 +36,7 @@ The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 2
 | Buffer | bt_buf | CML buffer, about 1.2 mA tail at tt |
 | Dividers | bt_div2 (x2), bt_c2c, bt_div4 | two CML divide-by-2 stages, CML-to-CMOS, CMOS divide-by-4 with the TEST clock gate |
 | Rectifier | bt_rect | peak detector for AMPP and AMPN |
+| Start-up kick | bt_kick | a differential step of about 5 mV onto TP and TN, 5 to 9 ns after EN |
 | Counter | rtl/bt_counter.sv | test-mode counter, SystemVerilog |
 
 ## Ports

@@ -9,6 +9,7 @@ When EN rises, the tank's common mode falls from about 1.17 V to 0.84 V (tt) wit
 - While EN is low, 4.9 MOhm of rhigh from VDD and a PMOS T-switch, against the filter resistor, hold VB and through the returns the gates near 0.27 VDD. That is about the fall of the common mode at enable, so the gates land near VB when it comes.
 - For the first 23 to 37 ns after EN (29 ns at tt), the one-shot `clamp_gates` closes a 2 um NMOS from each gate to VB, each behind 1 kOhm of rppd on the gate side. For 27 to 42 ns (34 ns at tt), the one-shot `clamp` closes a 4 um NMOS across VB's filter resistor. The gates, VB and the coupling capacitors then settle to the replica's level while the common mode settles and the tank starts.
 - The gate clamps open 4 to 6 ns before the bypass, so the bypass returns their channel charge to `vb_raw`. A 2 um NMOS dummy on VB, driven by the inverted `clamp`, takes back the bypass's own charge.
+- About 6.5 ns after EN at tt (5.1 to 8.8 ns over the corners), once the core has gain, `bt_kick` steps TP up and TN down through 10 fF each, so the tank starts from a few mV and swings well before the clamps open (see the note on the late start).
 
 The one-shot is an rppd and cap_cmim delay after EN, with two inverters and a NOR2 from the kit's standard cells for each output. `clamp_gates` comes from a tap at nine tenths of the delay resistor, so both outputs track over the corners. The delay node is cleared while EN is low, so a second enable gets the full pulses.
 
