@@ -77,7 +77,7 @@ signoff: $(COSIM) layout extract
 # CROSSINGS
 # Run once outside CI; the figures are recorded in doc/crossings.md.
 CROSSING_CORNERS := ff_slow_passives ss_fast_passives ss_cold_high_supply ff_hot_low_supply
-CROSSING_BENCHES := edges main startup varactor
+CROSSING_BENCHES := edges main startup startup_free varactor
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
 crossings: $(COSIM)

@@ -261,8 +261,8 @@ row still misses, the case stands in ``signoff/pending``.
        -9.0 to +9.4 mV after the first rise, VB -7.9 to -0.4 and -8.8 to
        +1.8 mV); ``startup`` bench
        (27.1 ns at worst, 46.2 ns before); the second rise's gate row at
-       ss_cold, ss_hot and ff_hot stays in ``signoff/pending`` with its
-       attempts in ``doc/enable-settling.md``
+       ss_cold and ff_hot stays in ``signoff/pending`` with its attempts in
+       ``doc/enable-settling.md`` (ss_hot met with the kick of R30)
    * - R27
      - The 50 ns rows read before the gates' extra charge reaches VB, which
        settles with a slow mode near 15 us (about 1.85 MOhm by 8 pF), and at
@@ -273,22 +273,24 @@ row still misses, the case stands in ``signoff/pending``.
        gates' mean to 3 us, and the enable note states the worst VB
        excursion after 50 ns and the gates' steady offset at the fast
        corners.
-     - ``make enable-drift`` at tt, ss_cold, ff_hot and ff_cold
-       (its 3 us runs at reltol 1e-4 not taken yet; at 1e-3 the gate nodes
-       drift from the solver's error; one run to 1 us at 1e-4 at ss_cold
-       holds VB and the gates within 6 mV of the settled level); ``doc/enable-settling.md``
+     - ``make enable-drift`` at tt, ss_cold, ff_hot and ff_cold (commit
+       365b5b4, reltol 1e-4: gates within 5 mV of their settled level at
+       3 us; VB 6.4 to 17.9 mV low at 3 us at tt and the fast corners, worst
+       22.1 mV at ff_cold; the off clamps hold the gates 7.7 mV above VB at
+       ff_hot and 13.4 mV at ff_cold); ``doc/enable-settling.md``
    * - R29
      - At the slow corners the clamps' rectification left the gates 28 to
        67 mV above VB's level at the band bench's read, so every frequency
        bench read the tank about 0.3% above its settled frequency at ss_cold.
      - medium
      - The clamp revision of R23.
-     - ``band`` bench's printed gate offsets at every corner (signoff run of
-       commit 98be7ee: -3.5 to +11.5 mV at ss_cold, +1.2 to +14.0 mV at ss_hot, over 10 mV at codes
-       5 to 7, which lie below the band there);
-       ``make enable-drift`` (the band's read against the 3 us frequency
-       not taken yet at reltol 1e-4; at ss_cold within 0.015% of the 1 us
-       frequency)
+     - ``band`` bench's printed gate offsets at every corner (CI run of
+       commit b1c1358, with the start-up kick of R30: -3.6 to +8.2 mV at
+       ss_cold and -2.6 to +6.9 mV at ss_hot; the clamp revision alone left
+       up to +14.0 mV at codes 5 to 7);
+       ``make enable-drift`` (commit 365b5b4: the band's read within
+       -0.005% of the 3 us frequency at ss_cold, -0.030% at tt, -0.042% at
+       ff_hot and -0.076% at ff_cold)
    * - R30
      - The bench's 1 mV start dies in the unpumped tank before the core has
        gain, so the tank grew from tens of microvolts and at ss_hot, code 7,

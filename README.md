@@ -28,74 +28,73 @@ Every block is built from the kit's devices (sg13_lv MOS, cap_cmim, rppd, rhigh 
 
 ## Results
 
-Figures from `signoff run signoff/berg_tank.toml` at commit 98be7ee (2026-12-26, in the working copy, not a clean clone), with the bias-and-block benches (varactor, amplitude output, still dividers) from `signoff sim` at commit 22fa602 and the drawn tank's configuration from the clean-clone CI run of commit 1c775ae, where `signoff run signoff/bt_tank.toml` gave SIGNOFF PASS. That machine ran about 2.5 times slower than the one that set the benches' time limits (a 50 ns run at tt took 52 s against 19.2 s recorded in the CI budget note), and other runs shared it, so the test-mode, main and dead-tank benches and the model's ss_cold run timed out there; they were run again alone or taken from the CI run named in their rows. Every bench of `signoff/berg_tank.toml` simulates the whole circuit, or the block named, with the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. The frequency benches (band, model, pushing, test mode, the crossings' edges) start as the product does, from the operating point with EN low and EN rising at 1 ns, and read 10 periods from 10 ns after the enable one-shot ends, with trap at a 10 ps ceiling (`doc/ci-budget.md`). The before column is the CI run of commit 2e49131, whose figures the runs up to commit 8d84f25 repeated, before the varactor clamps and the VB precharge were revised (`doc/enable-settling.md`). The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figures of the same run.
+Figures from the clean-clone CI run of commit b1c1358 (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-26), which passed: berg_tank SIGNOFF OPEN with only `signoff/pending` open, bt_tank SIGNOFF PASS and crossings SIGNOFF PASS, in 34 min 55 s and 206.7 core-minutes. The bias-and-block benches (varactor, amplitude output, still dividers) ran in the same run. Every bench of `signoff/berg_tank.toml` simulates the whole circuit, or the block named, with the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. The frequency benches (band, model, pushing, test mode, the crossings' edges) start as the product does, from the operating point with EN low and EN rising at 1 ns, and read 10 periods from 10 ns after the enable one-shot ends, with trap at a 10 ps ceiling (`doc/ci-budget.md`). The before column is the signoff run of commit 98be7ee, after the varactor clamps and the VB precharge were revised and before the start-up kick (`doc/late-start.md`). The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figures of the same run.
 
 | Row | Limit | Worst | Where | Before | Status |
 |---|---|---|---|---|---|
-| Lowest frequency reached | at most 2360 MHz | 2255.5 MHz | ff_hot | 2255.3 MHz | met, tank extracted |
-| Highest frequency reached | at least 2523.5 MHz | 2733.8 MHz | ss_hot | 2738.7 MHz | met, tank extracted |
+| Lowest frequency reached | at most 2360 MHz | 2251.4 MHz | ff_hot | 2255.5 MHz | met, tank extracted |
+| Highest frequency reached | at least 2523.5 MHz | 2726.0 MHz | ss_hot | 2733.8 MHz | met, tank extracted |
 | Uncovered part of 2360 to 2523.5 MHz | 0 MHz | 0 MHz | every corner | 0 MHz | met, tank extracted |
-| Tank amplitude, least | at least 0.35 V | 0.404 V | ss_hot | 0.414 V | met, tank extracted |
-| Tank amplitude, greatest | at most 0.9 V | 0.863 V | ff_cold | 0.863 V | met, tank extracted |
-| Tank amplitude, 10 mismatch samples | 0.35 to 0.9 V | 0.657 to 0.714 V | tt | 0.665 to 0.705 V | met, tank extracted |
-| Start-up to 90% of settled amplitude | at most 150 ns | 27.1 ns | ss_hot | 46.2 ns | met, tank extracted |
-| Supply pushing, worst local slope, 1.08 to 1.32 V | at most 120 MHz/V | 78.3 MHz/V | tt | 86.6 MHz/V | met, tank extracted |
-| Test-mode count error, counter in d_cosim | at most 1 count | 0.79 | tt | 0.82 | met at tt and ss_cold (`signoff sim` at commit 5cca6f8), tank extracted |
+| Tank amplitude, least | at least 0.35 V | 0.400 V | ss_hot | 0.404 V | met, tank extracted |
+| Tank amplitude, greatest | at most 0.9 V | 0.861 V | ff_cold | 0.863 V | met, tank extracted |
+| Tank amplitude, 10 mismatch samples | 0.35 to 0.9 V | 0.663 to 0.709 V | tt | 0.657 to 0.714 V | met, tank extracted |
+| Start-up to 90% of settled amplitude | at most 150 ns | 22.9 ns | ss_hot | 27.1 ns | met, tank extracted |
+| Supply pushing, worst local slope, 1.08 to 1.32 V | at most 120 MHz/V | 77.2 MHz/V | tt | 78.3 MHz/V | met, tank extracted |
+| Test-mode count error, counter in d_cosim | at most 1 count | 0.72 | tt | 0.79 | met at tt and ss_cold (0.21), tank extracted |
 | Total power, code 7 | at most 10.5 mW | 8.89 mW | tt | 8.89 mW | met, tank extracted |
-| Tank frequency over DIV frequency, main bench from EN low | 15.99 to 16.01 | 15.9987 | ss_cold | 16.000 | met at every corner (CI run of commit 1c775ae), tank extracted |
-| Model against transistors, 8 codes at 0.6 V | at most 1% | 0.063% | ss_hot | 0.092% | met at every corner (CI run of commit 1c775ae), model against transistors with the tank extracted |
-| Counter bench around the model, failed checks | 0 | 0 of 32 | Icarus | 0 | met |
+| Tank frequency over DIV frequency, main bench from EN low | 15.99 to 16.01 | 15.999 | ss_cold | 15.9987 | met at every corner, tank extracted |
+| Model against transistors, 8 codes at 0.6 V | at most 1% | 0.060% | ss_hot | 0.063% | met at every corner, model against transistors with the tank extracted |
+| Counter bench around the model, failed checks | 0 | 0 | Icarus | 0 | met |
 | Counter outputs unknown after reset | 0 | 0 | Icarus | 0 | met |
 | Routed counter, setup slack at slow and fast, 5% derate | at least 0 ns | 3.72 ns | slow | 3.72 ns | met |
 | Routed counter, hold slack at slow and fast, 5% derate | at least 0 ns | 0.12 ns | fast | 0.12 ns | met |
 | Routed counter, routing and DRC violations | 0 | 0 | | 0 | met |
-| Phase noise at 1 MHz (stretch, estimate from .noise) | at most -110 dBc/Hz | -116.5 dBc/Hz | tt | -116.4 dBc/Hz | met, tank extracted |
+| Phase noise at 1 MHz (stretch, estimate from .noise) | at most -110 dBc/Hz | -116.5 dBc/Hz | tt | -116.5 dBc/Hz | met, tank extracted |
 
-The revision moved these figures:
-- The band edges moved by +0.01% (2255.3 to 2255.5 MHz at ff_hot) and -0.18% (2738.7 to 2733.8 MHz at ss_hot). With the gates no longer pumped up by the clamps at the slow corners, the tank there reads lower, and nearer where it settles.
-- The least amplitude fell from 0.414 V to 0.404 V (ss_hot). It was read on the ring that followed the clamps' release, about 2.7% above the settled level; the lighter clamp no longer holds the amplitude down, so the read is now within 0.4% of the level 60 ns later. At ss_cold code 7 still fell by 1.2% after the read, so the band bench now reads the amplitude where it has settled.
-- The greatest amplitude, at ff_cold, the thinnest margin of the specification's rows, is 0.863 V against 0.863 V before (4.1% below 0.9 V).
-- Start-up fell from 46.2 to 27.1 ns at ss_hot (27.6 to 46.2 ns over the corners before, 8.3 to 27.1 ns now), because the 1 kOhm in series with each clamp no longer holds the amplitude near 0.5 V until the one-shot ends.
-- Supply pushing fell from 86.6 to 78.3 MHz/V, the count error moved from 0.82 to 0.79 (tt) and from 0.38 to 0.27 (ss_cold), and the model error at 0.6 V from 0.092% to 0.063% at worst over four corners, with the model refitted (`model/bt_vco_tt.params`).
-- Power is unchanged at 8.89 mW, and the phase-noise estimate improved from -116.35 to -116.49 dBc/Hz.
-- The varactor gates 50 ns after the first enable now read -9.0 to +9.4 mV (+52.6 mV at ss_cold before), and VB -7.9 to -0.4 mV after the first enable (-18.4 mV at ff_cold before) and -8.8 to +1.8 mV after the second.
+The start-up kick moved these figures:
+- The four kick and dummy capacitors add about 5 fF to the differential tank, so the band edges fell by 0.18% (2255.5 to 2251.4 MHz at ff_hot) and 0.29% (2733.8 to 2726.0 MHz at ss_hot), and the model was refitted (`model/bt_vco_tt.params`). The lowest edge at the crossings is 2312.1 MHz (ss_fast_passives, 2316.4 before), still under 2360.
+- The least amplitude fell from 0.404 to 0.400 V (ss_hot, code 7 at 1.0 V), with the frequency. The greatest amplitude, at ff_cold, the thinnest margin of the specification's rows, is 0.861 V against 0.863 V before (4.4% below 0.9 V).
+- Start-up at ss_hot fell from 27.1 to 22.9 ns. At the other corners the bench's 1 mV start has not died when the kick comes at code 4, and the figures moved by 0.3 ns or less. Without the kick (`startup_free`, as when EN is high while the supply ramps) start-up is 8.3 to 27.1 ns, as before.
+- The varactor gates at the band's read now lie within -3.6 to +8.2 mV of their settled level at ss_cold and -2.6 to +6.9 mV at ss_hot, against up to +11.5 and +14.0 mV before. After the second enable they read +8.3 mV at ss_hot (+33.5 before) and +14.9 mV at ss_cold (+22.4).
+- Pushing moved from 78.3 to 77.2 MHz/V, the count error from 0.79 to 0.72 (tt) and from 0.27 to 0.21 (ss_cold), and the phase-noise estimate from -116.49 to -116.51 dBc/Hz. Power is unchanged at 8.89 mW.
 
-Own rows met in the same runs: the model's error at 0.4 V (0.073% or less at every corner, CI run of commit 1c775ae) and at tt alone (0.034%, the row that the planted bank fault fails), the committed model parameters against a fresh tt fit (0% difference), the dead tank (count 0, PASS 0 at every corner, `signoff sim` at commit 5cca6f8), the stale test after a good one (count 0, PASS 0 at tt and ss_cold, same runs as the count error), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), the varactor gates 50 ns after the first enable and VB 50 ns after both enables, the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`, SIGNOFF PASS: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The planted faults were each caught: the tail ratio slip by power (18.5 mW), the bank unit on the wrong bit line by the model at tt (2.61%), the counter window one cycle long by the counter bench, and the missing bank feed via by LVS. `make crossings` met the crossings' band edges (lowest edge 2316.4 MHz at ss_fast_passives) and divide ratio (`doc/crossings.md`).
+Own rows met in the same run: start-up without the kick (27.1 ns at worst), the model's error at 0.4 V (0.073% or less at every corner) and at tt alone (0.030%, the row that the planted bank fault fails), the committed model parameters against a fresh tt fit (0% difference), the dead tank (count 0, PASS 0 at every corner), the stale test after a good one (count 0, PASS 0 at tt and ss_cold), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), the varactor gates 50 ns after the first enable (-9.1 to +7.2 mV) and VB 50 ns after both enables (-9.0 to -0.3 mV), the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`, SIGNOFF PASS: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The planted faults were each caught: the tail ratio slip by power (18.54 mW), the bank unit on the wrong bit line by the model at tt (2.60%), the counter window one cycle long by the counter bench (24 failed checks), and the missing bank feed via by LVS. The crossings' configuration met its band edges and divide ratio.
 
-Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), which now carries `out_of_reach` with its four recorded attempts because the two headroom rows exclude each other with a code-switched tail, and the varactor gates 50 ns after the second enable (+33.5 mV at ss_hot, +22.4 mV at ss_cold, -12.2 mV at ff_hot). The notes in `doc/` give their causes and the attempts made.
+Rows that miss are listed with their figures in `signoff/pending`: the core tail headroom at ss_cold (0.1107 V against 0.1 V, and 25 mV below saturation), which carries `out_of_reach` with its four recorded attempts because the two headroom rows exclude each other with a code-switched tail, and the varactor gates 50 ns after the second enable at ss_cold (+14.9 mV) and ff_hot (-13.1 mV), with its attempts in `doc/enable-settling.md`. The notes in `doc/` give their causes.
 
-A clean-clone CI run of commit 1c775ae (`bash .ci/run`, empty HOME) shared the machine with four 3 us drift runs and failed on time-outs (58 min 27 s, 292.5 core-minutes): the band bench at ss_cold and one more corner, six amplitude samples, two start-up runs, pushing, the test-mode runs, one dead-tank run and the crossings' divide ratio did not finish. Every other item passed: bt_tank SIGNOFF PASS, every planted fault caught (tail ratio slip 18.54 mW, bank unit slip 2.61%, counter window slip 24 failed checks, bank feed via by LVS), the main bench at every corner (divide ratio 15.9987 to 16.0000, DIV duty 49.29 to 49.83%), the model at every corner, the enable rows as in the table, and the crossings' band edges (2316.4 MHz lowest). A second, of commit 0ad30e3, ran alone on the same machine and was stopped after 27 minutes, when its band run at ss_cold and its test-mode runs were reaching their time limits at this machine's speed. By then its main bench, now started from EN low and read 100 ns after EN, had read the divide ratio at four corners (15.9987 to 16.0000, DIV duty 49.29 to 49.83%, code 4 at 0.6 V at tt 2383.3 MHz against 2395.1 MHz from the EN-high start). The benches' time-outs are now tripled (commit 6e37717), and no clean-clone run of that commit or a later one was made in this session, so no CI run of the revised design has passed yet. At this machine's speed CI needs about 2.5 times its former 128 to 147 core-minutes (see the CI budget note). The run times below are those of the CI run of commit 2e49131, on the faster machine that set the limits, for comparison.
+`make enable-drift` (commit 365b5b4, outside CI) puts the band's read within 0.1% of the tank frequency 3 us after EN at tt, ss_cold, ff_hot and ff_cold (-0.030% to -0.076%, see the enable note).
 
-
+CI's budget is 150 core-minutes, and this run took 206.7, so the budget is not met. The benches add up to 218.1 core-minutes here (`scripts/run_times.tcl`), against 148.7 in the CI run of commit 2e49131 on the machine that set the budget. Benches that did not change ran 1.4 to 1.5 times as long here (band 62.2 against 42.2 core-minutes, model 46.0 against 32.6). The rest is the start-up bench without the kick (7.1 here) and the main bench's start from EN low (10.4 against 6.0). Even on the earlier machine the work would now take about 155 core-minutes, so a saving is needed before the next bench. The run times below are those of this run.
 
 | Configuration and bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|
-| berg_tank band | 5 | 42.2 | 9.9 (ss_cold) |
-| berg_tank model | 5 | 32.6 | 7.5 (ss_cold) |
-| berg_tank enable | 5 | 14.3 | 3.3 (ss_cold) |
-| berg_tank testmode | 2 | 14.2 | 7.4 (ss_cold) |
-| berg_tank amplitude | 10 | 7.7 | 1.1 (tt_sample_2) |
-| berg_tank fault bank_unit_bit_slip | 1 | 6.6 | 6.6 |
-| berg_tank main | 5 | 6.0 | 1.5 (ff_cold) |
-| berg_tank startup | 5 | 4.8 | 1.2 (ss_cold) |
-| crossings edges | 4 | 4.5 | 1.3 (ss_cold_high_supply) |
-| berg_tank pushing | 1 | 3.0 | 3.0 (tt) |
-| berg_tank varactor | 5 | 2.9 | 0.6 (ss_cold) |
-| berg_tank flow | 1 | 2.0 | 2.0 (tt) |
-| berg_tank deadtank | 5 | 1.9 | 0.4 (ff_cold) |
-| crossings main | 1 | 1.5 | 1.5 (ss_fast_passives) |
-| berg_tank ampout | 5 | 1.2 | 0.2 (ss_cold) |
-| berg_tank phasenoise | 1 | 0.9 | 0.9 (tt) |
-| berg_tank divdead | 15 | 0.8 | 0.1 (ff_cold) |
-| berg_tank fault tail_ratio_slip | 1 | 0.8 | 0.8 |
-| berg_tank power | 1 | 0.5 | 0.5 (tt) |
+| berg_tank band | 5 | 62.2 | 15.2 (ss_cold) |
+| berg_tank model | 5 | 46.0 | 10.4 (ss_cold) |
+| berg_tank testmode | 2 | 19.0 | 9.8 (ss_cold) |
+| berg_tank enable | 5 | 15.5 | 3.4 (ss_cold) |
+| berg_tank amplitude | 10 | 11.7 | 2.1 (tt_sample_1) |
+| berg_tank main | 5 | 10.4 | 2.7 (ff_cold) |
+| berg_tank fault bank_unit_bit_slip | 1 | 8.5 | 8.5 |
+| crossings edges | 4 | 8.3 | 2.3 (ff_slow_passives) |
+| berg_tank startup_free | 5 | 7.1 | 1.7 (ss_cold) |
+| berg_tank startup | 5 | 7.0 | 1.7 (ss_cold) |
+| berg_tank pushing | 1 | 4.2 | 4.2 (tt) |
+| berg_tank varactor | 5 | 3.8 | 0.8 (ss_cold) |
+| crossings main | 1 | 3.1 | 3.1 (ss_fast_passives) |
+| berg_tank deadtank | 5 | 2.7 | 0.6 (ss_cold) |
+| berg_tank flow | 1 | 2.5 | 2.5 (tt) |
+| berg_tank ampout | 5 | 1.6 | 0.3 (ff_cold) |
+| berg_tank phasenoise | 1 | 1.3 | 1.3 (tt) |
+| berg_tank fault tail_ratio_slip | 1 | 1.0 | 1.0 |
+| berg_tank divdead | 15 | 1.0 | 0.1 (ss_cold_sample_2) |
+| berg_tank power | 1 | 0.7 | 0.7 (tt) |
 | bt_tank fault bank_feed_via | 1 | 0.2 | 0.2 |
-| bt_tank tank_cap | 4 | 0.1 | 0.0 (ff_hot) |
+| bt_tank tank_cap | 4 | 0.1 | 0.0 (ss_cold) |
 | berg_tank headroom | 1 | 0.1 | 0.1 (ss_cold) |
-| berg_tank inductor | 5 | 0.0 | 0.0 (ss_cold) |
+| berg_tank inductor | 5 | 0.0 | 0.0 (ss_hot) |
 | berg_tank fault counter_window_slip | 1 | 0.0 | 0.0 |
 | berg_tank counter | 1 | 0.0 | 0.0 (tt) |
-| all | 91 | 148.7 | |
+| all | 96 | 218.1 | |
 
 ## Commands
 
@@ -104,7 +103,7 @@ make               # builds the counter's d_cosim library and the tank netlist, 
 make test          # script tests, then signoff run on each configuration in signoff/, then the pending list
 make layout        # draws the tank cell into build/layout/ (Magic, the kit's generators)
 make extract       # Magic's extraction of the tank with its fingers merged, build/tank/bt_tank.spice
-make crossings     # edges, main, start-up and varactor benches at the four crossings, outside CI
+make crossings     # edges, main, start-up with and without the kick, and varactor benches at the four crossings, outside CI
 make enable-drift  # tank frequency, VB and the gates 0.2, 1 and 3 us after EN at tt, ss_cold, ff_hot and ff_cold, outside CI
 make kvco          # Kvco at DC and 30 ns after a VCTRL step at tt, outside CI
 make flow          # the counter through the kit's stock OpenROAD flow, timed at slow and fast
@@ -123,7 +122,7 @@ The configurations are `signoff/berg_tank.toml` (every locked row and the projec
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | in | 100 uA reference current sunk into the IP |
-| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, commits 98be7ee and 5cca6f8) |
+| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, CI run of commit b1c1358) |
 | VCTRL | in | fine tuning, 0.2 to 1.0 V |
 | B2, B1, B0 | in | bank code; 7 is the most capacitance and the most tail current |
 | LOP, LON | out | CML buffer output |

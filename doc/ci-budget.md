@@ -161,6 +161,10 @@ The revised varactor clamps and bias changed four benches' cost:
 
 The machine of this revision ran the same work about 2.5 times slower than the one that measured the table above: a 50 ns run of the band deck at tt (code 4, 0.6 V, trap at 10 ps, reltol 1e-3, from EN low) took 52 s of CPU at commit 8d84f25's circuits, against 19.2 s recorded above. A trial `signoff run signoff/berg_tank.toml` at commit 98be7ee, beside other runs, timed out in the test-mode, main and dead-tank benches and the model's ss_cold run, and a clean-clone `bash .ci/run` of commit 1c775ae, beside four drift runs, timed out in many benches and took 58 min 27 s and 292.5 core-minutes. Each bench's `minutes` was set near twice its run on the faster machine, so the configurations now triple every time-out (`patience = 3`). At today's speed the whole run needs about 2.5 times its former 128 to 147 core-minutes, which no change of the benches can bring inside 150. A second clean-clone run, of commit 0ad30e3, ran alone and was stopped after 27 minutes, when its band run at ss_cold and its test-mode runs were reaching their time limits; on the machine that set the budget the revision adds about 2 core-minutes (main and crossings main +3.1, the adaptive amplitude read about +0.5 for the seven 10 ns steps that the CI run of commit 0ad30e3 took, six at ss_cold and one at ff_hot, and the enable bench's settled-level run -1.5).
 
+## The start-up kick
+
+The kick adds one bench, `startup_free`, which runs the start-up bench's two starts on the blocks without `bt_kick` at every corner. In the clean-clone CI run of commit b1c1358 it took 7.1 core-minutes, as much as `startup` (7.0). That run passed in 34 min 55 s and 206.7 core-minutes (user 12351 s, system 51 s), with 218.1 core-minutes in its benches and faults. The benches that did not change ran 1.4 to 1.5 times as long as in the CI run of commit 2e49131 (band 62.2 against 42.2 core-minutes, model 46.0 against 32.6, amplitude 11.7 against 7.7), so this machine was slower again than the one that set the budget, though faster than in the run of commit 1c775ae. On the machine that set the budget the work would now take about 155 core-minutes: 148.7 before, about 5 for `startup_free`, and about 3 for the main bench's start from EN low. So the budget is missed on either machine, and a saving is needed before the next bench.
+
 ## Failures met
 
 - The first clean-clone run with the CPU printout (commit 0de344a) passed every check but exited 2, because `.ci/run` handed awk a variable called `system`, which is an awk function. The variables are now `user_seconds` and `system_seconds`, and the CPU line was printed in the runs of 2e49131 and d1506ee.

@@ -95,3 +95,23 @@ The enable bench at the four crossings (a scratch configuration holding it with 
 | ff_hot_low_supply | -7.3 (+6.3) | -6.0 (+1.3) | -6.7 (+6.8) | -6.0 (+2.1) |
 
 Slow MOS with fast MIM behaves as ss_hot does at the locked corners: the second start comes up late and the gates read high (see the enable note). The before figures took the settled level from `vb_raw` alone, so the fast crossings read a few mV lower now for the filter drop alone.
+
+## After the start-up kick
+
+With `bt_kick` the crossings were run again (`make crossings`, now with the start-up bench without the kick as well, on the circuits of commit b1c1358, extracted tank). The four kick and dummy capacitors lower the band by about 0.2%. The enable bench ran there too, from a scratch configuration holding it with the crossings' corners.
+
+| Crossing | Code 0, 0.2 V (MHz) | Code 7, 1.0 V (MHz) | Divide ratio | DIV duty (%) | Start-up (ns) | Start-up without the kick (ns) |
+|---|---|---|---|---|---|---|
+| ff_slow_passives | 2654.5 | 2107.6 | 16.000 | 49.8 | 9.7 | 9.7 |
+| ss_fast_passives | 2893.8 | 2312.1 | 16.000 | 49.2 | 14.5 | 16.6 |
+| ss_cold_high_supply | 2710.3 | 2141.5 | 16.000 | 49.6 | 12.2 | 12.1 |
+| ff_hot_low_supply | 2806.4 | 2263.9 | 16.000 | 49.8 | 11.3 | 11.6 |
+
+| Crossing | Gates, first rise | VB, first rise | Gates, second rise | VB, second rise |
+|---|---|---|---|---|
+| ff_slow_passives | -9.97 | -6.7 | -9.3 | -6.7 |
+| ss_fast_passives | +6.5 | +0.4 | +14.3 | +1.8 |
+| ss_cold_high_supply | -2.6 | -1.5 | +1.6 | -1.3 |
+| ff_hot_low_supply | -7.2 | -6.0 | -9.4 | -6.6 |
+
+The lowest edge is at ss_fast_passives (2312.1 MHz, 2.03% below 2360 MHz, as in the CI run of commit b1c1358). Without the kick the starts of +1 and -1 mV gave opposite phases at every crossing, the sign of every 0.1 V step of the varactor's capacitance is positive, and the C-V minimum and least step are as above. The kick cut the gates' second rise at ss_fast_passives from +33.4 to +14.3 mV, the same pattern as ss_cold and ss_hot at the locked corners. The gates' first rise at ff_slow_passives reads -9.97 mV, 0.03 mV inside the limit that the locked corners are held to. The enable rows are not held at the crossings.

@@ -2,7 +2,7 @@
 
 Berg-Tank is a 2.4 GHz LC voltage-controlled oscillator for the local-oscillator path of a short-range transceiver on IHP SG13G2. A complementary cross-coupled pair drives a 2 nH spiral tank. A 3-bit MIM bank tunes it coarsely and inversion-mode PMOS varactors, AC-coupled to the tank, tune it finely on VCTRL (0.2 to 1.0 V, frequency falls as VCTRL rises). The core tail is switched with the bank code, which keeps the amplitude flat across codes. A CML buffer drives a divide-by-16 that loads the tank as the radio's prescaler would, a peak rectifier reports the amplitude, and in test mode a counter measures the divided clock over eight 40 MHz reference cycles and shifts the count and a PASS bit out.
 
-The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from one run of the project's sign-off, `signoff run signoff/berg_tank.toml` at commit 98be7ee on 2026-12-26 (not a clean clone), and the bias-and-block rows from `signoff sim` of the varactor, ampout and divdead benches at commit 22fa602, unless a figure names another run. The test-mode, main and dead-tank benches and the model's ss_cold run timed out in that run on a loaded machine; the dead tank was then run alone (`signoff sim` at commit 5cca6f8: count 0 and PASS 0 at every corner). The main bench's figures come from the clean-clone CI run of commit 1c775ae, whose other time-outs are listed in the README, and the test-mode, dead-tank and ss_cold model figures from `signoff sim` of those benches alone at commit 5cca6f8.
+The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from the clean-clone CI run of commit b1c1358 (`bash .ci/run`, 2026-12-26), in which `signoff run` of each configuration ran whole, unless a figure names another run.
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 2
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | in | 100 uA reference current sunk into the IP |
-| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, commits 98be7ee and 5cca6f8) |
+| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, CI run of commit b1c1358) |
 | VCTRL | in | fine tuning, 0.2 to 1.0 V |
 | B2, B1, B0 | in | bank code; 7 is the most capacitance and the most tail current |
 | LOP, LON | out | CML buffer output |
@@ -62,29 +62,30 @@ The electrical table covers the five locked corners: tt (1.2 V, 27 C), ss_cold (
 
 "Transistors, tank extracted" means the whole circuit (bt_vco with its loads) in ngspice, with the tank cell from its C-only extraction (Magic's netlist with its parallel fingers merged) and every other block as a schematic with estimated wire loads. signoff's own table prints such rows as "met on the schematic", because the configuration also holds schematic blocks. Three rows use a block and the bias alone, as named.
 
-The table was typed out by `tclsh scripts/datasheet_table.tcl` from the two runs' `spec/values.csv`.
+The table was typed out by `tclsh scripts/datasheet_table.tcl` from that run's `spec/values.csv`.
 
 | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached, any code, control 0.2 to 1.0 V | at most 2360 | 2143.1 (ss_hot) | 2209.6 | 2255.5 (ff_hot) | MHz | 5 | transistors, tank extracted |
-| Highest frequency reached, any code, control 0.2 to 1.0 V | at least 2523.5 | 2733.8 (ss_hot) | 2776.1 | 2797.2 (ff_hot) | MHz | 5 | transistors, tank extracted |
+| Lowest frequency reached, any code, control 0.2 to 1.0 V | at most 2360 | 2138.5 (ss_hot) | 2205.5 | 2251.4 (ff_hot) | MHz | 5 | transistors, tank extracted |
+| Highest frequency reached, any code, control 0.2 to 1.0 V | at least 2523.5 | 2726 (ss_hot) | 2768.8 | 2790.3 (ff_hot) | MHz | 5 | transistors, tank extracted |
 | Part of 2360 to 2523.5 MHz that no code reaches with control 0.2 to 1.0 V | at most 0 | 0 (tt) | 0 | 0 (tt) | MHz | 5 | transistors, tank extracted |
-| Differential tank amplitude (peak), least over codes and control | at least 0.35 | 0.40438 (ss_hot) | 0.66388 | 0.78361 (ff_cold) | V | 5 | transistors, tank extracted |
-| Differential tank amplitude (peak), greatest over codes and control | at most 0.9 | 0.52136 (ss_hot) | 0.70237 | 0.86312 (ff_cold) | V | 5 | transistors, tank extracted |
-| Differential tank amplitude (peak), least, mismatch samples | at least 0.35 | 0.65749 (tt sample 7) | - | 0.70175 (tt sample 3) | V | 10 | transistors, tank extracted, 10 samples |
-| Differential tank amplitude (peak), greatest, mismatch samples | at most 0.9 | 0.67891 (tt sample 7) | - | 0.71446 (tt sample 3) | V | 10 | transistors, tank extracted, 10 samples |
-| Enable to 90% of final amplitude, from a 1 mV differential start | at most 150 | 8.3211 (ff_cold) | 11.825 | 27.072 (ss_hot) | ns | 5 | transistors, tank extracted |
-| Supply pushing, magnitude, worst over the control range | at most 120 | 78.333 (tt) | 78.333 | 78.333 (tt) | MHz/V | 1 | transistors, tank extracted |
-| Total supply power, enabled, test mode off | at most 10.5 | 8.8903 (tt) | 8.8903 | 8.8903 (tt) | mW | 1 | transistors, tank extracted, code 7 |
-| Varactor gates' mean level 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -8.9551 (ff_cold) | -3.4814 | 9.4124 (ss_hot) | mV | 5 | transistors, tank extracted |
-| VB 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -7.8961 (ff_cold) | -2.5461 | -0.35535 (ss_hot) | mV | 5 | transistors, tank extracted |
-| VB 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -8.8421 (ff_hot) | -2.0868 | 1.754 (ss_hot) | mV | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), least over codes and control | at least 0.35 | 0.3997 (ss_hot) | 0.66016 | 0.78074 (ff_cold) | V | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), greatest over codes and control | at most 0.9 | 0.51458 (ss_hot) | 0.69968 | 0.86082 (ff_cold) | V | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), least, mismatch samples | at least 0.35 | 0.66251 (tt sample 10) | - | 0.69739 (tt sample 5) | V | 10 | transistors, tank extracted, 10 samples |
+| Differential tank amplitude (peak), greatest, mismatch samples | at most 0.9 | 0.67861 (tt sample 10) | - | 0.70916 (tt sample 4) | V | 10 | transistors, tank extracted, 10 samples |
+| Enable to 90% of final amplitude, from a 1 mV differential start | at most 150 | 8.2863 (ff_cold) | 12.114 | 22.876 (ss_hot) | ns | 5 | transistors, tank extracted |
+| Enable to 90% of final amplitude without the start-up kick, as when EN is high while the supply ramps, from a 1 mV differential start | at most 150 | 8.3211 (ff_cold) | 11.825 | 27.072 (ss_hot) | ns | 5 | transistors, tank extracted, without bt_kick |
+| Supply pushing, magnitude, worst over the control range | at most 120 | 77.167 (tt) | 77.167 | 77.167 (tt) | MHz/V | 1 | transistors, tank extracted |
+| Total supply power, enabled, test mode off | at most 10.5 | 8.8854 (tt) | 8.8854 | 8.8854 (tt) | mW | 1 | transistors, tank extracted, code 7 |
+| Varactor gates' mean level 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -9.0923 (ff_cold) | -2.9219 | 7.1968 (ss_cold) | mV | 5 | transistors, tank extracted |
+| VB 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -7.7543 (ff_cold) | -2.4808 | -0.51026 (ss_hot) | mV | 5 | transistors, tank extracted |
+| VB 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -8.9965 (ff_hot) | -2.3356 | -0.29755 (ss_hot) | mV | 5 | transistors, tank extracted |
 | AMPP - AMPN at 0.3 V tank peak less that of a quiet tank, 1 pF loads | at least 0.05 | 0.059934 (ff_hot) | 0.066833 | 0.07442 (ss_cold) | V | 5 | schematic: rectifier and bias, tank driven |
 | AMPP - AMPN from 0.3 to 0.6 V tank peak, over the amplitude step, 1 pF loads | at least 0.2 | 0.34266 (ff_hot) | 0.35528 | 0.36838 (ss_cold) | V/V | 5 | schematic: rectifier and bias, tank driven |
 | VCTRL of the varactor's large-signal C-V minimum, 0.05 V steps from 0 to 0.4 V | at most 0.15 | 0 (ff_hot) | 0.05 | 0.1 (ss_cold) | V | 5 | schematic: varactor and bias |
-| Phase noise at 1 MHz offset, estimate from .noise and the tank Q | at most -110 | -116.49 (tt) | -116.49 | -116.49 (tt) | dBc/Hz | 1 | estimate from .noise, tank extracted |
+| Phase noise at 1 MHz offset, estimate from .noise and the tank Q | at most -110 | -116.51 (tt) | -116.51 | -116.51 (tt) | dBc/Hz | 1 | estimate from .noise, tank extracted |
 
-The main bench, started from EN low and read 100 ns after EN (clean-clone CI run of commit 1c775ae, every corner), gives a tank frequency over DIV frequency of 15.9987 (ss_cold) to 16.0000 against 15.99 to 16.01, and a DIV duty cycle of 49.29% (ss_cold) to 49.83% (ff_hot) against 45 to 55% (49.54% at tt).
+The main bench, started from EN low and read 100 ns after EN (same run, every corner), gives a tank frequency over DIV frequency of 15.9987 (ss_cold) to 16.0000 against 15.99 to 16.01, and a DIV duty cycle of 49.29% (ss_cold) to 49.83% (ff_hot) against 45 to 55% (49.54% at tt).
 
 The tank's frequency against VCTRL at tt, with each corner's band edges, and the amplitude against code at every corner:
 
@@ -132,20 +133,20 @@ The drains add at most as much again at the swing's peaks. Against the core's 5 
 
 ### Rows not met
 
-These own rows of the project miss in the same run and stand in `signoff/pending` with their causes (`doc/tail-headroom.md`, `doc/enable-settling.md`). The two headroom rows carry `out_of_reach` with four recorded attempts: with a code-switched tail on one pair they exclude each other. The gates' level after the second enable misses at ss_cold, ss_hot and ff_hot, where the second start grows from microvolts and its swing comes up at the end of the one-shot. The core still starts and holds its amplitude at ss_cold.
+These own rows of the project miss in the same run and stand in `signoff/pending` with their causes (`doc/tail-headroom.md`, `doc/enable-settling.md`). The two headroom rows carry `out_of_reach` with four recorded attempts: with a code-switched tail on one pair they exclude each other. The gates' level after the second enable misses at ss_cold, where the swing's charge lifts `vb_raw` and drains from the gates too slowly for the read, and at ff_hot, where VB's filter drop and the off clamps pull the gates low. The core still starts and holds its amplitude at ss_cold.
 
 | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |
 |---|---|---|---|---|---|---|---|
-| Varactor gates' mean level 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -12.186 (ff_hot) | 1.1937 | 33.468 (ss_hot) | mV | 5 | transistors, tank extracted |
+| Varactor gates' mean level 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -13.104 (ff_hot) | -1.1488 | 14.878 (ss_cold) | mV | 5 | transistors, tank extracted |
 | Core tail node at DC, highest of codes 0 and 7 | at most 0.1 | 0.11073 (ss_cold) | - | 0.11073 (ss_cold) | V | 1 | transistors, tank extracted |
 | Least Vds - Vdsat of every tail, pair and clock device | at least 0 | -0.024597 (ss_cold) | - | -0.024597 (ss_cold) | V | 1 | transistors, tank extracted |
 
 
 ## Start-up
 
-EN rises and the bias comes up within a few ns. A one-shot then closes each varactor gate to the VB replica through 1 kOhm for 23 to 37 ns (29 ns at tt), and bypasses VB's filter for 27 to 42 ns (34 ns at tt), while the tank's common mode falls to its running level, so that the coupling capacitors take their running charge. The tank starts while the clamps are on and reaches its amplitude before they open.
+EN rises and the bias comes up within a few ns. A one-shot then closes each varactor gate to the VB replica through 1 kOhm for 23 to 37 ns (29 ns at tt), and bypasses VB's filter for 27 to 42 ns (34 ns at tt), while the tank's common mode falls to its running level, so that the coupling capacitors take their running charge. About 6.5 ns after EN at tt (5.1 to 8.8 ns over the corners), once the core has gain, `bt_kick` steps TP up and TN down by a few mV through 10 fF each, so the tank starts from a defined kick rather than from noise. It reaches its amplitude while the clamps are on.
 
-Start-up runs from an operating point with EN low, EN rising at 1 ns and a 1 mV differential start, to 90% of the amplitude that each run settles to in its own last 10 ns (code 4, VCTRL 0.6 V): 11.8 ns at tt, 8.3 to 27.1 ns over the corners against the specification's 150 ns. Both kicks of +1 and -1 mV give opposite phases, so the tank starts from the kick and not from a numerical offset.
+Start-up runs from an operating point with EN low, EN rising at 1 ns and a 1 mV differential start, to 90% of the amplitude that each run settles to in its own last 10 ns (code 4, VCTRL 0.6 V): 12.1 ns at tt, 8.3 to 22.9 ns over the corners against the specification's 150 ns. If EN is already high while the supply ramps, the kick never fires. The same blocks without `bt_kick` start in 11.8 ns at tt and 8.3 to 27.1 ns over the corners, and starts of +1 and -1 mV leave the tank in opposite phases, so it starts from the bench's start and not from a numerical offset.
 
 ![Start-up at tt](plots/startup.png)
 
@@ -153,13 +154,17 @@ The small step near 30 ns is the gate clamps opening.
 
 ### Frequency settling after enable
 
-`make enable-drift` follows the tank for 3 us after EN at code 4 and VCTRL 0.6 V (transistors, tank extracted, `doc/enable-settling.md`). Its first runs, at reltol 1e-3 (commit 5d9717a), showed VB and the varactor gates falling by 5 to 7 mV/us, which a run at reltol 1e-4 showed to be the solver's error at the floating gate nodes. The target now runs at 1e-4, and its 3 us figures have not been taken yet. At ss_cold, where the band's read sits furthest from the settled level, a run to 1 us at reltol 1e-4 gave:
+`make enable-drift` follows the tank for 3 us after EN at code 4 and VCTRL 0.6 V, from the operating point with EN low (transistors, tank extracted, reltol 1e-4, circuits of commit 365b5b4, `doc/enable-settling.md`):
 
-| ss_cold, code 4, 0.6 V | Band's read | 0.2 us | 0.5 us | 1 us |
+| Code 4, 0.6 V | tt | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|
-| Tank frequency (MHz) | 2343.77 | 2344.12 | 2344.01 | 2344.12 |
+| Band's read, 10 ns after the one-shot (MHz) | 2377.97 | 2338.52 | 2414.44 | 2407.80 |
+| 0.2 us after EN (MHz) | 2378.29 | 2338.85 | 2414.93 | 2408.77 |
+| 1 us after EN (MHz) | 2378.12 | 2338.63 | 2415.46 | 2409.06 |
+| 3 us after EN (MHz) | 2378.69 | 2338.63 | 2415.46 | 2409.64 |
+| Band's read against 3 us | -0.030% | -0.005% | -0.042% | -0.076% |
 
-The band's read, taken about 10 ns after the enable one-shot ends, lies within 0.015% of the frequency 1 us after EN there.
+At tt and the fast corners VB is still 6 to 18 mV below its level at 3 us and approaches it with a time constant near 15 us. The varactor gates follow it, so there the tank settles slightly above the 3 us figure, by an estimated 0.15% at ff_cold.
 
 ## Test mode
 
@@ -173,9 +178,9 @@ With TEST high, DIVG (DIV through the kit's clock gate) clocks the counter. The 
 | SOUT, SVALID | change on the rising REFCLK edge, sample on the falling edge |
 | RST_N | low clears the counter; release while TEST is low |
 
-DIVG must run faster than REFCLK. The counter's DIV domain sees the window's end two DIVG rising edges late, and the count is captured two REFCLK cycles after the window closes, so two DIVG edges must fall within those 50 ns. A DIVG below 40 MHz undercounts. The product's DIV is 134 MHz or more (the lowest band edge, 2143.1 MHz at ss_hot, over 16).
+DIVG must run faster than REFCLK. The counter's DIV domain sees the window's end two DIVG rising edges late, and the count is captured two REFCLK cycles after the window closes, so two DIVG edges must fall within those 50 ns. A DIVG below 40 MHz undercounts. The product's DIV is 133 MHz or more (the lowest band edge, 2138.5 MHz at ss_hot, over 16).
 
-The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted (`signoff sim` at each corner, commit 5cca6f8). The run starts from an operating point with EN low, as the product does. At tt the tank ran at 2382.9 MHz, 29.79 counts were expected and 29 were framed (error 0.79, PASS 1). At ss_cold it ran at 2341.7 MHz, 29.27 counts were expected and 29 framed (error 0.27). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
+The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted (CI run of commit b1c1358). The run starts from an operating point with EN low, as the product does. At tt the tank ran at 2377.9 MHz, 29.72 counts were expected and 29 were framed (error 0.72, PASS 1). At ss_cold it ran at 2336.5 MHz, 29.21 counts were expected and 29 framed (error 0.21). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
 
 The counter's own verification runs in Icarus (`iverilog -g2012`) around the model (`doc/counter-test-glitch.md`): the self-checking bench (both limits at two frequencies in both orders, one count inside and outside each, overflow at 255 with a sticky fail, TEST falling mid-window and mid-frame, TEST low pulses of 20 ns and 2 ns, a dead DIV after a good test) and the reset test, which counts every output that is X or Z after RST_N rises. The counter goes through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, REFCLK at 40 MHz and DIVG at 5.4 ns, as asynchronous clock groups (`doc/flow.md`). Its routed block is 140 x 140 um with 244 cells (38 flip-flops, 3790 um2 of cell area) in that run.
 
@@ -191,28 +196,28 @@ The counter's own verification runs in Icarus (`iverilog -g2012`) around the mod
 
 `model/bt_vco.sv` is a real-number SystemVerilog model of the VCO for Icarus (`-g2012`, time precision 1 fs). Its tank frequency is f = 1 / (2 pi sqrt(L C)) with C = C0 + code Cu + Cv tanh((VCTRL - Vc) / Vw), L held at 2 nH. Amplitude, start-up delay from EN and VDD current are a base value plus a step per code. DIV toggles every 8 tank periods once the start-up delay has passed, and DIVG follows the kit's clock gate. The model bench fits C0, Cu and the tanh from transistor runs of codes 0 and 7 at five controls at each corner, then compares the model's DIV frequency with transistor runs of all eight codes at 0.6 V and of codes 0, 3 and 7 at 0.4 V (`doc/model.md`). Codes 1 to 6 are never fitted.
 
-The model's error against the transistors, the model in Icarus and the transistors with the tank extracted, from the model bench of the same run (its ss_cold run timed out on the loaded machine, so four corners; the clean-clone CI run of commit 1c775ae gave 0.034 to 0.063% at 0.6 V and 0.017 to 0.073% at 0.4 V over all five):
+The model's error against the transistors, the model in Icarus and the transistors with the tank extracted, from the model bench of the same run:
 
-| Figure | tt | ff_hot | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|---|
-| Model against transistors, 8 codes at 0.6 V, worst code (%) | 0.034 | 0.053 | 0.063 | 0.056 | 1 |
-| Model against transistors, codes 0, 3 and 7 at 0.4 V, worst code (%) | 0.017 | 0.026 | 0.073 | 0.069 | 1 |
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Model against transistors, 8 codes at 0.6 V, worst code (%) | 0.030 | 0.040 | 0.053 | 0.060 | 0.054 | 1 |
+| Model against transistors, codes 0, 3 and 7 at 0.4 V, worst code (%) | 0.012 | 0.042 | 0.030 | 0.025 | 0.073 | 1 |
 
 | Parameter (tt) | Value |
 |---|---|
-| C0 (c_fixed) | 1.718 pF |
-| Cu (c_unit) | 0.1114 pF a code |
-| Cv, Vc, Vw | 0.0958 pF, 0.425 V, 0.211 V |
-| Amplitude | 0.671 V at code 0, 0.685 V at code 7 |
-| Start-up from EN | 9.8 ns at code 0, 13.2 ns at code 7 |
+| C0 (c_fixed) | 1.727 pF |
+| Cu (c_unit) | 0.1115 pF a code |
+| Cv, Vc, Vw | 0.0957 pF, 0.425 V, 0.210 V |
+| Amplitude | 0.667 V at code 0, 0.683 V at code 7 |
+| Start-up from EN | 9.9 ns at code 0, 12.0 ns at code 7 |
 | VDD current (IREF not included) | 6.36 mA at code 0, 7.29 mA at code 7, 4.4 uA with EN low |
 
-These are `model/bt_vco_tt.params`, which the fit wrote in a model bench run at tt on commit dbabcaf (`signoff sim signoff/berg_tank.toml model --corner tt`). The sign-off run's own fit at tt gave the same figures, and the row that holds the file to a fresh fit read 0% difference. Each corner's file is written in its own run folder. The model's amplitude, current and start-up time are straight lines in the code, and the control's effect on them is not modelled. Start-up in the model is now the time to 90% of the amplitude with the clamps still on, because the lighter clamp no longer holds the tank down until the one-shot ends.
+These are `model/bt_vco_tt.params`, which the fit wrote in a model bench run at tt on the circuits of commit 365b5b4, with the start-up kick (`signoff sim signoff/berg_tank.toml model --corner tt`). The CI run's own fit at tt gave the same figures, and the row that holds the file to a fresh fit read 0% difference. The kick's capacitors raised C0 by 9 fF. Each corner's file is written in its own run folder. The model's amplitude, current and start-up time are straight lines in the code, and the control's effect on them is not modelled. Start-up in the model is the time to 90% of the amplitude with the clamps still on.
 
 ## Layout
 
-The tank cell (core, bank and varactors) is drawn by `layout/bt_tank.tcl` in Magic on the kit's device generators and is 95.4 x 335.4 um (0.032 mm2). It is mirror-symmetric about the TP/TN axis, with the pairs in common-centroid order, the tail sections and bank units in arrays with dummies, and TP and TN as 12 um TopMetal2 straps (`doc/layout.md`). signoff's `bt_tank` configuration finds no DRC error and an LVS match, and holds the code-0 capacitance at VCTRL 0.2 V to the schematic plus 0.10 pF at tt, ss_cold, ff_hot and ss_hot (1.492 to 1.624 pF against limits of 1.676 to 1.778 pF, `signoff sim signoff/bt_tank.toml tank_cap` at each corner on commit 16be319). The inductor, the bias, the LO chain and the rectifier are not drawn yet, and their wiring is an estimate in the schematic.
+The tank cell (core, bank and varactors) is drawn by `layout/bt_tank.tcl` in Magic on the kit's device generators and is 95.4 x 335.4 um (0.032 mm2). It is mirror-symmetric about the TP/TN axis, with the pairs in common-centroid order, the tail sections and bank units in arrays with dummies, and TP and TN as 12 um TopMetal2 straps (`doc/layout.md`). signoff's `bt_tank` configuration finds no DRC error and an LVS match, and holds the code-0 capacitance at VCTRL 0.2 V to the schematic plus 0.10 pF at tt, ss_cold, ff_hot and ss_hot (1.492 to 1.624 pF against limits of 1.676 to 1.778 pF, CI run of commit b1c1358). The inductor, the bias, the LO chain and the rectifier are not drawn yet, and their wiring is an estimate in the schematic.
 
 ![Drawn tank cell](plots/bt_tank.png)
 
-The plots are generated by `make plots` (scripts/plots.tcl with gnuplot and KLayout) from the signoff run of commit 98be7ee.
+The plots are generated by `make plots` (scripts/plots.tcl with gnuplot and KLayout) from the CI run of commit b1c1358.

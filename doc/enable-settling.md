@@ -49,24 +49,28 @@ These are from the enable bench at each corner, from the same runs as the table 
 
 ## Results
 
-The enable bench runs the whole circuit with the extracted tank from the operating point with EN low (code 4, VCTRL 0.6 V, trap at 5 ps) and reads each level as a mean over 48 to 54 ns after each rise of EN. Figures in mV against the settled level, signoff run of commit 98be7ee, with the figures before the revision (runs of commit 0753856, settled level from `vb_raw` alone, see Integrator and step) in brackets:
+The enable bench runs the whole circuit with the extracted tank from the operating point with EN low (code 4, VCTRL 0.6 V, trap at 5 ps) and reads each level as a mean over 48 to 54 ns after each rise of EN. Figures in mV against the settled level, clean-clone CI run of commit b1c1358 (with the start-up kick), with the clamp revision's figures before the kick (signoff run of commit 98be7ee) in brackets:
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gates, first rise | -3.5 (+14.2) | +7.3 (+52.6) | -8.4 (-2.3) | +9.4 (+45.2) | -9.0 (-4.9) |
-| VB, first rise | -2.5 (+0.7) | -0.7 (-7.4) | -7.7 (-3.4) | -0.4 (+4.0) | -7.9 (-18.4) |
-| gates, second rise | +1.2 (+15.7) | +22.4 (+57.3) | -12.2 (-3.2) | +33.5 (+9.2) | -7.7 (-6.2) |
-| VB, second rise | -2.1 (+1.7) | -0.1 (-4.7) | -8.8 (-0.4) | +1.8 (+2.9) | -7.8 (-5.6) |
+| gates, first rise | -2.9 (-3.5) | +7.2 (+7.3) | -8.5 (-8.4) | +4.2 (+9.4) | -9.1 (-9.0) |
+| VB, first rise | -2.5 (-2.5) | -0.7 (-0.7) | -7.6 (-7.7) | -0.5 (-0.4) | -7.8 (-7.9) |
+| gates, second rise | -1.1 (+1.2) | +14.9 (+22.4) | -13.1 (-12.2) | +8.3 (+33.5) | -8.2 (-7.7) |
+| VB, second rise | -2.3 (-2.1) | -0.4 (-0.1) | -9.0 (-8.8) | -0.3 (+1.8) | -7.7 (-7.8) |
 
-Three of the four rows are now met at every corner: the gates' first rise, and VB after both rises. The gates' second rise misses at ss_cold, ss_hot and ff_hot (below). The fast corners read lower than before for two reasons that the old bench could not see. The settled level now holds VB's filter drop (4.1 mV at ff_hot, 3.1 mV at ff_cold), which is still missing at 50 ns. And the precharge rhigh's charge, which used to push VB up after enable, is gone. The thinnest margins are the gates' first rise at ss_hot (0.6 mV) and VB's second rise at ff_hot (1.2 mV).
+Before the clamp revision (runs of commit 0753856, settled level from `vb_raw` alone, see Integrator and step) the gates read up to +52.6 mV after the first rise and +57.3 mV after the second at ss_cold, and VB -18.4 mV after the first rise at ff_cold.
+
+Three of the four rows are met at every corner: the gates' first rise, and VB after both rises. The gates' second rise is now met at ss_hot and still misses at ss_cold and ff_hot (below). The fast corners read lower than before the clamp revision for two reasons that the old bench could not see. The settled level now holds VB's filter drop (4.1 mV at ff_hot, 3.1 mV at ff_cold), which is still missing at 50 ns. And the precharge rhigh's charge, which used to push VB up after enable, is gone. The thinnest margins are the gates' first rise at ff_cold (0.9 mV) and VB's second rise at ff_hot (1.0 mV).
 
 ## The second rise
 
-The gates' second-rise row misses at ss_cold, ss_hot and ff_hot. After 100 ns with EN low the tank has decayed, and the second start grows from a few microvolts (the disturbance of EN's edges in the simulation) instead of the 1 mV of the first. At ss_hot the swing then grows 33 to 40 ns after EN, against 25 to 29 ns at the first rise, which is at the end of the one-shot. The swing's charge shift must leave the gates through the clamp path (1 kOhm, the switch, the bypass and `vb_raw`'s own output resistance near 0.5 kOhm), which settles with a time constant near 10 ns, so the read 8 to 14 ns later finds the gates high.
+After 100 ns with EN low the tank has decayed, and before the start-up kick the second start grew from a few microvolts (the disturbance of EN's edges in the simulation) instead of the 1 mV of the first. At ss_hot its swing then came up 33 to 40 ns after EN, at the end of the one-shot, and the gates read +33.5 mV. With the kick both starts grow from a few mV, and at ss_hot the row is met (+8.3 mV).
 
-At ff_hot three things add up. VB's filter drop (4.1 mV) is still missing at 50 ns, because the bypass held VB at `vb_raw`. The off clamps conduct on the swing's negative peaks and draw VB down (at ff_cold by about 0.14 mV/ns with the 2 um clamps and 0.29 mV/ns with 4 um ones, and 0.57 mV/ns with 2 um at L 0.2 um, which leaks more than the minimum length does in this kit). And the tank's common mode drifts down by about 3 mV after the release, which the AC-coupled gates follow.
+At ss_cold the kick brings the swing up 13 ns after EN at both rises, but the second rise still reads +14.9 mV. When the swing comes up, the tank's common mode rises by about 90 mV and the coupling capacitors push that charge through the clamps and the bypass onto `vb_raw`. At the first rise `vb_raw` is still climbing from its own start, about 30 mV low, and takes the charge in its stride. At the second rise it has stayed near its level through the 100 ns low, so the charge lifts it about 20 mV above that level. The gates' 8 pF then drain through the clamp path and `vb_raw`'s output resistance with a time constant near 16 ns, and they are still about 14 mV above the settled level when the clamps open 20 ns later. Under that, the clamps' rectification holds the gates about 5 mV above `vb_raw` while they are on at ss_cold, as the first rise shows. These levels come from a probe copy of the enable bench at ss_cold with the first version of the kick, which had no dummy capacitors.
 
-We tried the resistor's value, the clamp's width and the release timing, and one structure each for the clamp's source and stack. Exploratory runs of the enable bench on the schematic tank (scratch copies of the circuits, code 4, VCTRL 0.6 V, trap at 5 ps), in mV against the settled level, first and second rise:
+At ff_hot three things add up. VB's filter drop (4.1 mV) is still missing at 50 ns, because the bypass held VB at `vb_raw`. The off clamps conduct on the swing's negative peaks and draw VB down (at ff_cold by about 0.14 mV/ns with the 2 um clamps and 0.29 mV/ns with 4 um ones, and 0.57 mV/ns with 2 um at L 0.2 um, which leaks more than the minimum length does in this kit). And the tank's common mode drifts down by about 3 mV after the release, which the AC-coupled gates follow. The kick changes none of these.
+
+We tried the resistor's value, the clamp's width and the release timing, one structure each for the clamp's source and stack, and then the start-up kick. Exploratory runs of the enable bench on the schematic tank (scratch copies of the circuits, code 4, VCTRL 0.6 V, trap at 5 ps), in mV against the settled level, first and second rise, and the kick on the extracted tank (`signoff sim` of the enable bench on the circuits of commit 365b5b4, the same figures as the table above):
 
 | Attempt | ss_cold gates | ss_hot gates | ff_hot gates | ff_hot VB | ff_cold VB |
 |---|---|---|---|---|---|
@@ -83,22 +87,23 @@ We tried the resistor's value, the clamp's width and the release timing, and one
 | 500 Ohm, 1 um | +26.0, +45.2 | +11.0, +32.5 | -5.5, -9.3 | -6.1, -7.1 | -5.7, -5.4 |
 | 1 kOhm, two 4 um in series | +6.9, +28.2 | +7.0, +29.3 | -9.7, -12.9 | -7.9, -8.9 | -7.6, -7.4 |
 | 1 kOhm, two 8 um in series | +4.6, +20.3 | +7.4, +31.5 | -11.3, -14.3 | -9.7, -10.8 | -9.5, -9.2 |
+| 1 kOhm, 2 um, with the start-up kick (kept), extracted tank | +7.2, +14.9 | +4.2, +8.3 | -8.5, -13.1 | -7.6, -9.0 | -7.8, -7.7 |
 
-With the gate clamps held on through the read, the gates and VB still read +11 to +13 mV at the slow corners' second rise, because the swing's charge is still draining through `vb_raw` then. So no width, resistance or timing of these clamps meets the row at the slow corners: it needs the swing up well before the one-shot ends, or a clamp that releases on the amplitude rather than on a timer. A smaller clamp cuts the off-state drain at the fast corners (1 um: -5.5 and -9.3 mV at ff_hot) but raises the on-state rectification at ss_cold (+26 and +45 mV), where the switch's share of the swing grows. The 2 um clamp behind 1 kOhm is kept as the best balance: every first-rise row and both VB rows are met at every corner.
+With the gate clamps held on through the read, the gates and VB still read +11 to +13 mV at the slow corners' second rise, because the swing's charge is still draining through `vb_raw` then. A smaller clamp cuts the off-state drain at the fast corners (1 um: -5.5 and -9.3 mV at ff_hot) but raises the on-state rectification at ss_cold (+26 and +45 mV), where the switch's share of the swing grows. Bringing the swing up early with the kick met the row at ss_hot and cut ss_cold from +22.4 to +14.9 mV. What is left at ss_cold is the time constant of the gates' 8 pF through the clamp path and `vb_raw`, which only a lower `vb_raw` impedance (more replica current, which also moves VB's level) or a clamp released on the amplitude could shorten. The 2 um clamp behind 1 kOhm, with the kick, is kept: every first-rise row and both VB rows are met at every corner.
 
 ## Start-up
 
-Start-up runs from the operating point with EN low, EN rising at 1 ns and a 1 mV differential start, to 90% of the amplitude that each run settles to in its own last 10 ns (code 4, VCTRL 0.6 V, `startup` bench, extracted tank). Before the series resistor the clamp held the amplitude near 0.5 V until it opened, so start-up ended with the one-shot. Now the tank reaches 90% of its amplitude while the clamps are still on.
+Start-up runs from the operating point with EN low, EN rising at 1 ns and a 1 mV differential start, to 90% of the amplitude that each run settles to in its own last 10 ns (code 4, VCTRL 0.6 V, extracted tank). The `startup` bench runs the product with its kick, and `startup_free` the same blocks without `bt_kick`, as when EN is high while the supply ramps and the kick never fires. Before the clamps' series resistor the clamp held the amplitude near 0.5 V until it opened, so start-up ended with the one-shot. Now the tank reaches 90% of its amplitude while the clamps are still on.
 
-| Corner | Before (ns) | Now (ns) | Settled amplitude now (V) |
-|---|---|---|---|
-| tt | 34.4 | 11.8 | 0.681 |
-| ss_cold | 42.9 | 18.2 | 0.707 |
-| ff_hot | 27.8 | 9.7 | 0.632 |
-| ss_hot | 46.2 | 27.1 | 0.436 |
-| ff_cold | 27.6 | 8.3 | 0.829 |
+| Corner | Before the resistor (ns) | Without the kick (ns) | With the kick (ns) | Settled amplitude (V) |
+|---|---|---|---|---|
+| tt | 34.4 | 11.8 | 12.1 | 0.678 |
+| ss_cold | 42.9 | 18.2 | 18.1 | 0.703 |
+| ff_hot | 27.8 | 9.7 | 9.6 | 0.629 |
+| ss_hot | 46.2 | 27.1 | 22.9 | 0.430 |
+| ff_cold | 27.6 | 8.3 | 8.3 | 0.826 |
 
-Before is `signoff sim signoff/berg_tank.toml startup` on commit 8d84f25, now signoff run of commit 98be7ee. Both kicks of +1 and -1 mV give opposite phases at every corner.
+Before the resistor is `signoff sim signoff/berg_tank.toml startup` on commit 8d84f25, the other columns the clean-clone CI run of commit b1c1358. At code 4 the bench's 1 mV start has not yet died when the kick comes, except at ss_hot, so the kick shortens start-up only there. Both benches run starts of +1 and -1 mV and give the later one. Without the kick the two starts leave the tank in opposite phases at every corner, so the tank starts from the bench's start and not from a numerical offset. With the kick the two starts add to the kick with their own phases.
 
 ## Noise
 
@@ -117,17 +122,17 @@ Before is the same bench on commit 8d84f25, now signoff run of commit 98be7ee. V
 
 ## The band bench's read
 
-The band bench reads 10 periods from 10 ns after the bypass opens and prints the gates' mean over that read less VB's settled level, for every code at 0.2, 0.6 and 1.0 V. Before is the CI run of commit 8d84f25, now signoff run of commit 98be7ee:
+The band bench reads 10 periods from 10 ns after the bypass opens and prints the gates' mean over that read less VB's settled level, for every code at 0.2, 0.6 and 1.0 V. Before the clamp revision is the CI run of commit 8d84f25, the clamp revision alone the signoff run of commit 98be7ee, and with the kick the clean-clone CI run of commit b1c1358:
 
-| Corner | Before (mV) | Now (mV) |
-|---|---|---|
-| tt | -3.5 to +19.8 | -12.6 to -3.2 |
-| ss_cold | +39.5 to +67.2 | -3.5 to +11.5 |
-| ff_hot | -40.2 to -13.5 | -28.4 to -7.0 |
-| ss_hot | +27.7 to +57.3 | +1.2 to +14.0 |
-| ff_cold | -34.0 to -4.0 | -26.0 to -8.3 |
+| Corner | Before (mV) | Clamp revision (mV) | With the kick (mV) |
+|---|---|---|---|
+| tt | -3.5 to +19.8 | -12.6 to -3.2 | -13.3 to -2.9 |
+| ss_cold | +39.5 to +67.2 | -3.5 to +11.5 | -3.6 to +8.2 |
+| ff_hot | -40.2 to -13.5 | -28.4 to -7.0 | -28.4 to -6.8 |
+| ss_hot | +27.7 to +57.3 | +1.2 to +14.0 | -2.6 to +6.9 |
+| ff_cold | -34.0 to -4.0 | -26.0 to -8.3 | -26.0 to -7.7 |
 
-At the slow corners the offset now grows with the code, because the tank starts later with more capacitance, and it passes 10 mV at codes 6 and 7 at ss_cold (up to +11.5 mV) and codes 5 to 7 at ss_hot (up to +14.0 mV). These codes lie below 2360 MHz at those corners, so they serve none of the specified band there. At code 7 the frequency falls by about 170 MHz/V of control between 0.2 and 0.6 V at ss_hot, so +14 mV at the gates reads the tank about 2.4 MHz (0.1%) high, against about 0.3% before.
+After the clamp revision alone the offset grew with the code at the slow corners, because the tank started later with more capacitance, and it passed 10 mV at codes 6 and 7 at ss_cold and codes 5 to 7 at ss_hot (up to +14.0 mV). With the kick the tank swings before the clamps open at every code, and the offsets at the slow corners lie within 10 mV. At code 7 at ss_hot the gates read +5.0, +2.0 and -2.6 mV at 0.2, 0.6 and 1.0 V.
 
 The negative offsets at tt and the fast corners, largest at 1.0 V, are VB's filter drop, which the bypass hid during the one-shot and which returns over microseconds. The varactors' gate leakage, and with it the drop, grows with VCTRL (4.1 mV at ff_hot at 0.6 V, enable bench). At 1.0 V the tank's Kvco is under about 30 MHz/V, so -28 mV moves the read by under 1 MHz (0.03%) at ff_hot. At 0.6 V the drift runs below give the effect directly.
 
@@ -135,15 +140,24 @@ The negative offsets at tt and the fast corners, largest at 1.0 V, are VB's filt
 
 `make enable-drift` runs the drift bench (`benches/drift.sp`, configured in `sweeps/drift.toml`) at tt, ss_cold, ff_hot and ff_cold side by side on the extracted tank. The bench starts as the band bench does, from the operating point with EN low at code 4 and VCTRL 0.6 V, and makes one transient to 3.01 us after EN with trap at 10 ps and reltol 1e-4. It repeats the band bench's read and its gate offset, and at 0.2, 1 and 3 us after EN it reads the tank frequency over ten periods, VB and the gates' mean. Each level is also given less VB's settled level (the mean of `vb_raw` over the same periods plus VB less `vb_raw` at the EN-high operating point). The worst VB excursion is the largest difference, from 50 ns to 3 us after EN, between VB's 1 ns means and the mean of `vb_raw` over the 11 ns around each plus that offset.
 
-The target at reltol 1e-4 has not been run to 3 us: its four runs were started at commit 0ad30e3 and stopped after about 10 minutes, unfinished, to leave the machine to a CI run. What has been run at 1e-4 is one scratch copy of the deck cut to 1 us at ss_cold (circuits of commit 1c775ae, 17 minutes on a loaded machine):
+Results of `make enable-drift` on the circuits of commit 365b5b4 (with the start-up kick), the four corners side by side, 41 minutes and 135 core-minutes in all. Frequencies in MHz, levels in mV against the settled level:
 
-| Figure, ss_cold, reltol 1e-4 | Band's read | 0.2 us | 0.5 us | 1 us |
+| Figure | tt | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|
-| frequency (MHz) | 2343.77 | 2344.12 | 2344.01 | 2344.12 |
-| VB against settled (mV) | | +2.2 | +3.5 | +3.6 |
-| gates against settled (mV) | +7.6 | +5.3 | +4.3 | +3.8 |
+| one-shot end after EN (ns) | 34.0 | 42.2 | 27.6 | 27.2 |
+| frequency at the band's read | 2377.97 | 2338.52 | 2414.44 | 2407.80 |
+| frequency 0.2 us after EN | 2378.29 | 2338.85 | 2414.93 | 2408.77 |
+| frequency 1 us after EN | 2378.12 | 2338.63 | 2415.46 | 2409.06 |
+| frequency 3 us after EN | 2378.69 | 2338.63 | 2415.46 | 2409.64 |
+| band's read against 3 us | -0.030% | -0.005% | -0.042% | -0.076% |
+| gates at the band's read | -2.9 | +7.2 | -8.2 | -8.5 |
+| gates at 0.2, 1 and 3 us | -4.9, -4.8, -4.8 | +4.8, +3.5, +2.0 | -8.0, -6.5, -3.6 | -8.7, -7.0, -4.5 |
+| VB at 0.2, 1 and 3 us | -4.7, -6.5, -6.4 | +2.0, +3.3, +2.0 | -14.8, -14.5, -11.3 | -19.1, -21.3, -17.9 |
+| worst VB after 50 ns | -6.5 at 1.40 us | +3.3 at 0.73 us | -15.6 at 0.37 us | -22.1 at 0.50 us |
 
-The band's read lies 0.015% below the 1 us frequency there, and VB and the gates stay within 6 mV of the settled level from 0.2 to 1 us. The 3 us figures at tt, ss_cold, ff_hot and ff_cold, against the 0.1% the read is held to, remain to be taken with `make enable-drift`.
+The band's read lies within 0.1% of the frequency 3 us after EN at every corner, and the gates come within 5 mV of their settled level by 3 us. At ss_cold the tank has settled by 1 us.
+
+At the fast corners and at tt, VB falls below its settled level after the one-shot and is still 6 to 18 mV low at 3 us, while the gates sit above VB: by 1.6 mV at tt, 7.7 mV at ff_hot and 13.4 mV at ff_cold at 3 us, and by about as much at 1 us. This is the off clamps. On the swing's negative peaks their switch-side node dips about 0.3 V below ground, so the off NMOS conducts in subthreshold and carries charge from VB onto the gates, and it returns through the 270 kOhm returns. The gates' DC paths are only the returns and the clamps, so in steady state the circulating current leaves VB's filter without current and VB at its settled level, and it holds the gates above VB by its drop on the returns (about 0.1 uA at ff_cold). VB's last approach runs with the slow mode near 15 us (R27), beyond the run. The gates will follow it up, so at the fast corners the tank settles above the 3 us figure. By Kvco at 0.6 V (about 215 MHz/V at tt, phase-noise bench) the rest of VB's rise at ff_cold (about 18 mV) would raise the tank by about 0.15%.
 
 ### The drift bench at reltol 1e-3
 
@@ -163,6 +177,7 @@ The datasheet gives these figures, with their caveat, as the frequency settling 
 - With one `clamp` line for the gate clamps and the bypass, and no series resistor, the gates read +52.6 mV (first rise) and +57.3 mV (second) at ss_cold, and VB -18.4 mV at ff_cold after its first rise, where three switches' charge fell on VB as they opened together and the dummy (6 um, then 8 um) could not take all of it back at every corner. The series rppd, the early gate release and a dummy sized for the bypass alone replaced it.
 - The precharge rhigh's own capacitance drained into VB for about 0.4 us after every enable (see Design). Hung from VDD, it no longer does. Note that it had hidden part of the fast corners' miss at 50 ns: at ff_cold VB read -5.5 mV with it and -11.8 mV without it and the 4 um clamps (scratch runs of the enable bench on the schematic tank), because its charge pushed VB up while the off clamps drew it down (see below). The 2 um clamps take the second part away.
 
+- Until the start-up kick, nothing set the tank's start. The bench's 1 mV died before the core had gain, so at the slow corners the swing came up at the end of the one-shot, and the gates read up to 14 mV high at the band's read and 22 to 34 mV high after the second enable (see the note on the late start).
 - The varactor, amplitude-output and still-divider benches instantiate the bias block and the varactor themselves, and after the second clamp port was added they gave ngspice's "too few parameters" in a sign-off run. They now pass `clamp_gates`.
 - The drift bench first probed the gates by their schematic names (`xvaractor.gate_p`), which the extracted tank does not have, so its first four 3 us runs gave no gate figures. It now uses the extracted names, as the other benches do.
 
@@ -177,14 +192,13 @@ When the benches moved to trap (see the CI budget note), halving the step showed
 | gates, second rise | +15.7 | +57.3 | -3.2 | +9.2 | -6.2 |
 | VB, second rise | +1.7 | -4.7 | -0.4 | +2.9 | -5.6 |
 
-With the revised clamps only the bypass and its dummy switch at VB's node, and the figures converge at 5 ps. Halving the step to 2.5 ps at each row's worst corner (scratch copy of the deck with only the step changed, commit dbabcaf, extracted tank):
+With the revised clamps only the bypass and its dummy switch at VB's node, and the figures converge at 5 ps. Halving the step to 2.5 ps at each row's worst corner, with the start-up kick (scratch copy of the deck with only the step changed, `signoff sim` on the circuits of commit b1c1358, extracted tank):
 
 | Row, worst corner | 5 ps | 2.5 ps | Change | Margin at 5 ps |
 |---|---|---|---|---|
-| gates, first rise, ss_hot | +9.412 | +9.398 | -0.014 | 0.59 |
-| gates, first rise, ff_cold | -8.955 | -9.003 | -0.048 | 1.04 |
-| VB, first rise, ff_cold | -7.896 | -7.900 | -0.004 | 2.10 |
-| VB, second rise, ff_hot | -8.842 | -8.849 | -0.007 | 1.16 |
-| gates, second rise, ss_hot (missed) | +33.47 | +33.14 | -0.33 | |
+| gates, first rise, ff_cold | -9.092 | -9.044 | +0.049 | 0.91 |
+| VB, first rise, ff_cold | -7.754 | -7.754 | +0.000 | 2.25 |
+| gates, second rise, ss_hot | +8.322 | +8.301 | -0.021 | 1.68 |
+| VB, second rise, ff_hot | -8.997 | -8.994 | +0.002 | 1.00 |
 
-Every change is under a tenth of its row's margin, so the bench keeps 5 ps. At 10 ps the gates' first rise at ss_hot read 9.26 mV against 9.41 mV at 5 ps, a change of a quarter of its 0.59 mV margin, so 10 ps would not do.
+Every change is under a tenth of its row's margin, so the bench keeps 5 ps. The same check before the kick (commit dbabcaf) moved every met row by 0.05 mV or less, and at 10 ps the gates' first rise at ss_hot then read 9.26 mV against 9.41 mV at 5 ps, a quarter of its margin, so 10 ps would not do.
