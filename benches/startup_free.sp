@@ -23,7 +23,7 @@ vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
 rb0 b0_drive b0 1k
 
 * DEVICE AND ITS LOADS
-* BLOCKS, wired as in bt_vco without bt_kick
+* the blocks wired as in bt_vco, without bt_kick
 xind tp tn vss bt_ind
 xtank tp tn vctrl vb vbt b2 b1 b0 vdd vss clamp_gates bt_tank
 xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp clamp_gates bt_bias

@@ -12,7 +12,8 @@ xkick_c kick_delay vss cap_cmim w=14u l=14u
 xkick_clear kick_delay kick_en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * DRIVERS
-* kick_p rises one inverter after kick_n falls, 30 to 100 ps, which costs under a fifth of the kick
+* kick_p rises one inverter after kick_n falls, 60 ps (ff) to 160 ps (ss_cold) later, so
+* at ss_cold the two steps add to about 40% of a kick made at one instant
 xkick_inv kick_a kick_delay vdd vss sg13g2_inv_1
 xkick_sharp kick_b kick_a vdd vss sg13g2_inv_1
 xkick_drv_n kick_n kick_b vdd vss sg13g2_inv_1

@@ -338,10 +338,11 @@ row still misses, the case stands in ``signoff/pending``.
      - ``make kvco``; ``doc/kvco.md`` and the datasheet
    * - lesser
      - The kick is about 2 mV a side at code 7 and 1.08 V, not 3, and kick_p
-       rises one inverter after kick_n falls, which costs up to a fifth of it
-       at 2.15 GHz.
+       rises one inverter after kick_n falls. Measured afterwards, that skew
+       is 60 to 160 ps, which leaves about 40% of the kick at ss_cold.
      - low
-     - Stated in the circuit and the late-start note.
+     - Stated in the circuit and the late-start note. Matched driver paths
+       would recover the rest; the kick as built meets the rows it was for.
      - ``doc/late-start.md``
    * - lesser
      - The kick lines had no wire load, and the delay hung on the EN pin.

@@ -14,7 +14,7 @@ Nothing in the circuit set the start. A silicon tank would start from its therma
 
 ## Fix
 
-`bt_kick` gives the tank a start of its own. An rppd and cap_cmim delay after the buffered EN (6.5 ns at tt, 5.1 ns at the fast corners and 8.8 ns at ss_cold) drives an inverter chain, and two 10 fF cap_cmim step TP up and TN down by about 2 mV each at code 7 and 1.08 V. The delay puts the step after the core has gain. Into 4.4 pF a side, about the tank at code 4, the step is 5.1 mV differential at the slow corners, 5.7 mV at tt and 6.3 mV at the fast ones, and it comes 5.1 to 8.8 ns after EN (`signoff sim` of a scratch deck of `bt_kick` alone at each locked corner, not committed). Two dummy capacitors give each tank node 10 fF to both rails, so supply noise reaches TP and TN alike. The four capacitors add about 5 fF to the differential tank, which lowers the frequency by about 0.2%.
+`bt_kick` gives the tank a start of its own. An rppd and cap_cmim delay after the buffered EN (6.5 ns at tt, 5.1 ns at the fast corners and 8.8 ns at ss_cold) drives an inverter chain, and two 10 fF cap_cmim step TP up and TN down by about 2 mV each at code 7 and 1.08 V. The delay puts the step after the core has gain. Into 4.4 pF a side, about the tank at code 4, the step is 5.1 mV differential at the slow corners, 5.7 mV at tt and 6.3 mV at the fast ones, and it comes 5.1 to 8.8 ns after EN (`signoff sim` of a scratch deck of `bt_kick` alone at each locked corner, not committed). The step on TP comes one inverter after the step on TN, 60 ps later at ff_hot, 91 ps at tt and 158 ps at ss_cold. Two equal steps that far apart excite the tank by 2 cos(pi f t) times one step, so at 2.34 GHz at ss_cold the kick is about 40% of one made at a single instant, and 78% at tt. Matched paths to the two drivers would recover it. Two dummy capacitors give each tank node 10 fF to both rails, so supply noise reaches TP and TN alike. The four capacitors add about 5 fF to the differential tank, which lowers the frequency by about 0.2%.
 
 In the same cut-down band bench (first version of the kick, without the dummies) the tank reached its amplitude at 22 ns, and the gates read 0.55 mV above their settled level against 13.9 mV.
 
