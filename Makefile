@@ -93,8 +93,7 @@ build/crossings/%.log: $(COSIM) $(TANK_NETLIST)
 		--out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
 
 # outside CI: tank frequency, VB and the varactor gates over the first 3 us after EN,
-# near an hour a corner at reltol 1e-4 (a run to 1 us took 17 minutes), the four
-# corners side by side. signoff sim shortens a
+# about 41 minutes for the four corners side by side at reltol 1e-4 (135 core-minutes). signoff sim shortens a
 # long figure line, so the line printed here is taken from each run's log.
 DRIFT_CORNERS := tt ss_cold ff_hot ff_cold
 DRIFT_FIGURES := clamp_end_ns f_band_read_mhz gate_band_read_offset_mv \

@@ -64,7 +64,7 @@ Rows that miss are listed with their figures in `signoff/pending`: the core tail
 
 `make enable-drift` (commit 365b5b4, outside CI) puts the band's read within 0.1% of the tank frequency 3 us after EN at tt, ss_cold, ff_hot and ff_cold (-0.030% to -0.076%, see the enable note).
 
-CI's budget is 150 core-minutes, and this run took 206.7, so the budget is not met. The benches add up to 218.1 core-minutes here (`scripts/run_times.tcl`), against 148.7 in the CI run of commit 2e49131 on the machine that set the budget. Benches that did not change ran 1.4 to 1.5 times as long here (band 62.2 against 42.2 core-minutes, model 46.0 against 32.6). The rest is the start-up bench without the kick (7.1 here) and the main bench's start from EN low (10.4 against 6.0). Even on the earlier machine the work would now take about 155 core-minutes, so a saving is needed before the next bench. The run times below are those of this run.
+CI's budget is 150 core-minutes, and this run took 206.7, so the budget is not met. The benches add up to 218.1 core-minutes here (`scripts/run_times.tcl`), against 148.7 in the CI run of commit 2e49131 on the machine that set the budget. Benches that did not change ran 1.4 to 1.5 times as long here (band 62.2 against 42.2 core-minutes, model 46.0 against 32.6). The rest is the start-up bench without the kick (7.1 here) and the main bench's start from EN low (10.4 against 6.0). A second clean-clone run, of commit 3dfbdb4 (documents, plots and two comments changed), gave the same figures in every row and took 39 min 23 s and 235.0 core-minutes, so the same work varies by 14% from run to run here. Even on the earlier machine the work would now take about 155 core-minutes, so a saving is needed before the next bench. The run times below are those of this run.
 
 | Configuration and bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|

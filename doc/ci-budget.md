@@ -163,7 +163,7 @@ The machine of this revision ran the same work about 2.5 times slower than the o
 
 ## The start-up kick
 
-The kick adds one bench, `startup_free`, which runs the start-up bench's two starts on the blocks without `bt_kick` at every corner. In the clean-clone CI run of commit b1c1358 it took 7.1 core-minutes, as much as `startup` (7.0). That run passed in 34 min 55 s and 206.7 core-minutes (user 12351 s, system 51 s), with 218.1 core-minutes in its benches and faults. The benches that did not change ran 1.4 to 1.5 times as long as in the CI run of commit 2e49131 (band 62.2 against 42.2 core-minutes, model 46.0 against 32.6, amplitude 11.7 against 7.7), so this machine was slower again than the one that set the budget, though faster than in the run of commit 1c775ae. On the machine that set the budget the work would now take about 155 core-minutes: 148.7 before, about 5 for `startup_free`, and about 3 for the main bench's start from EN low. So the budget is missed on either machine, and a saving is needed before the next bench.
+The kick adds one bench, `startup_free`, which runs the start-up bench's two starts on the blocks without `bt_kick` at every corner. In the clean-clone CI run of commit b1c1358 it took 7.1 core-minutes, as much as `startup` (7.0). That run passed in 34 min 55 s and 206.7 core-minutes (user 12351 s, system 51 s), with 218.1 core-minutes in its benches and faults. The benches that did not change ran 1.4 to 1.5 times as long as in the CI run of commit 2e49131 (band 62.2 against 42.2 core-minutes, model 46.0 against 32.6, amplitude 11.7 against 7.7), so this machine was slower again than the one that set the budget, though faster than in the run of commit 1c775ae. On the machine that set the budget the work would now take about 155 core-minutes: 148.7 before, about 5 for `startup_free`, and about 3 for the main bench's start from EN low. A second clean-clone run, of commit 3dfbdb4 (documents, plots and two comments changed), gave the same figures in every row in 39 min 23 s and 235.0 core-minutes (247.5 in its benches and faults), so the same work varies by 14% from run to run on this machine. So the budget is missed on either machine, and a saving is needed before the next bench.
 
 ## Failures met
 
