@@ -93,8 +93,9 @@ build/crossings/%.log: $(COSIM) $(TANK_NETLIST)
 		--out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
 
 # outside CI: tank frequency, VB and the varactor gates over the first 3 us after EN,
-# about 41 minutes for the four corners side by side at reltol 1e-4 (135 core-minutes). signoff sim shortens a
-# long figure line, so the line printed here is taken from each run's log.
+# about 41 minutes for the four corners side by side at reltol 1e-4 (135 core-minutes).
+# signoff sim shortens a long figure line, so the line printed here is taken from each
+# run's log.
 DRIFT_CORNERS := tt ss_cold ff_hot ff_cold
 DRIFT_FIGURES := clamp_end_ns f_band_read_mhz gate_band_read_offset_mv \
 	f_200ns_mhz vb_200ns_v gate_200ns_v vb_200ns_error_mv gate_200ns_error_mv \
