@@ -1,5 +1,5 @@
-Berg-Tank band: every code at control 0.2, 0.6 and 1.0 V, started as the product is
-.include circuits/bt_vco.spice
+Berg-Tank band: every code at control 0.2 and 1.0 V, started as the product is
+.include benches/bt_vco_analog.spice
 .param code=0 vc=0.6 icm=0.6 en_hold=0
 
 * SUPPLY AND REFERENCE
@@ -12,8 +12,6 @@ rref vdd iref 1meg
 * EN rises at 1 ns from an operating point with EN low, or is high throughout with en_hold = 1
 ven en_drive 0 pwl(0 {en_hold*vdd} 1n {en_hold*vdd} 1.1n {vdd})
 ren en_drive en 50
-vtest test_drive 0 0
-rtest test_drive test 50
 vctl ctl 0 {vc}
 rctl ctl vctrl 1k
 vb2 b2_drive 0 {vdd*floor(code/4)}
@@ -24,11 +22,9 @@ vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
 rb0 b0_drive b0 1k
 
 * DEVICE AND ITS LOADS
-xdut vdd vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
+xdut vdd vss iref en vctrl b2 b1 b0 lop lon ampp ampn bt_vco_analog
 clop lop 0 50f
 clon lon 0 50f
-cdiv div 0 20f
-cdivg divg 0 5f
 campp ampp 0 1p
 campn ampn 0 1p
 
@@ -44,7 +40,7 @@ campn ampn 0 1p
 set wr_singlescale
 shell rm -f band.txt
 echo "# code vctrl freq_mhz amp_v gate_offset_mv" > band.txt
-foreach v 0.2 0.6 1.0
+foreach v 0.2 1.0
   alterparam vc = $v
 
   * VB OVER VB_RAW, EN HIGH
@@ -77,9 +73,9 @@ foreach v 0.2 0.6 1.0
 
     * START AND READ
     * The run pauses once the one-shot has fired, again when it ends, and stops
-    * 15.5 ns later. The read takes 10 periods from 10 ns after the gates are
-    * released, when the frequency has settled at every corner. The amplitude
-    * of the slow corners can still ring there by up to 3%.
+    * 9.5 ns later. The read takes 10 periods from 4 ns after the bypass opens,
+    * when the frequency is within 0.04% of its value 50 ns later at every
+    * corner. The amplitude of the slow corners can still ring there by up to 1%.
     save v(xdut.tp) v(xdut.tn) v(xdut.clamp) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
     stop when time > 5n
     tran 10p 80n 0 10p
@@ -97,7 +93,7 @@ foreach v 0.2 0.6 1.0
       echo "Error: the one-shot did not end by 70 ns at code $c, vctrl $v"
       quit 1
     end
-    let t_read = t_release+10n
+    let t_read = t_release+4n
     let t_end = t_read+5.5n
     set t_read_text = "$&t_read"
     set t_end_text = "$&t_end"

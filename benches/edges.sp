@@ -1,5 +1,5 @@
 Berg-Tank band edges: code 0 at control 0.2 V and code 7 at 1.0 V, with their amplitudes
-.include circuits/bt_vco.spice
+.include benches/bt_vco_analog.spice
 .param code=0 vc=0.2 icm=0.6 en_hold=0
 
 * SUPPLY AND REFERENCE
@@ -12,8 +12,6 @@ rref vdd iref 1meg
 * EN rises at 1 ns from an operating point with EN low, or is high throughout with en_hold = 1
 ven en_drive 0 pwl(0 {en_hold*vdd} 1n {en_hold*vdd} 1.1n {vdd})
 ren en_drive en 50
-vtest test_drive 0 0
-rtest test_drive test 50
 vctl ctl 0 {vc}
 rctl ctl vctrl 1k
 vb2 b2_drive 0 {vdd*floor(code/4)}
@@ -24,11 +22,9 @@ vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
 rb0 b0_drive b0 1k
 
 * DEVICE AND ITS LOADS
-xdut vdd vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
+xdut vdd vss iref en vctrl b2 b1 b0 lop lon ampp ampn bt_vco_analog
 clop lop 0 50f
 clon lon 0 50f
-cdiv div 0 20f
-cdivg divg 0 5f
 campp ampp 0 1p
 campn ampn 0 1p
 
@@ -74,7 +70,7 @@ foreach code 0 7
   reset
 
   * START AND READ
-  * as in the band bench, 10 periods from 10 ns after the one-shot ends
+  * as in the band bench, 10 periods from 4 ns after the one-shot ends
   save v(xdut.tp) v(xdut.tn) v(xdut.clamp) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
   stop when time > 5n
   tran 10p 80n 0 10p
@@ -92,7 +88,7 @@ foreach code 0 7
     echo "Error: the one-shot did not end by 70 ns at code $code"
     quit 1
   end
-  let t_read = t_release+10n
+  let t_read = t_release+4n
   let t_end = t_read+5.5n
   set t_read_text = "$&t_read"
   set t_end_text = "$&t_end"

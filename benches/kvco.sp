@@ -1,5 +1,5 @@
 Berg-Tank Kvco at DC and its fast part: VCTRL stepped by 0.1 V around 0.6 V
-.include circuits/bt_vco.spice
+.include benches/bt_vco_analog.spice
 .param code=4 vc=0.55 icm=0.6 step=0 en_hold=0
 
 * SUPPLY AND REFERENCE
@@ -14,8 +14,6 @@ rref vdd iref 1meg
 * after the one-shot has ended and its read is taken at every corner.
 ven en_drive 0 pwl(0 {en_hold*vdd} 1n {en_hold*vdd} 1.1n {vdd})
 ren en_drive en 50
-vtest test_drive 0 0
-rtest test_drive test 50
 vctl ctl 0 pwl(0 {vc} 60n {vc} 60.2n {vc+0.1*step})
 rctl ctl vctrl 1k
 vb2 b2_drive 0 {vdd*floor(code/4)}
@@ -26,11 +24,9 @@ vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
 rb0 b0_drive b0 1k
 
 * DEVICE AND ITS LOADS
-xdut vdd vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
+xdut vdd vss iref en vctrl b2 b1 b0 lop lon ampp ampn bt_vco_analog
 clop lop 0 50f
 clon lon 0 50f
-cdiv div 0 20f
-cdivg divg 0 5f
 campp ampp 0 1p
 campn ampn 0 1p
 
@@ -46,7 +42,7 @@ set wr_singlescale
 
 * SETTLED RUNS AND THE STEP
 * Every run starts from an operating point with EN low. The settled runs read
-* 10 periods from 10 ns after the one-shot ends, the step run 30 ns after the
+* 10 periods from 4 ns after the one-shot ends, the step run 30 ns after the
 * step, and each prints the gates' mean over VB's DC level at its read.
 let freqs = vector(3)
 let gates = vector(3)
@@ -100,7 +96,7 @@ foreach run settled_low settled_high step
       echo "Error: the one-shot did not end by 45 ns"
       quit 1
     end
-    let t_read = t_release+10n
+    let t_read = t_release+4n
     let t_end = t_read+5.5n
     set t_read_text = "$&t_read"
     set t_end_text = "$&t_end"

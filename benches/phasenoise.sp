@@ -1,5 +1,5 @@
 Berg-Tank phase noise at 1 MHz: estimate from .noise and the loaded tank Q
-.include circuits/bt_vco.spice
+.include benches/bt_vco_analog.spice
 .param code=4 vc=0.6 icm=0.6 enable=1
 
 * SUPPLY AND REFERENCE
@@ -12,8 +12,6 @@ rref vdd iref 1meg
 * The control line's own noise belongs to the loop filter, so its source resistor is kept quiet.
 ven en_drive 0 {enable*vdd}
 ren en_drive en 50
-vtest test_drive 0 0
-rtest test_drive test 50
 vctl ctl 0 dc {vc} ac 0
 rctl ctl vctrl 1k noisy=0
 vb2 b2_drive 0 {vdd*floor(code/4)}
@@ -24,11 +22,9 @@ vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
 rb0 b0_drive b0 1k
 
 * DEVICE AND ITS LOADS
-xdut vdd vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
+xdut vdd vss iref en vctrl b2 b1 b0 lop lon ampp ampn bt_vco_analog
 clop lop 0 50f
 clon lon 0 50f
-cdiv div 0 20f
-cdivg divg 0 5f
 campp ampp 0 1p
 campn ampn 0 1p
 

@@ -1,4 +1,5 @@
 Berg-Tank start-up without the kick, as when EN is high while the supply ramps: enable to 90% of final amplitude, starts of +1 and -1 mV
+.include benches/bt_vco_analog.spice
 .param code=4 vc=0.6 icm=0.6 start_sign=1
 
 * SUPPLY AND REFERENCE
@@ -11,8 +12,6 @@ rref vdd iref 1meg
 * EN rises at 1 ns with a 100 ps edge
 ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
 ren en_drive en 50
-vtest test_drive 0 0
-rtest test_drive test 50
 vctl ctl 0 {vc}
 rctl ctl vctrl 1k
 vb2 b2_drive 0 {vdd*floor(code/4)}
@@ -23,40 +22,20 @@ vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
 rb0 b0_drive b0 1k
 
 * DEVICE AND ITS LOADS
-* the blocks wired as in bt_vco, without bt_kick
-xind tp tn vss bt_ind
-xtank tp tn vctrl vb vbt b2 b1 b0 vdd vss clamp_gates bt_tank
-xbias iref en vdd vss vbt vb ibuf idiv1 idiv2 ic2c irec clamp clamp_gates bt_bias
-xbuf tp tn lop lon ibuf vdd vss bt_buf
-xdiv1 lop lon half_p half_n idiv1 vdd vss bt_div2
-xdiv2 half_p half_n quarter_p quarter_n idiv2 vdd vss bt_div2
-xc2c quarter_p quarter_n quarter ic2c vdd vss bt_c2c
-xdiv4 quarter en test div divg vdd vss bt_div4
-xrect tp tn ampp ampn irec vdd vss bt_rect
-xwire_tp tp vss cparasitic c=20f
-xwire_tn tn vss cparasitic c=20f
-xwire_lop lop vss cparasitic c=10f
-xwire_lon lon vss cparasitic c=10f
-xwire_half_p half_p vss cparasitic c=8f
-xwire_half_n half_n vss cparasitic c=8f
-xwire_quarter_p quarter_p vss cparasitic c=8f
-xwire_quarter_n quarter_n vss cparasitic c=8f
-xwire_quarter quarter vss cparasitic c=5f
+xdut vdd vss iref en vctrl b2 b1 b0 lop lon ampp ampn bt_vco_free
 clop lop 0 50f
 clon lon 0 50f
-cdiv div 0 20f
-cdivg divg 0 5f
 campp ampp 0 1p
 campn ampn 0 1p
 
-.ic v(tp)={icm+start_sign*0.0005} v(tn)={icm-start_sign*0.0005}
+.ic v(xdut.tp)={icm+start_sign*0.0005} v(xdut.tn)={icm-start_sign*0.0005}
 
 .control
 * START FROM EN LOW
 reset
-save v(tp) v(tn) v(vdd)
+save v(xdut.tp) v(xdut.tn) v(vdd)
 op
-let cm = (v(tp)+v(tn))/2
+let cm = (v(xdut.tp)+v(xdut.tn))/2
 set cmv = "$&cm"
 alterparam icm = $cmv
 let half_supply = v(vdd)/2
@@ -70,7 +49,7 @@ set amplitudes = ( )
 foreach k 1 -1
   alterparam start_sign = $k
   reset
-  save v(tp) v(tn) v(clamp)
+  save v(xdut.tp) v(xdut.tn) v(xdut.clamp)
 
   * run length
   * The first run pauses when the clamp opens (watched from 5 ns, as the clamp is low
@@ -80,9 +59,9 @@ foreach k 1 -1
     stop when time > 5n
     tran 10p 200n 0 10p
     delete all
-    stop when v(clamp) < $half_text
+    stop when v(xdut.clamp) < $half_text
     resume
-    meas tran t_open when v(clamp)=$half_text fall=1
+    meas tran t_open when v(xdut.clamp)=$half_text fall=1
     let t_end = t_open+30n
     let t_window = t_end-10n
     set end_text = "$&t_end"
@@ -95,7 +74,7 @@ foreach k 1 -1
     tran 10p 200n 0 10p
   end
   delete all
-  let vd = v(tp)-v(tn)
+  let vd = v(xdut.tp)-v(xdut.tn)
   if $k = 1
     wrdata startup_wave.txt vd
   end

@@ -4,7 +4,7 @@ set band_high_mhz 2523.5
 
 # SWEEP WRITTEN BY THE BENCH
 set codes {0 1 2 3 4 5 6 7}
-set controls {0.2 0.6 1.0}
+set controls {0.2 1.0}
 set control_tolerance 1e-6
 
 set script_name band

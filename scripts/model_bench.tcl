@@ -24,7 +24,7 @@ set folder [file normalize $env(SIGNOFF_DIR)]
 set header [file normalize $env(SIGNOFF_HEADER)]
 set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set corner $env(SIGNOFF_CORNER)
-foreach path [list $header $netlist [file join $root circuits bt_vco.spice]] {
+foreach path [list $header $netlist [file join $root circuits bt_vco.spice] [file join $root benches bt_vco_analog.spice]] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -38,11 +38,12 @@ proc write_file {path text} {
 
 # DECK
 # The circuit, loads and measurements are those of the band bench, so the
-# model is fitted to what that bench reads.
-set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @VCO@ [file join $root circuits bt_vco.spice]] {Berg-Tank model bench: codes 0 and 7 over the control range, the other codes at 0.6 V
+# model is fitted to what that bench reads. The two runs that read the supply
+# current, and the disabled one, take the whole circuit with its divide-by-4.
+set deck_head [string map [list @HEADER@ $header @NETLIST@ $netlist] {Berg-Tank model bench: codes 0 and 7 over the control range, the other codes at 0.6 V
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@VCO@"
+.include "@TOP@"
 .param code=0 vc=0.6 icm=0.6 en_on=1 en_start=1
 
 * SUPPLY AND REFERENCE
@@ -57,8 +58,6 @@ rref vdd iref 1meg
 * en_start = 0 holds EN low until 1 ns, as the product starts
 ven en_drive 0 pwl(0 {vdd*en_on*en_start} 1n {vdd*en_on*en_start} 1.1n {vdd*en_on})
 ren en_drive en 50
-vtest test_drive 0 0
-rtest test_drive test 50
 vctl ctl 0 {vc}
 rctl ctl vctrl 1k
 vb2 b2_drive 0 {vdd*floor(code/4)}
@@ -69,11 +68,9 @@ vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
 rb0 b0_drive b0 1k
 
 * DEVICE AND ITS LOADS
-xdut vdd_pin vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
+@DEVICE@
 clop lop 0 50f
 clon lon 0 50f
-cdiv div 0 20f
-cdivg divg 0 5f
 campp ampp 0 1p
 campn ampn 0 1p
 
@@ -85,10 +82,19 @@ campn ampn 0 1p
 
 .control
 set wr_singlescale
-shell rm -f model_runs.txt model_gates.txt model_off.txt
+}]
+set analog_device {xdut vdd_pin vss iref en vctrl b2 b1 b0 lop lon ampp ampn bt_vco_analog}
+set whole_device {vtest test_drive 0 0
+rtest test_drive test 50
+xdut vdd_pin vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
+cdiv div 0 20f
+cdivg divg 0 5f}
+set deck(analog) [string map [list @TOP@ [file join $root benches bt_vco_analog.spice] @DEVICE@ $analog_device] $deck_head]
+append deck(analog) {shell rm -f model_runs.txt model_gates.txt model_off.txt
 echo "# code vctrl freq_mhz amp_v idd_ma start_ns" > model_runs.txt
 echo "# code vctrl gate_offset_mv" > model_gates.txt
-}]
+}
+set deck(whole) [string map [list @TOP@ [file join $root circuits bt_vco.spice] @DEVICE@ $whole_device] $deck_head]
 
 set run_block {
 * CODE @CODE@ AT @CONTROL@ V
@@ -114,7 +120,7 @@ if amp > @DEAD@
   let fmhz = 10/(t_last-t_first)/1e6
   meas tran idd avg i(vsense) from=$t_read_text to=$t_end_text
   let idd_ma = idd*1e3
-  @STARTUP@
+  @AMPLITUDE@
 else
   let amp = 0
 end
@@ -123,11 +129,50 @@ echo "@CODE@ @CONTROL@ $&gate_offset_mv" >> model_gates.txt
 destroy all
 }
 
+# AMPLITUDE WHERE SETTLED
+# As in the band bench, where the read's two halves differ by more than 0.15%
+# the run goes on in 10 ns steps, up to six, until two reads 10 ns apart agree
+# within 0.3%.
+set settle_block {let t_half = t_read+2.75n
+  set t_half_text = "$&t_half"
+  meas tran first_max max vd from=$t_read_text to=$t_half_text
+  meas tran first_min min vd from=$t_read_text to=$t_half_text
+  meas tran second_max max vd from=$t_half_text to=$t_end_text
+  meas tran second_min min vd from=$t_half_text to=$t_end_text
+  let amp_first = (first_max-first_min)/2
+  let amp_second = (second_max-second_min)/2
+  let moving = abs(amp_first-amp_second) gt 0.0015*amp
+  let extensions = 0
+  let t_stop = t_end
+  while moving
+    let t_stop = t_stop+10n
+    set t_stop_text = "$&t_stop"
+    stop when time > $t_stop_text
+    resume
+    delete all
+    let vd = v(xdut.tp)-v(xdut.tn)
+    let t_from = t_stop-5.5n
+    set t_from_text = "$&t_from"
+    meas tran late_max max vd from=$t_from_text to=$t_stop_text
+    meas tran late_min min vd from=$t_from_text to=$t_stop_text
+    let amp_late = (late_max-late_min)/2
+    let extensions = extensions+1
+    let moving = (abs(amp_late-amp) gt 0.003*amp_late) and (extensions lt 6)
+    let amp = amp_late
+  end}
+
 # Start-up from EN and the supply current, only where the fit reads them. The
-# 1 mV start grows to 90% of the amplitude read after the one-shot. The buffer,
-# divider and rectifier biases take about 100 ns to settle after EN, so the
-# current is read from 80 to 100 ns, once the run has gone on to its end.
-set startup_block {let threshold = 0.9*amp
+# buffer, divider and rectifier biases take about 100 ns to settle after EN, so
+# these runs go on to 100 ns. The current is read from 80 to 100 ns and the
+# amplitude over the last 5.5 ns, and the 1 mV start grows to 90% of it.
+set startup_block {stop when time > 100n
+  resume
+  delete all
+  let vd = v(xdut.tp)-v(xdut.tn)
+  meas tran late_max max vd from=94.5n to=100n
+  meas tran late_min min vd from=94.5n to=100n
+  let amp = (late_max-late_min)/2
+  let threshold = 0.9*amp
   set threshold_text = "$&threshold"
   meas tran t_up when vd=$threshold_text rise=1
   meas tran t_down when vd=-$threshold_text fall=1
@@ -137,7 +182,6 @@ set startup_block {let threshold = 0.9*amp
     let start_ns = (t_up-1n)*1e9
   end
   set start_text = "$&start_ns"
-  resume
   meas tran idd_late avg i(vsense) from=80n to=100n
   let idd_ma = idd_late*1e3}
 
@@ -157,24 +201,33 @@ destroy all
 }
 
 foreach control [lsort -real -unique [lmap run [concat $fit_runs $check_runs] {lindex $run 1}]] {
-    append deck [string map [list @CONTROL@ $control] $offset_block]
+    foreach name {analog whole} {
+        set offset($name) [string map [list @CONTROL@ $control] $offset_block]
+    }
     foreach run [concat $fit_runs $check_runs] {
         lassign $run code run_control
         if {$run_control != $control} {
             continue
         }
         if {$code in {0 7} && $control == 0.6} {
-            set startup $startup_block
+            set amplitude $startup_block
+            set name whole
         } else {
-            set startup ""
+            set amplitude $settle_block
+            set name analog
         }
-        append deck [string map [list @STARTUP@ $startup] \
+        append deck($name) $offset($name)
+        set offset($name) ""
+        append deck($name) [string map [list @AMPLITUDE@ $amplitude] \
             [string map [list @CODE@ $code @CONTROL@ $control @DEAD@ $dead_amplitude] $run_block]]
     }
 }
+append deck(analog) {.endc
+.end
+}
 
 # EN low: the current of the disabled block, from a short transient
-append deck {
+append deck(whole) {
 * DISABLED
 alterparam en_on = 0
 alterparam code = 0
@@ -209,10 +262,11 @@ alterparam icm = $cmv
 reset}
 
 # The run pauses once the one-shot has fired, again when it ends, and stops
-# 15.5 ns later, or goes on to 100 ns for the current. The read takes 10
-# periods from 10 ns after the gates are released, as in the band bench.
+# 9.5 ns later, or later where the amplitude still moves, or goes on to 100 ns
+# for the current. The read takes 10 periods from 4 ns after the bypass opens,
+# as in the band bench.
 set start {stop when time > 5n
-tran 10p 100n 0 10p
+tran 10p 200n 0 10p
 delete all
 let clamp_on = v(xdut.clamp)[length(time)-1]
 if clamp_on < $half_text
@@ -227,30 +281,36 @@ if t_release > 70n
   echo "Error: the one-shot did not end by 70 ns"
   quit 1
 end
-let t_read = t_release+10n
+let t_read = t_release+4n
 let t_end = t_read+5.5n
 set t_read_text = "$&t_read"
 set t_end_text = "$&t_end"
 stop when time > $t_end_text
 resume
 delete all}
-write_file [file join $folder model_bench.sp] [string map [list @SETTLE@ $settle @OFF_SETTLE@ $off_settle @START@ $start] $deck]
+foreach name {analog whole} {
+    write_file [file join $folder model_$name.sp] [string map [list @SETTLE@ $settle @OFF_SETTLE@ $off_settle @START@ $start] $deck($name)]
+}
 
 # TRANSISTOR RUNS
-cd $folder
-set log [file join $folder model_bench.log]
-if {[catch {exec stdbuf -oL ngspice -b model_bench.sp > $log 2>@1} message]} {
-    fail "ngspice failed: [string range $message 0 300]; see $log"
-}
-cd $root
-set log_text [read_text $log]
-foreach line [split $log_text \n] {
-    if {[regexp -nocase {^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|failed!|no such (command|vector)|unable to open|undefined parameter|^warning(?: from checkvalid|: (?:upper|lower) limit| : ic on non-existent)} $line]} {
-        fail "ngspice: [string trim $line]; see $log"
+# The whole circuit's runs append to the files that the analog top's runs begin.
+foreach name {analog whole} {
+    cd $folder
+    set log [file join $folder model_$name.log]
+    if {[catch {exec stdbuf -oL ngspice -b model_$name.sp > $log 2>@1} message]} {
+        fail "ngspice failed: [string range $message 0 300]; see $log"
+    }
+    cd $root
+    set log_text [read_text $log]
+    foreach line [split $log_text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|failed!|no such (command|vector)|unable to open|undefined parameter|^warning(?: from checkvalid|: (?:upper|lower) limit| : ic on non-existent)} $line]} {
+            fail "ngspice: [string trim $line]; see $log"
+        }
     }
 }
 
 # TRANSISTOR TABLE
+set amplitudes {}
 set runs_path [file join $folder model_runs.txt]
 set lines [split [string trim [read_text $runs_path]] \n]
 if {[lindex $lines 0] ne "# code vctrl freq_mhz amp_v idd_ma start_ns"} {
@@ -279,6 +339,7 @@ foreach line [lrange $lines 1 end] {
         fail "the tank did not oscillate at code $code, vctrl $control V (amplitude $amplitude V)"
     }
     set transistor($key) $frequency
+    lappend amplitudes $amplitude
     if {$enable_run} {
         set start_time($code) $start
     }
@@ -421,6 +482,8 @@ puts [format "freq_error_04_pct = %.6g" $worst(0.4)]
 puts [format "fit_error_max_pct = %.6g" $fit(fit_error_max_pct)]
 puts [format "start_code0_ns = %.6g" $start_time(0)]
 puts [format "start_code7_ns = %.6g" $start_time(7)]
+puts [format "amp_min_v = %.6g" [tcl::mathfunc::min {*}$amplitudes]]
+puts [format "amp_max_v = %.6g" [tcl::mathfunc::max {*}$amplitudes]]
 puts [format "gate_offset_min_mv = %.6g" [tcl::mathfunc::min {*}$gate_offsets]]
 puts [format "gate_offset_max_mv = %.6g" [tcl::mathfunc::max {*}$gate_offsets]]
 foreach {name value} $drift {

@@ -17,26 +17,29 @@ proc need {path} {
     return $path
 }
 
-# BAND TABLES
-# code vctrl freq_mhz amp_v gate_offset_mv, one line a run
-proc read_band {path} {
+# RUN TABLES
+# The band bench writes code vctrl freq_mhz amp_v gate_offset_mv for every code
+# at 0.2 and 1.0 V, and the model bench code vctrl freq_mhz amp_v idd_ma start_ns
+# for every code at 0.6 V and more controls for codes 0, 3 and 7.
+proc read_table {path columns count} {
     set rows {}
     set in [open [need $path]]
     while {[gets $in line] >= 0} {
         if {[string match "#*" $line] || [string trim $line] eq ""} continue
-        if {[llength $line] != 5} {fail "unparsed line in $path: $line"}
-        foreach value $line {
+        if {[llength $line] != $columns} {fail "unparsed line in $path: $line"}
+        foreach value [lrange $line 0 3] {
             if {![finite_number $value]} {fail "not a number in $path: $line"}
         }
-        lappend rows $line
+        lappend rows [lrange $line 0 3]
     }
     close $in
-    if {[llength $rows] != 24} {fail "$path has [llength $rows] runs, not 24"}
+    if {[llength $rows] != $count} {fail "$path has [llength $rows] runs, not $count"}
     return $rows
 }
 
 foreach corner $corners {
-    set band($corner) [read_band [file join $spec band $corner band.txt]]
+    set band($corner) [read_table [file join $spec band $corner band.txt] 5 16]
+    set model($corner) [read_table [file join $spec model $corner model_runs.txt] 6 17]
 }
 
 proc gnuplot {script} {
@@ -49,10 +52,12 @@ set terminal "set terminal pngcairo noenhanced size 720,520 font 'Sans,10'"
 # FREQUENCY AGAINST VCTRL
 set data [open $scratch/frequency.dat w]
 for {set code 0} {$code < 8} {incr code} {
-    foreach row $band(tt) {
+    set points {}
+    foreach row [concat $band(tt) $model(tt)] {
         lassign $row c v f a
-        if {$c == $code} {puts $data "$v $f"}
+        if {$c == $code} {lappend points [list $v $f]}
     }
+    foreach point [lsort -real -index 0 $points] {puts $data $point}
     puts $data "\n"
 }
 close $data
@@ -88,7 +93,7 @@ gnuplot $plot
 set data [open $scratch/amplitude.dat w]
 foreach corner $corners {
     puts $data "# $corner"
-    foreach row $band($corner) {
+    foreach row [lsort -integer -index 0 $model($corner)] {
         lassign $row c v f a
         if {$v == 0.6} {puts $data "$c $a"}
     }

@@ -77,14 +77,14 @@ proc replace_row {rows code control row} {
 # 11.25 MHz uncovered at the bottom of the band and 8.5 MHz at the top. Code 2
 # lies inside code 3, so a nested range must not pull the covered edge back.
 set unequal_ranges {
-    0 {2515.0 2502.5 2490.0} {0.61 0.62 0.64} {4.0 6.5 9.0}
-    1 {2492.0 2475.0 2458.0} {0.58 0.59 0.60} {3.0 5.0 7.0}
-    2 {2450.0 2441.0 2430.0} {0.55 0.57 0.56} {-12.25 2.0 8.0}
-    3 {2460.0 2440.0 2420.0} {0.50 0.52 0.53} {1.0 2.0 3.0}
-    4 {2421.0 2415.5 2410.0} {0.47 0.4625 0.48} {0.5 1.5 2.5}
-    5 {2412.0 2403.5 2395.0} {0.71 0.7375 0.72} {7.0 27.75 9.0}
-    6 {2399.0 2389.5 2380.0} {0.66 0.67 0.68} {-2.0 -1.0 0.0}
-    7 {2385.0 2378.0 2371.25} {0.63 0.64 0.65} {10.0 11.0 12.0}
+    0 {2515.0 2490.0} {0.61 0.64} {4.0 9.0}
+    1 {2492.0 2458.0} {0.58 0.60} {3.0 7.0}
+    2 {2450.0 2430.0} {0.55 0.56} {-12.25 8.0}
+    3 {2460.0 2420.0} {0.50 0.53} {1.0 3.0}
+    4 {2421.0 2410.0} {0.4625 0.48} {0.5 2.5}
+    5 {2412.0 2395.0} {0.7375 0.72} {27.75 9.0}
+    6 {2399.0 2380.0} {0.66 0.68} {-2.0 0.0}
+    7 {2385.0 2371.25} {0.63 0.65} {10.0 12.0}
 }
 set unequal_figures {f_low_mhz 2371.250000 f_high_mhz 2515.000000 uncovered_mhz 19.750000 amp_min_v 0.462500 amp_max_v 0.737500 gate_offset_min_mv -12.250000 gate_offset_max_mv 27.750000}
 
@@ -99,7 +99,7 @@ proc unequal_rows {{reverse_codes 0} {reverse_controls 0}} {
             set amplitudes [lreverse $amplitudes]
             set gate_offsets [lreverse $gate_offsets]
         }
-        foreach control {0.2 0.6 1.0} frequency $frequencies amplitude $amplitudes gate_offset $gate_offsets {
+        foreach control {0.2 1.0} frequency $frequencies amplitude $amplitudes gate_offset $gate_offsets {
             lappend rows "$code $control $frequency $amplitude $gate_offset"
         }
     }
@@ -108,16 +108,16 @@ proc unequal_rows {{reverse_codes 0} {reverse_controls 0}} {
 
 # KNOWN ANSWERS
 
-test band-1.1 {hand-made table with a 20.5 MHz gap held by a mid-control row} -body {
+test band-1.1 {hand-made table with a 20.5 MHz gap} -body {
     figures $cases band_gap.txt
 } -result {f_low_mhz 2300.000000 f_high_mhz 2545.000000 uncovered_mhz 20.500000 amp_min_v 0.387500 amp_max_v 0.812500 gate_offset_min_mv -31.500000 gate_offset_max_mv 48.250000}
 
 test band-1.2 {closing the gap gives exactly zero uncovered} -body {
-    figures [write_case closed [replace_row [gap_rows] 4 0.6 "4 0.6 2380.0 0.70 9.0"]]
+    figures [write_case closed [replace_row [gap_rows] 4 1.0 "4 1.0 2380.0 0.69 13.0"]]
 } -result {f_low_mhz 2300.000000 f_high_mhz 2545.000000 uncovered_mhz 0.000000 amp_min_v 0.387500 amp_max_v 0.812500 gate_offset_min_mv -31.500000 gate_offset_max_mv 48.250000}
 
 test band-1.3 {uncovered exactly zero, printed as 0} -body {
-    lassign [run [write_case zero [replace_row [gap_rows] 4 0.6 "4 0.6 2380.0 0.70 9.0"]] {}] status output
+    lassign [run [write_case zero [replace_row [gap_rows] 4 1.0 "4 1.0 2380.0 0.69 13.0"]] {}] status output
     regexp -line -inline {^uncovered_mhz = .*$} $output
 } -result {{uncovered_mhz = 0}}
 
@@ -158,17 +158,17 @@ test band-2.4 {unequal ranges, codes and controls reversed} -body {
 # DEAD ROWS
 
 test band-3.1 {a dead row drops its whole code from coverage} -body {
-    figures [write_case dead_coverage [replace_row [gap_rows] 5 0.6 "5 0.6 0 0 11.0"]]
+    figures [write_case dead_coverage [replace_row [gap_rows] 5 1.0 "5 1.0 0 0 15.0"]]
 } -result {f_low_mhz 2300.000000 f_high_mhz 2545.000000 uncovered_mhz 35.000000 amp_min_v 0.000000 amp_max_v 0.812500 gate_offset_min_mv -31.500000 gate_offset_max_mv 48.250000}
 
 test band-3.2 {a dead row never sets the lowest frequency} -body {
     figures [write_case dead_low [replace_row [gap_rows] 7 1.0 "7 1.0 0 0 19.0"]]
-} -result {f_low_mhz 2322.000000 f_high_mhz 2545.000000 uncovered_mhz 20.500000 amp_min_v 0.000000 amp_max_v 0.812500 gate_offset_min_mv -31.500000 gate_offset_max_mv 48.250000}
+} -result {f_low_mhz 2330.000000 f_high_mhz 2545.000000 uncovered_mhz 20.500000 amp_min_v 0.000000 amp_max_v 0.812500 gate_offset_min_mv -31.500000 gate_offset_max_mv 48.250000}
 
 test band-3.3 {no row oscillates} -body {
     set rows {}
     foreach code {0 1 2 3 4 5 6 7} {
-        foreach control {0.2 0.6 1.0} {
+        foreach control {0.2 1.0} {
             lappend rows "$code $control 0 0 0"
         }
     }
@@ -182,43 +182,43 @@ test band-4.1 {missing file} -body {
 } -match glob -result {failed: *cannot read*}
 
 test band-4.2 {garbled number} -body {
-    failure [write_case garbled [replace_row [gap_rows] 3 0.6 "3 0.6 24x7.5 0.3875 7.0"]]
-} -match glob -result {failed: *24x7.5*not a number*}
+    failure [write_case garbled [replace_row [gap_rows] 3 0.2 "3 0.2 24x6.5 0.41 3.0"]]
+} -match glob -result {failed: *24x6.5*not a number*}
 
 test band-4.3 {line with a column missing} -body {
-    failure [write_case short_line [replace_row [gap_rows] 3 0.6 "3 0.6 2447.5 0.3875"]]
+    failure [write_case short_line [replace_row [gap_rows] 3 0.2 "3 0.2 2465.0 0.41"]]
 } -match glob -result {failed: *expected code, vctrl*}
 
-test band-4.4 {23 rows} -body {
+test band-4.4 {15 rows} -body {
     failure [write_case missing_row [replace_row [gap_rows] 6 1.0 {}]]
-} -match glob -result {failed: *23 rows, 24 are needed*}
+} -match glob -result {failed: *15 rows, 16 are needed*}
 
 test band-4.5 {duplicated row} -body {
-    failure [write_case duplicate [linsert [gap_rows] 10 "2 0.6 2472.0 0.47 5.0"]]
-} -match glob -result {failed: *code 2 at vctrl 0.6 appears twice*}
+    failure [write_case duplicate [linsert [gap_rows] 10 "2 0.2 2490.0 0.45 1.0"]]
+} -match glob -result {failed: *code 2 at vctrl 0.2 appears twice*}
 
 test band-4.6 {duplicate standing in for a missing row} -body {
-    failure [write_case swapped [replace_row [gap_rows] 6 1.0 "6 0.6 2351.0 0.80 13.0"]]
-} -match glob -result {failed: *code 6 at vctrl 0.6 appears twice*}
+    failure [write_case swapped [replace_row [gap_rows] 6 1.0 "6 0.2 2370.0 0.8125 48.25"]]
+} -match glob -result {failed: *code 6 at vctrl 0.2 appears twice*}
 
 test band-4.7 {control outside the sweep} -body {
-    failure [write_case control [replace_row [gap_rows] 2 0.6 "2 0.4 2472.0 0.47 5.0"]]
-} -match glob -result {failed: *vctrl 0.4 is not one of*}
+    failure [write_case control [replace_row [gap_rows] 2 0.2 "2 0.6 2490.0 0.45 1.0"]]
+} -match glob -result {failed: *vctrl 0.6 is not one of*}
 
 test band-4.8 {code outside the bank} -body {
-    failure [write_case code [replace_row [gap_rows] 2 0.6 "8 0.6 2472.0 0.47 5.0"]]
+    failure [write_case code [replace_row [gap_rows] 2 0.2 "8 0.2 2490.0 0.45 1.0"]]
 } -match glob -result {failed: *code 8 is outside*}
 
 test band-4.9 {frequency without amplitude} -body {
-    failure [write_case half_dead [replace_row [gap_rows] 2 0.6 "2 0.6 2472.0 0 5.0"]]
+    failure [write_case half_dead [replace_row [gap_rows] 2 0.2 "2 0.2 2490.0 0 1.0"]]
 } -match glob -result {failed: *disagree on oscillation*}
 
 test band-4.10 {garbled gate offset} -body {
-    failure [write_case garbled_gate [replace_row [gap_rows] 3 0.6 "3 0.6 2447.5 0.3875 nan"]]
+    failure [write_case garbled_gate [replace_row [gap_rows] 3 0.2 "3 0.2 2465.0 0.41 nan"]]
 } -match glob -result {failed: *nan*not a number*}
 
 test band-4.11 {control within tolerance is accepted} -body {
-    figures [write_case tolerance [replace_row [gap_rows] 2 0.6 "2 0.6000004 2472.0 0.47 5.0"]]
+    figures [write_case tolerance [replace_row [gap_rows] 2 0.2 "2 0.2000004 2490.0 0.45 1.0"]]
 } -result {f_low_mhz 2300.000000 f_high_mhz 2545.000000 uncovered_mhz 20.500000 amp_min_v 0.387500 amp_max_v 0.812500 gate_offset_min_mv -31.500000 gate_offset_max_mv 48.250000}
 
 file delete -force $scratch

@@ -37,13 +37,13 @@ Five controls are needed because three leave the tanh underdetermined. `tests/ca
 
 ## Bench
 
-The `model` bench of `signoff/berg_tank.toml` runs `scripts/model_bench.tcl` once a corner. It writes `model_bench.sp` into the run folder, which includes the corner's header, the bench's cells (the extracted tank and the other blocks' schematics) and `circuits/bt_vco.spice`. The circuit, loads and method are those of the band bench, so that the model predicts what the band bench reads:
+The `model` bench of `signoff/berg_tank.toml` runs `scripts/model_bench.tcl` once a corner. It writes two decks into the run folder, which include the corner's header and the bench's cells (the extracted tank and the other blocks' schematics). `model_analog.sp` simulates `bt_vco_analog` from `benches/bt_vco_analog.spice`, the top that the band bench uses, and `model_whole.sp` the whole `bt_vco` for the runs that read the supply current. The circuit, loads and method are those of the band bench, so that the model predicts what the band bench reads:
 
 - operating points with EN high (for VB's offset from vb_raw) and with EN low, then a 1 mV differential start about the latter's common mode, with EN rising at 1 ns
-- transient at a 10 ps ceiling (trap), which pauses when the one-shot ends and stops 15.5 ns later
-- frequency from 10 rising zero crossings from 10 ns after the one-shot ends, and amplitude as half the peak-to-peak differential voltage over the same read
+- transient at a 10 ps ceiling (trap), which pauses when the one-shot ends and stops 9.5 ns later
+- frequency from 10 rising zero crossings from 4 ns after the one-shot ends, and amplitude as half the peak-to-peak differential voltage over the same read, read again in 10 ns steps where it still moves, as in the band bench
 
-Each run also gives the mean VDD pin current over the read (a zero-volt source in the supply line, IREF excluded) and the gates' mean less VB's DC level (`model_gates.txt`). The runs are codes 0 and 7 at 0.2, 0.4, 0.6, 0.8 and 1.0 V, codes 1 to 6 at 0.6 V and code 3 at 0.4 V, 17 in all. At codes 0 and 7 at 0.6 V the same run gives the start-up time, from EN to the first crossing of 90% of the amplitude read after the one-shot, and goes on to 100 ns, so that the current that the fit takes is read from 80 to 100 ns. The buffer, divider and rectifier biases take about 100 ns to settle after EN, and the current over the read is about 16% lower. The table's start-up column holds "-" for the other runs. A 5 ns run with EN low gives i_off. All run in one ngspice process.
+Each run also gives the mean VDD pin current over the read (a zero-volt source in the supply line, IREF excluded) and the gates' mean less VB's DC level (`model_gates.txt`). The runs are codes 0 and 7 at 0.2, 0.4, 0.6, 0.8 and 1.0 V, codes 1 to 6 at 0.6 V and code 3 at 0.4 V, 17 in all. Codes 0 and 7 at 0.6 V run on the whole circuit and go on to 100 ns, because the buffer, divider and rectifier biases take about 100 ns to settle after EN. They give the current that the fit takes, read from 80 to 100 ns (the current over the read is about 16% lower), their amplitude over the last 5.5 ns, and the start-up time, from EN to the first crossing of 90% of that amplitude. The table's start-up column holds "-" for the other runs. A 5 ns run of the whole circuit with EN low gives i_off. The analog top's 15 runs go in one ngspice process and the whole circuit's three in a second.
 
 The bench then fits, compiles `benches/model_tb.sv` with the model in Icarus, and reads the model's DIV period (20 periods after two skipped) at all eight codes at 0.6 V and at codes 0, 3 and 7 at 0.4 V. The model's frequency is 16 over that period, so the divider is part of what is compared. Any failed simulation, fit or Icarus run, a dead tank, or a line that cannot be parsed stops the bench with no figure.
 
@@ -52,6 +52,7 @@ The bench then fits, compiles `benches/model_tb.sv` with the model in Icarus, an
 | freq_error_pct | worst magnitude of the model's frequency error over the eight codes at 0.6 V | model_agreement, at most 1% |
 | freq_error_04_pct | worst magnitude over codes 0, 3 and 7 at 0.4 V | model_error_04, at most 1% |
 | fit_error_max_pct | worst frequency error of the fit at its own 10 points | none |
+| amp_min_v, amp_max_v | least and greatest amplitude over the 17 runs | amplitude_min_model_runs and amplitude_max_model_runs, 0.35 to 0.9 V |
 | gate_offset_min_mv, gate_offset_max_mv | least and greatest gates' mean less VB's DC level over the 17 reads | none |
 | params_freq_drift_pct | at tt only, the largest difference in model frequency at the 11 compared points between `model/bt_vco_tt.params` and this run's fit (also `params_amp_drift_pct` and `params_current_drift_pct`) | model_params_current, at most 0.1% |
 
@@ -107,7 +108,7 @@ The counter bench runs the model on `model/bt_vco_tt.params`. At tt the model be
 
 ## Limits of the model
 
-- The frequency is what the band bench reads 10 ns after the one-shot ends, so the model carries that bench's reading: trap at 10 ps reads about 0.13% low, and the varactor gates are still relaxing from the clamps' release at the read.
+- The frequency is what the band bench reads 4 ns after the one-shot ends, so the model carries that bench's reading: trap at 10 ps reads about 0.13% low, and the varactor gates are still relaxing from the clamps' release at the read.
 - Amplitude, current and start-up time are straight lines in the code through codes 0 and 7 at 0.6 V. The control's effect on them is not modelled.
 
 ## Planted fault
