@@ -165,6 +165,26 @@ The machine of this revision ran the same work about 2.5 times slower than the o
 
 The kick adds one bench, `startup_free`, which runs the start-up bench's two starts on the blocks without `bt_kick` at every corner. In the clean-clone CI run of commit b1c1358 it took 7.1 core-minutes, as much as `startup` (7.0). That run passed in 34 min 55 s and 206.7 core-minutes (user 12351 s, system 51 s), with 218.1 core-minutes in its benches and faults. The benches that did not change ran 1.4 to 1.5 times as long as in the CI run of commit 2e49131 (band 62.2 against 42.2 core-minutes, model 46.0 against 32.6, amplitude 11.7 against 7.7), so this machine was slower again than the one that set the budget, though faster than in the run of commit 1c775ae. On the machine that set the budget the work would now take about 155 core-minutes: 148.7 before, about 5 for `startup_free`, and about 3 for the main bench's start from EN low. A second clean-clone run, of commit 3dfbdb4 (documents, plots and two comments changed), gave the same figures in every row in 39 min 23 s and 235.0 core-minutes (247.5 in its benches and faults), so the same work varies by 14% from run to run on this machine. So the budget is missed on either machine, and a saving is needed before the next bench.
 
+## The analog top, the band's controls and the read
+
+Three changes bring the work back towards the budget without dropping a row, corner, crossing, sample or fault.
+
+The benches that read the tank, VB, the gates or the tank's amplitude (band, model, pushing, enable, start-up with and without the kick, amplitude, phase noise, headroom, the crossings' edges, and outside CI the drift and Kvco targets) now simulate `bt_vco_analog` from `benches/bt_vco_analog.spice`. It holds every analog block of `bt_vco` as transistors, and the divide-by-4 (two sg13g2_dfrbp_1 and an sg13g2_lgcp_1, 88 of the circuit's 248 MOSFETs) is replaced by its clock pin, 3 fF (the kit's typical Liberty gives 2.8 fF for the first flop's CLK). The flops follow the last analog stage and the bench supplies are ideal, so nothing of theirs reaches the tank. `bt_vco_free` is the same without `bt_kick`, for the start-up bench without the kick, which used to wire the blocks itself. `scripts/bench_tops.tcl` writes both from `circuits/bt_vco.spice`, and `tests/test_bench_tops.tcl` fails when the committed file no longer matches. The main, test-mode, power, dead-tank and still-divider benches keep the whole circuit, and so do the model bench's two runs that read the supply current and its run with EN low. In a band run at tt (code 4, 0.6 V, scratch copies of the band deck on the circuits of commit 816cbb0, which later commits leave unchanged) the analog top took 26.6 s of CPU against 38.1 s and read the same frequency (2377.8 MHz), amplitude (0.677174 against 0.677155 V) and gate offset (-3.175 against -3.172 mV). Most of a run is the devices' evaluation (22.5 of 27.3 s of the whole circuit's transient), so the cost follows the device count.
+
+The band and model benches both ran every code at 0.6 V, the same runs from the same deck. The band bench now runs every code at 0.2 and 1.0 V, which give the band edges and each code's reach, and the amplitude limits are held on both benches: the locked rows on the band bench's 16 runs a corner, and two own rows, `amplitude_min_model_runs` and `amplitude_max_model_runs`, on the model bench's 17 (every code at 0.6 V, codes 0 and 7 at 0.2 to 1.0 V, code 3 at 0.4 V). The model bench therefore reads the amplitude where it has settled, as the band bench does, and its two 100 ns runs read it over their last 5.5 ns. The datasheet's amplitude plot now comes from the model bench.
+
+With the kick the tank swings well before the one-shot ends at every corner, so the frequency settles sooner after the release than in the survey above, which was made before the kick. The frequency benches now read from 4 ns after the bypass opens instead of 10 ns, and stop 9.5 ns after it. A survey on the circuits of commit c8e34dc (scratch deck, runs to 60 ns after the release, trap at 10 ps, reltol 1e-3) gave, against the frequency 50 ns after the release:
+
+| Corner | Code 0 at 0.2 V, +4 / +10 ns | Code 7 at 1.0 V, +4 / +10 ns | Amplitude, code 7 at 1.0 V, +4 / +50 ns (V) |
+|---|---|---|---|
+| tt | -0.001% / +0.001% | -0.015% / -0.012% | 0.6773 / 0.6779 |
+| ss_cold | -0.002% / 0.000% | -0.038% / -0.026% | 0.6951 / 0.6868 |
+| ff_hot | -0.009% / -0.007% | -0.016% / -0.013% | 0.6400 / 0.6416 |
+| ss_hot | 0.000% / +0.001% | -0.004% / -0.003% | 0.4004 / 0.3983 |
+| ff_cold | -0.018% / -0.013% | -0.023% / -0.019% | 0.8454 / 0.8473 |
+
+Every frequency at 4 ns lies within 0.04% of its later value, under a third of the halving error. The amplitude still moves by up to 1.2% at 4 ns at ss_cold, and the band and model benches go on in 10 ns steps until it has settled. The drift results in the enable note were read at 10 ns, and the survey puts the reads at 4 and 10 ns within 0.013% of each other.
+
 ## Failures met
 
 - The first clean-clone run with the CPU printout (commit 0de344a) passed every check but exited 2, because `.ci/run` handed awk a variable called `system`, which is an awk function. The variables are now `user_seconds` and `system_seconds`, and the CPU line was printed in the runs of 2e49131 and d1506ee.

@@ -58,9 +58,9 @@ The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 2
 
 ## Electrical characteristics
 
-The electrical table covers the five locked corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), each with the kit's matching MOS, resistor and MIM corner. The least and greatest figures name their corner, and typical is tt. Frequencies are read as the enabled product runs: from an operating point with EN low, EN rising with the enable one-shot acting, over 10 periods from 10 ns after the one-shot ends, with trap at a 10 ps ceiling. Halving the step raised the band edges by 0.12 to 0.21% (`doc/ci-budget.md`), so the true frequencies sit slightly above the figures. The band bench reads the amplitude where it has settled: where it still moves at the read, the run goes on in 10 ns steps (code 7 at the slow corners).
+The electrical table covers the five locked corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), each with the kit's matching MOS, resistor and MIM corner. The least and greatest figures name their corner, and typical is tt. Frequencies are read as the enabled product runs: from an operating point with EN low, EN rising with the enable one-shot acting, over 10 periods from 4 ns after the one-shot ends, with trap at a 10 ps ceiling. Halving the step raised the band edges by 0.12 to 0.21% (`doc/ci-budget.md`), so the true frequencies sit slightly above the figures. The band and model benches read the amplitude where it has settled: where it still moves at the read, the run goes on in 10 ns steps (code 7 at the slow corners). The amplitude rows hold over both benches' runs: every code at 0.2 and 1.0 V (band) and at 0.6 V (model).
 
-"Transistors, tank extracted" means the whole circuit (bt_vco with its loads) in ngspice, with the tank cell from its C-only extraction (Magic's netlist with its parallel fingers merged) and every other block as a schematic with estimated wire loads. signoff's own table prints such rows as "met on the schematic", because the configuration also holds schematic blocks. Three rows use a block and the bias alone, as named.
+"Transistors, tank extracted" means the circuit in ngspice with the tank cell from its C-only extraction (Magic's netlist with its parallel fingers merged) and every other block as a schematic with estimated wire loads. The benches that read the tank, VB and the gates simulate every analog block with the divide-by-4 replaced by its clock pin (`benches/bt_vco_analog.spice`), and the benches that read DIV, the count or the supply current the whole bt_vco with its loads. signoff's own table prints such rows as "met on the schematic", because the configuration also holds schematic blocks. Three rows use a block and the bias alone, as named.
 
 The table was typed out by `tclsh scripts/datasheet_table.tcl` from that run's `spec/values.csv`.
 

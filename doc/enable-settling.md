@@ -122,7 +122,7 @@ Before is the same bench on commit 8d84f25, now signoff run of commit 98be7ee. V
 
 ## The band bench's read
 
-The band bench reads 10 periods from 10 ns after the bypass opens and prints the gates' mean over that read less VB's settled level, for every code at 0.2, 0.6 and 1.0 V. Before the clamp revision is the CI run of commit 8d84f25, the clamp revision alone the signoff run of commit 98be7ee, and with the kick the clean-clone CI run of commit b1c1358:
+The band bench read 10 periods from 10 ns after the bypass opens and printed the gates' mean over that read less VB's settled level, for every code at 0.2, 0.6 and 1.0 V. Before the clamp revision is the CI run of commit 8d84f25, the clamp revision alone the signoff run of commit 98be7ee, and with the kick the clean-clone CI run of commit b1c1358:
 
 | Corner | Before (mV) | Clamp revision (mV) | With the kick (mV) |
 |---|---|---|---|
