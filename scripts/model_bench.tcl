@@ -90,7 +90,7 @@ xdut vdd_pin vss iref en vctrl b2 b1 b0 test lop lon div divg ampp ampn bt_vco
 cdiv div 0 20f
 cdivg divg 0 5f}
 set deck(analog) [string map [list @TOP@ [file join $root benches bt_vco_analog.spice] @DEVICE@ $analog_device] $deck_head]
-append deck(analog) {shell rm -f model_runs.txt model_gates.txt model_off.txt
+append deck(analog) {shell rm -f model_runs.txt model_gates.txt model_off.txt model_current.txt
 echo "# code vctrl freq_mhz amp_v idd_ma start_ns" > model_runs.txt
 echo "# code vctrl gate_offset_mv" > model_gates.txt
 }
@@ -161,18 +161,9 @@ set settle_block {let t_half = t_read+2.75n
     let amp = amp_late
   end}
 
-# Start-up from EN and the supply current, only where the fit reads them. The
-# buffer, divider and rectifier biases take about 100 ns to settle after EN, so
-# these runs go on to 100 ns. The current is read from 80 to 100 ns and the
-# amplitude over the last 5.5 ns, and the 1 mV start grows to 90% of it.
-set startup_block {stop when time > 100n
-  resume
-  delete all
-  let vd = v(xdut.tp)-v(xdut.tn)
-  meas tran late_max max vd from=94.5n to=100n
-  meas tran late_min min vd from=94.5n to=100n
-  let amp = (late_max-late_min)/2
-  let threshold = 0.9*amp
+# Start-up from EN, where the fit reads it: the 1 mV start grows to 90% of the
+# settled amplitude.
+set startup_block {let threshold = 0.9*amp
   set threshold_text = "$&threshold"
   meas tran t_up when vd=$threshold_text rise=1
   meas tran t_down when vd=-$threshold_text fall=1
@@ -181,9 +172,37 @@ set startup_block {stop when time > 100n
   else
     let start_ns = (t_up-1n)*1e9
   end
-  set start_text = "$&start_ns"
-  meas tran idd_late avg i(vsense) from=80n to=100n
-  let idd_ma = idd_late*1e3}
+  set start_text = "$&start_ns"}
+
+# SUPPLY CURRENT
+# The buffer, divider and rectifier biases take about 100 ns to settle after EN,
+# so the current that the fit takes comes from the whole circuit started from
+# its operating point with EN high, where they have settled. Without the kick
+# the tank swings by 35 ns at every corner, and the current is read from 50 to
+# 60 ns.
+set current_block {
+* CURRENT AT CODE @CODE@, @CONTROL@ V, EN HIGH
+alterparam code = @CODE@
+alterparam vc = @CONTROL@
+alterparam en_start = 1
+reset
+save v(xdut.tp) v(xdut.tn)
+op
+let cm = (v(xdut.tp)+v(xdut.tn))/2
+set cmv = "$&cm"
+destroy all
+alterparam icm = $cmv
+reset
+save v(xdut.tp) v(xdut.tn) i(vsense)
+tran 10p 60n 0 10p
+let vd = v(xdut.tp)-v(xdut.tn)
+meas tran vd_max max vd from=50n to=60n
+meas tran vd_min min vd from=50n to=60n
+meas tran idd avg i(vsense) from=50n to=60n
+let amp = (vd_max-vd_min)/2
+echo "@CODE@ @CONTROL@ $&amp $&idd" >> model_current.txt
+destroy all
+}
 
 # VB's offset from vb_raw comes from the varactors' gate leakage, so it follows
 # the control and not the code, and one operating point a control serves its runs.
@@ -201,24 +220,18 @@ destroy all
 }
 
 foreach control [lsort -real -unique [lmap run [concat $fit_runs $check_runs] {lindex $run 1}]] {
-    foreach name {analog whole} {
-        set offset($name) [string map [list @CONTROL@ $control] $offset_block]
-    }
+    append deck(analog) [string map [list @CONTROL@ $control] $offset_block]
     foreach run [concat $fit_runs $check_runs] {
         lassign $run code run_control
         if {$run_control != $control} {
             continue
         }
+        set amplitude $settle_block
         if {$code in {0 7} && $control == 0.6} {
-            set amplitude $startup_block
-            set name whole
-        } else {
-            set amplitude $settle_block
-            set name analog
+            append amplitude \n $startup_block
+            append deck(whole) [string map [list @CODE@ $code @CONTROL@ $control] $current_block]
         }
-        append deck($name) $offset($name)
-        set offset($name) ""
-        append deck($name) [string map [list @AMPLITUDE@ $amplitude] \
+        append deck(analog) [string map [list @AMPLITUDE@ $amplitude] \
             [string map [list @CODE@ $code @CONTROL@ $control @DEAD@ $dead_amplitude] $run_block]]
     }
 }
@@ -262,8 +275,7 @@ alterparam icm = $cmv
 reset}
 
 # The run pauses once the one-shot has fired, again when it ends, and stops
-# 9.5 ns later, or later where the amplitude still moves, or goes on to 100 ns
-# for the current. The read takes 10 periods from 4 ns after the bypass opens,
+# 9.5 ns later, or later where the amplitude still moves. The read takes 10 periods from 4 ns after the bypass opens,
 # as in the band bench.
 set start {stop when time > 5n
 tran 10p 200n 0 10p
@@ -382,6 +394,45 @@ if {$off_current < -1e-9} {
 }
 set off_current [expr {max(0.0, $off_current)}]
 
+# CURRENT OF THE FIT RUNS
+# The fit takes the whole circuit's current at codes 0 and 7 at 0.6 V in place
+# of the analog top's current over the read.
+set current_lines [split [string trim [read_text [file join $folder model_current.txt]]] \n]
+if {[llength $current_lines] != 2} {
+    fail "model_current.txt holds [llength $current_lines] runs, 2 are needed"
+}
+foreach line $current_lines {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 4 || [lsearch -not [lmap field $fields {finite_number $field}] 1] >= 0} {
+        fail "model_current.txt: cannot parse \"$line\""
+    }
+    lassign $fields code control amplitude current
+    if {$amplitude <= $dead_amplitude} {
+        fail "the tank does not swing at the current read, code $code (amplitude $amplitude V)"
+    }
+    set whole_current([list $code [format %.1f $control]]) [expr {1e3 * $current}]
+}
+set fit_lines {}
+foreach line [split [string trim [read_text $runs_path]] \n] {
+    if {[string index $line 0] eq "#"} {
+        lappend fit_lines $line
+        continue
+    }
+    set fields [regexp -all -inline {\S+} $line]
+    set key [list [lindex $fields 0] [format %.1f [lindex $fields 1]]]
+    if {[info exists whole_current($key)]} {
+        lset fields 4 $whole_current($key)
+        set line [join $fields]
+        unset whole_current($key)
+    }
+    lappend fit_lines $line
+}
+if {[array size whole_current] != 0} {
+    fail "no transistor run for the current of [array names whole_current]"
+}
+set fit_runs_path [file join $folder model_fit_runs.txt]
+write_file $fit_runs_path "[join $fit_lines \n]\n"
+
 # FIT
 if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} commit]} {
     set commit "outside a git checkout"
@@ -389,7 +440,7 @@ if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} commit]} {
     append commit " with local changes"
 }
 set params [file join $folder bt_vco.params]
-set fit_command [list [info nameofexecutable] [file join $root scripts model_fit.tcl] $runs_path $params \
+set fit_command [list [info nameofexecutable] [file join $root scripts model_fit.tcl] $fit_runs_path $params \
     -off-current $off_current -run "model bench, corner $corner, commit $commit"]
 if {[catch {exec {*}$fit_command 2>@1} fit_output]} {
     fail "fit failed: $fit_output"

@@ -171,7 +171,7 @@ Three changes bring the work back towards the budget without dropping a row, cor
 
 The benches that read the tank, VB, the gates or the tank's amplitude (band, model, pushing, enable, start-up with and without the kick, amplitude, phase noise, headroom, the crossings' edges, and outside CI the drift and Kvco targets) now simulate `bt_vco_analog` from `benches/bt_vco_analog.spice`. It holds every analog block of `bt_vco` as transistors, and the divide-by-4 (two sg13g2_dfrbp_1 and an sg13g2_lgcp_1, 88 of the circuit's 248 MOSFETs) is replaced by its clock pin, 3 fF (the kit's typical Liberty gives 2.8 fF for the first flop's CLK). The flops follow the last analog stage and the bench supplies are ideal, so nothing of theirs reaches the tank. `bt_vco_free` is the same without `bt_kick`, for the start-up bench without the kick, which used to wire the blocks itself. `scripts/bench_tops.tcl` writes both from `circuits/bt_vco.spice`, and `tests/test_bench_tops.tcl` fails when the committed file no longer matches. The main, test-mode, power, dead-tank and still-divider benches keep the whole circuit, and so do the model bench's two runs that read the supply current and its run with EN low. In a band run at tt (code 4, 0.6 V, scratch copies of the band deck on the circuits of commit 816cbb0, which later commits leave unchanged) the analog top took 26.6 s of CPU against 38.1 s and read the same frequency (2377.8 MHz), amplitude (0.677174 against 0.677155 V) and gate offset (-3.175 against -3.172 mV). Most of a run is the devices' evaluation (22.5 of 27.3 s of the whole circuit's transient), so the cost follows the device count.
 
-The band and model benches both ran every code at 0.6 V, the same runs from the same deck. The band bench now runs every code at 0.2 and 1.0 V, which give the band edges and each code's reach, and the amplitude limits are held on both benches: the locked rows on the band bench's 16 runs a corner, and two own rows, `amplitude_min_model_runs` and `amplitude_max_model_runs`, on the model bench's 17 (every code at 0.6 V, codes 0 and 7 at 0.2 to 1.0 V, code 3 at 0.4 V). The model bench therefore reads the amplitude where it has settled, as the band bench does, and its two 100 ns runs read it over their last 5.5 ns. The datasheet's amplitude plot now comes from the model bench.
+The band and model benches both ran every code at 0.6 V, the same runs from the same deck. The band bench now runs every code at 0.2 and 1.0 V, which give the band edges and each code's reach, and the amplitude limits are held on both benches: the locked rows on the band bench's 16 runs a corner, and two own rows, `amplitude_min_model_runs` and `amplitude_max_model_runs`, on the model bench's 17 (every code at 0.6 V, codes 0 and 7 at 0.2 to 1.0 V, code 3 at 0.4 V). The model bench therefore reads the amplitude where it has settled, as the band bench does. The datasheet's amplitude plot now comes from the model bench.
 
 With the kick the tank swings well before the one-shot ends at every corner, so the frequency settles sooner after the release than in the survey above, which was made before the kick. The frequency benches now read from 4 ns after the bypass opens instead of 10 ns, and stop 9.5 ns after it. A survey on the circuits of commit c8e34dc (scratch deck, runs to 60 ns after the release, trap at 10 ps, reltol 1e-3) gave, against the frequency 50 ns after the release:
 
@@ -184,6 +184,10 @@ With the kick the tank swings well before the one-shot ends at every corner, so 
 | ff_cold | -0.018% / -0.013% | -0.023% / -0.019% | 0.8454 / 0.8473 |
 
 Every frequency at 4 ns lies within 0.04% of its later value, under a third of the halving error. The amplitude still moves by up to 1.2% at 4 ns at ss_cold, and the band and model benches go on in 10 ns steps until it has settled. The drift results in the enable note were read at 10 ns, and the survey puts the reads at 4 and 10 ns within 0.013% of each other.
+
+The clean-clone CI run of commit 30a4bd8 (these three changes, the model refitted) passed in 29 min 02 s and took 173.4 core-minutes (user 10347 s, system 56 s), 182.0 in its benches and faults. Every figure stayed within the survey's tolerances of the CI run of commit b1c1358 (band edges 2251.36 and 2725.95 MHz against 2251.4 and 2726.0, amplitude 0.4004 to 0.8605 V, count error 0.72 and 0.21, enable rows unchanged to 0.01 mV). The benches that did not change ran 1.28 times as long as in the run of commit b1c1358 (test mode 26.2 against 19.0 core-minutes, main 12.8 against 10.4, and the dead-tank, flow, varactor, still-divider, power, amplitude-output and crossings' main benches with the tail fault 19.7 against 16.4), so the machine was slower again. Scaled by that factor the work took about 142 core-minutes of benches where it took 218, and `.ci/run` about 135 where it took 206.7. The band bench fell from 62.2 to 33.4 core-minutes and the model bench from 46.0 to 40.0, of which the two 100 ns runs of the whole circuit took 13 minutes.
+
+Those two runs therefore went too. The current that the fit takes now comes from two runs of the whole circuit at codes 0 and 7 at 0.6 V started from the operating point with EN high, where the biases have already settled, read from 50 to 60 ns. The start-up time of codes 0 and 7 comes from their runs on the analog top, to 90% of the settled amplitude. In a model run at tt the new current read 6.364 and 7.293 mA against 6.361 and 7.289 mA from 80 to 100 ns after EN (+0.05%), and at ss_hot 4.436 and 4.880 mA against 4.407 and 4.862 mA (+0.65% and +0.36%), where the biases had not quite settled by 100 ns.
 
 ## Failures met
 

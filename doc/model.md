@@ -37,13 +37,15 @@ Five controls are needed because three leave the tanh underdetermined. `tests/ca
 
 ## Bench
 
-The `model` bench of `signoff/berg_tank.toml` runs `scripts/model_bench.tcl` once a corner. It writes two decks into the run folder, which include the corner's header and the bench's cells (the extracted tank and the other blocks' schematics). `model_analog.sp` simulates `bt_vco_analog` from `benches/bt_vco_analog.spice`, the top that the band bench uses, and `model_whole.sp` the whole `bt_vco` for the runs that read the supply current. The circuit, loads and method are those of the band bench, so that the model predicts what the band bench reads:
+The `model` bench of `signoff/berg_tank.toml` runs `scripts/model_bench.tcl` once a corner. It writes two decks into the run folder, which include the corner's header and the bench's cells (the extracted tank and the other blocks' schematics). `model_analog.sp` simulates `bt_vco_analog` from `benches/bt_vco_analog.spice`, the top that the band bench uses, and `model_whole.sp` the whole `bt_vco` for the supply current. The frequency runs use the circuit, loads and method of the band bench, so that the model predicts what the band bench reads:
 
 - operating points with EN high (for VB's offset from vb_raw) and with EN low, then a 1 mV differential start about the latter's common mode, with EN rising at 1 ns
 - transient at a 10 ps ceiling (trap), which pauses when the one-shot ends and stops 9.5 ns later
 - frequency from 10 rising zero crossings from 4 ns after the one-shot ends, and amplitude as half the peak-to-peak differential voltage over the same read, read again in 10 ns steps where it still moves, as in the band bench
 
-Each run also gives the mean VDD pin current over the read (a zero-volt source in the supply line, IREF excluded) and the gates' mean less VB's DC level (`model_gates.txt`). The runs are codes 0 and 7 at 0.2, 0.4, 0.6, 0.8 and 1.0 V, codes 1 to 6 at 0.6 V and code 3 at 0.4 V, 17 in all. Codes 0 and 7 at 0.6 V run on the whole circuit and go on to 100 ns, because the buffer, divider and rectifier biases take about 100 ns to settle after EN. They give the current that the fit takes, read from 80 to 100 ns (the current over the read is about 16% lower), their amplitude over the last 5.5 ns, and the start-up time, from EN to the first crossing of 90% of that amplitude. The table's start-up column holds "-" for the other runs. A 5 ns run of the whole circuit with EN low gives i_off. The analog top's 15 runs go in one ngspice process and the whole circuit's three in a second.
+Each run also gives the gates' mean less VB's DC level (`model_gates.txt`). The runs are codes 0 and 7 at 0.2, 0.4, 0.6, 0.8 and 1.0 V, codes 1 to 6 at 0.6 V and code 3 at 0.4 V, 17 in all (`model_runs.txt`). At codes 0 and 7 at 0.6 V the run also gives the start-up time, from EN to the first crossing of 90% of the settled amplitude. The table's start-up column holds "-" for the other runs.
+
+The buffer, divider and rectifier biases take about 100 ns to settle after EN, so the current that the fit takes comes from two more runs of the whole circuit at codes 0 and 7 at 0.6 V, started from the operating point with EN high, where the biases have settled, and read from 50 to 60 ns (the VDD pin current, a zero-volt source in the supply line, IREF excluded). Without the kick the tank swings well before 50 ns at every corner, and the bench stops if it does not. These currents replace the analog top's current over the read in the table that the fit reads (`model_fit_runs.txt`). A 5 ns run of the whole circuit with EN low gives i_off. The analog top's 17 runs go in one ngspice process and the whole circuit's three in a second.
 
 The bench then fits, compiles `benches/model_tb.sv` with the model in Icarus, and reads the model's DIV period (20 periods after two skipped) at all eight codes at 0.6 V and at codes 0, 3 and 7 at 0.4 V. The model's frequency is 16 over that period, so the divider is part of what is compared. Any failed simulation, fit or Icarus run, a dead tank, or a line that cannot be parsed stops the bench with no figure.
 
