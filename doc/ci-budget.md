@@ -189,6 +189,13 @@ The clean-clone CI run of commit 30a4bd8 (these three changes, the model refitte
 
 Those two runs therefore went too. The current that the fit takes now comes from two runs of the whole circuit at codes 0 and 7 at 0.6 V started from the operating point with EN high, where the biases have already settled, read from 50 to 60 ns. The start-up time of codes 0 and 7 comes from their runs on the analog top, to 90% of the settled amplitude. In a model run at tt the new current read 6.364 and 7.293 mA against 6.361 and 7.289 mA from 80 to 100 ns after EN (+0.05%), and at ss_hot 4.436 and 4.880 mA against 4.407 and 4.862 mA (+0.65% and +0.36%), where the biases had not quite settled by 100 ns.
 
+The clean-clone CI run of commit b03aa2e passed in 29 min 57 s and took 177.3 core-minutes (user 10586 s, system 55 s), 187.3 in its benches and faults (run times in the README). The unchanged benches ran 1.29 times as long as in the run of commit b1c1358 (59.2 against 45.8 core-minutes), slower still than in the run of commit 30a4bd8, and the band bench, which did not change between those two runs, took 37.1 core-minutes against 33.4. The model bench took 38.9 core-minutes against 40.0. Scaled to the speed of the run of commit b1c1358 the work is about 145 core-minutes of benches and 137 of `.ci/run`, against 218 and 207 measured then, so it now fits the budget on that machine but not on this one as it ran today. Every figure was that of the run of commit 30a4bd8, except the model's start-up times and currents, which come from the new reads, and the model errors, which moved by 0.001% or less.
+
+Levers measured and not taken in this round:
+- A larger ceiling for the test-mode bench. Its step sits at the 10 ps ceiling through both frames, the dead one included (124083 points over 1234 ns at tt, scratch copy with the time points written out). At a 50 ps ceiling it took 86534 points but as many iterations less 15%, and 608 s against 624 s, and the tank read 0.15% lower (2374.3 against 2377.9 MHz), because trap then takes about 13 ps steps on the swinging tank.
+- `bypass=1`. It gave the same figures to every printed digit, so it bypasses none of the kit's OSDI devices, and its time was within the machine's spread.
+- abstol 1e-10 or 1e-9 and vntol 1e-5 cut the Newton iterations by 7 to 9% in a band run at tt and moved its gate offset by up to 0.16 mV, and the time they saved was within the spread of the run times.
+
 ## Failures met
 
 - The first clean-clone run with the CPU printout (commit 0de344a) passed every check but exited 2, because `.ci/run` handed awk a variable called `system`, which is an awk function. The variables are now `user_seconds` and `system_seconds`, and the CPU line was printed in the runs of 2e49131 and d1506ee.

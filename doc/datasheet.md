@@ -2,7 +2,7 @@
 
 Berg-Tank is a 2.4 GHz LC voltage-controlled oscillator for the local-oscillator path of a short-range transceiver on IHP SG13G2. A complementary cross-coupled pair drives a 2 nH spiral tank. A 3-bit MIM bank tunes it coarsely and inversion-mode PMOS varactors, AC-coupled to the tank, tune it finely on VCTRL (0.2 to 1.0 V, frequency falls as VCTRL rises). The core tail is switched with the bank code, which keeps the amplitude flat across codes. A CML buffer drives a divide-by-16 that loads the tank as the radio's prescaler would, a peak rectifier reports the amplitude, and in test mode a counter measures the divided clock over eight 40 MHz reference cycles and shifts the count and a PASS bit out.
 
-The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from the clean-clone CI run of commit b1c1358 (`bash .ci/run`, 2026-12-26), in which `signoff run` of each configuration ran whole, unless a figure names another run.
+The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from the clean-clone CI run of commit b03aa2e (`bash .ci/run`, 2026-12-26), in which `signoff run` of each configuration ran whole, unless a figure names another run.
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 2
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | in | 100 uA reference current sunk into the IP |
-| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, CI run of commit b1c1358) |
+| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, CI run of commit b03aa2e) |
 | VCTRL | in | fine tuning, 0.2 to 1.0 V |
 | B2, B1, B0 | in | bank code; 7 is the most capacitance and the most tail current |
 | LOP, LON | out | CML buffer output |
@@ -66,20 +66,22 @@ The table was typed out by `tclsh scripts/datasheet_table.tcl` from that run's `
 
 | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached, any code, control 0.2 to 1.0 V | at most 2360 | 2138.5 (ss_hot) | 2205.5 | 2251.4 (ff_hot) | MHz | 5 | transistors, tank extracted |
-| Highest frequency reached, any code, control 0.2 to 1.0 V | at least 2523.5 | 2726 (ss_hot) | 2768.8 | 2790.3 (ff_hot) | MHz | 5 | transistors, tank extracted |
+| Lowest frequency reached, any code, control 0.2 to 1.0 V | at most 2360 | 2138.5 (ss_hot) | 2205.4 | 2251.4 (ff_hot) | MHz | 5 | transistors, tank extracted |
+| Highest frequency reached, any code, control 0.2 to 1.0 V | at least 2523.5 | 2725.9 (ss_hot) | 2768.8 | 2790.2 (ff_hot) | MHz | 5 | transistors, tank extracted |
 | Part of 2360 to 2523.5 MHz that no code reaches with control 0.2 to 1.0 V | at most 0 | 0 (tt) | 0 | 0 (tt) | MHz | 5 | transistors, tank extracted |
-| Differential tank amplitude (peak), least over codes and control | at least 0.35 | 0.3997 (ss_hot) | 0.66016 | 0.78074 (ff_cold) | V | 5 | transistors, tank extracted |
-| Differential tank amplitude (peak), greatest over codes and control | at most 0.9 | 0.51458 (ss_hot) | 0.69968 | 0.86082 (ff_cold) | V | 5 | transistors, tank extracted |
-| Differential tank amplitude (peak), least, mismatch samples | at least 0.35 | 0.66251 (tt sample 10) | - | 0.69739 (tt sample 5) | V | 10 | transistors, tank extracted, 10 samples |
-| Differential tank amplitude (peak), greatest, mismatch samples | at most 0.9 | 0.67861 (tt sample 10) | - | 0.70916 (tt sample 4) | V | 10 | transistors, tank extracted, 10 samples |
-| Enable to 90% of final amplitude, from a 1 mV differential start | at most 150 | 8.2863 (ff_cold) | 12.114 | 22.876 (ss_hot) | ns | 5 | transistors, tank extracted |
-| Enable to 90% of final amplitude without the start-up kick, as when EN is high while the supply ramps, from a 1 mV differential start | at most 150 | 8.3211 (ff_cold) | 11.825 | 27.072 (ss_hot) | ns | 5 | transistors, tank extracted, without bt_kick |
-| Supply pushing, magnitude, worst over the control range | at most 120 | 77.167 (tt) | 77.167 | 77.167 (tt) | MHz/V | 1 | transistors, tank extracted |
+| Differential tank amplitude (peak), least over codes and control | at least 0.35 | 0.40041 (ss_hot) | 0.65982 | 0.78022 (ff_cold) | V | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), greatest over codes and control | at most 0.9 | 0.51439 (ss_hot) | 0.69973 | 0.86053 (ff_cold) | V | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), least over the model bench's runs (every code at 0.6 V, codes 0 and 7 at 0.2 to 1.0 V, code 3 at 0.4 V) | at least 0.35 | 0.40041 (ss_hot) | 0.65982 | 0.78022 (ff_cold) | V | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), greatest over the model bench's runs (every code at 0.6 V, codes 0 and 7 at 0.2 to 1.0 V, code 3 at 0.4 V) | at most 0.9 | 0.51439 (ss_hot) | 0.69973 | 0.86053 (ff_cold) | V | 5 | transistors, tank extracted |
+| Differential tank amplitude (peak), least, mismatch samples | at least 0.35 | 0.66254 (tt sample 10) | - | 0.69738 (tt sample 5) | V | 10 | transistors, tank extracted, 10 samples |
+| Differential tank amplitude (peak), greatest, mismatch samples | at most 0.9 | 0.67864 (tt sample 10) | - | 0.70921 (tt sample 4) | V | 10 | transistors, tank extracted, 10 samples |
+| Enable to 90% of final amplitude, from a 1 mV differential start | at most 150 | 8.2862 (ff_cold) | 12.113 | 22.876 (ss_hot) | ns | 5 | transistors, tank extracted |
+| Enable to 90% of final amplitude without the start-up kick, as when EN is high while the supply ramps, from a 1 mV differential start | at most 150 | 8.321 (ff_cold) | 11.824 | 27.072 (ss_hot) | ns | 5 | transistors, tank extracted, without bt_kick |
+| Supply pushing, magnitude, worst over the control range | at most 120 | 77.25 (tt) | 77.25 | 77.25 (tt) | MHz/V | 1 | transistors, tank extracted |
 | Total supply power, enabled, test mode off | at most 10.5 | 8.8854 (tt) | 8.8854 | 8.8854 (tt) | mW | 1 | transistors, tank extracted, code 7 |
-| Varactor gates' mean level 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -9.0923 (ff_cold) | -2.9219 | 7.1968 (ss_cold) | mV | 5 | transistors, tank extracted |
-| VB 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -7.7543 (ff_cold) | -2.4808 | -0.51026 (ss_hot) | mV | 5 | transistors, tank extracted |
-| VB 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -8.9965 (ff_hot) | -2.3356 | -0.29755 (ss_hot) | mV | 5 | transistors, tank extracted |
+| Varactor gates' mean level 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -9.0936 (ff_cold) | -2.9205 | 7.1836 (ss_cold) | mV | 5 | transistors, tank extracted |
+| VB 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -7.7545 (ff_cold) | -2.4805 | -0.5103 (ss_hot) | mV | 5 | transistors, tank extracted |
+| VB 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -8.9967 (ff_hot) | -2.3359 | -0.29751 (ss_hot) | mV | 5 | transistors, tank extracted |
 | AMPP - AMPN at 0.3 V tank peak less that of a quiet tank, 1 pF loads | at least 0.05 | 0.059934 (ff_hot) | 0.066833 | 0.07442 (ss_cold) | V | 5 | schematic: rectifier and bias, tank driven |
 | AMPP - AMPN from 0.3 to 0.6 V tank peak, over the amplitude step, 1 pF loads | at least 0.2 | 0.34266 (ff_hot) | 0.35528 | 0.36838 (ss_cold) | V/V | 5 | schematic: rectifier and bias, tank driven |
 | VCTRL of the varactor's large-signal C-V minimum, 0.05 V steps from 0 to 0.4 V | at most 0.15 | 0 (ff_hot) | 0.05 | 0.1 (ss_cold) | V | 5 | schematic: varactor and bias |
@@ -87,7 +89,7 @@ The table was typed out by `tclsh scripts/datasheet_table.tcl` from that run's `
 
 The main bench, started from EN low and read 100 ns after EN (same run, every corner), gives a tank frequency over DIV frequency of 15.9987 (ss_cold) to 16.0000 against 15.99 to 16.01, and a DIV duty cycle of 49.29% (ss_cold) to 49.83% (ff_hot) against 45 to 55% (49.54% at tt).
 
-The tank's frequency against VCTRL at tt, with each corner's band edges, and the amplitude against code at every corner:
+The tank's frequency against VCTRL at tt (band bench at 0.2 and 1.0 V, model bench between), with each corner's band edges, and the amplitude against code at 0.6 V at every corner (model bench):
 
 ![Frequency against VCTRL](plots/frequency.png)
 
@@ -137,7 +139,7 @@ These own rows of the project miss in the same run and stand in `signoff/pending
 
 | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source |
 |---|---|---|---|---|---|---|---|
-| Varactor gates' mean level 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -13.104 (ff_hot) | -1.1488 | 14.878 (ss_cold) | mV | 5 | transistors, tank extracted |
+| Varactor gates' mean level 50 ns after EN rises again after 100 ns low, less its settled level | at least -10, at most 10 | -13.104 (ff_hot) | -1.1552 | 14.878 (ss_cold) | mV | 5 | transistors, tank extracted |
 | Core tail node at DC, highest of codes 0 and 7 | at most 0.1 | 0.11073 (ss_cold) | - | 0.11073 (ss_cold) | V | 1 | transistors, tank extracted |
 | Least Vds - Vdsat of every tail, pair and clock device | at least 0 | -0.024597 (ss_cold) | - | -0.024597 (ss_cold) | V | 1 | transistors, tank extracted |
 
@@ -164,6 +166,8 @@ The small step near 30 ns is the gate clamps opening.
 | 3 us after EN (MHz) | 2378.69 | 2338.63 | 2415.46 | 2409.64 |
 | Band's read against 3 us | -0.030% | -0.005% | -0.042% | -0.076% |
 
+The frequency benches now read 4 ns after the one-shot ends, which a survey puts within 0.013% of the read at 10 ns in this table (`doc/ci-budget.md`).
+
 At tt and the fast corners VB is still 6 to 18 mV below its level at 3 us and approaches it with a time constant near 15 us. The varactor gates follow it, so there the tank settles slightly above the 3 us figure, by an estimated 0.15% at ff_cold.
 
 ## Test mode
@@ -180,7 +184,7 @@ With TEST high, DIVG (DIV through the kit's clock gate) clocks the counter. The 
 
 DIVG must run faster than REFCLK. The counter's DIV domain sees the window's end two DIVG rising edges late, and the count is captured two REFCLK cycles after the window closes, so two DIVG edges must fall within those 50 ns. A DIVG below 40 MHz undercounts. The product's DIV is 133 MHz or more (the lowest band edge, 2138.5 MHz at ss_hot, over 16).
 
-The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted (CI run of commit b1c1358). The run starts from an operating point with EN low, as the product does. At tt the tank ran at 2377.9 MHz, 29.72 counts were expected and 29 were framed (error 0.72, PASS 1). At ss_cold it ran at 2336.5 MHz, 29.21 counts were expected and 29 framed (error 0.21). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
+The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted (CI run of commit b03aa2e). The run starts from an operating point with EN low, as the product does. At tt the tank ran at 2377.9 MHz, 29.72 counts were expected and 29 were framed (error 0.72, PASS 1). At ss_cold it ran at 2336.5 MHz, 29.21 counts were expected and 29 framed (error 0.21). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
 
 The counter's own verification runs in Icarus (`iverilog -g2012`) around the model (`doc/counter-test-glitch.md`): the self-checking bench (both limits at two frequencies in both orders, one count inside and outside each, overflow at 255 with a sticky fail, TEST falling mid-window and mid-frame, TEST low pulses of 20 ns and 2 ns, a dead DIV after a good test) and the reset test, which counts every output that is X or Z after RST_N rises. The counter goes through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, REFCLK at 40 MHz and DIVG at 5.4 ns, as asynchronous clock groups (`doc/flow.md`). Its routed block is 140 x 140 um with 244 cells (38 flip-flops, 3790 um2 of cell area) in that run.
 
@@ -200,19 +204,19 @@ The model's error against the transistors, the model in Icarus and the transisto
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Model against transistors, 8 codes at 0.6 V, worst code (%) | 0.030 | 0.040 | 0.053 | 0.060 | 0.054 | 1 |
-| Model against transistors, codes 0, 3 and 7 at 0.4 V, worst code (%) | 0.012 | 0.042 | 0.030 | 0.025 | 0.073 | 1 |
+| Model against transistors, 8 codes at 0.6 V, worst code (%) | 0.029 | 0.040 | 0.053 | 0.059 | 0.055 | 1 |
+| Model against transistors, codes 0, 3 and 7 at 0.4 V, worst code (%) | 0.012 | 0.041 | 0.029 | 0.024 | 0.075 | 1 |
 
 | Parameter (tt) | Value |
 |---|---|
 | C0 (c_fixed) | 1.727 pF |
 | Cu (c_unit) | 0.1115 pF a code |
-| Cv, Vc, Vw | 0.0957 pF, 0.425 V, 0.210 V |
+| Cv, Vc, Vw | 0.0957 pF, 0.426 V, 0.210 V |
 | Amplitude | 0.667 V at code 0, 0.683 V at code 7 |
 | Start-up from EN | 9.9 ns at code 0, 12.0 ns at code 7 |
 | VDD current (IREF not included) | 6.36 mA at code 0, 7.29 mA at code 7, 4.4 uA with EN low |
 
-These are `model/bt_vco_tt.params`, which the fit wrote in a model bench run at tt on the circuits of commit 365b5b4, with the start-up kick (`signoff sim signoff/berg_tank.toml model --corner tt`). The CI run's own fit at tt gave the same figures, and the row that holds the file to a fresh fit read 0% difference. The kick's capacitors raised C0 by 9 fF. Each corner's file is written in its own run folder. The model's amplitude, current and start-up time are straight lines in the code, and the control's effect on them is not modelled. Start-up in the model is the time to 90% of the amplitude with the clamps still on.
+These are `model/bt_vco_tt.params`, which the fit wrote in a model bench run at tt on the circuits of commit 30a4bd8 with the bench as committed in b03aa2e (`signoff sim signoff/berg_tank.toml model --corner tt`). The CI run's own fit at tt gave the same figures, and the row that holds the file to a fresh fit read 0% difference (0% in amplitude and current as well). The current is that of the whole circuit started with EN high, read from 50 to 60 ns, and the amplitude and start-up time come from the frequency runs with the amplitude read where it has settled. The kick's capacitors raised C0 by 9 fF. Each corner's file is written in its own run folder. The model's amplitude, current and start-up time are straight lines in the code, and the control's effect on them is not modelled. Start-up in the model is the time from EN to 90% of the settled amplitude, with the kick.
 
 ## Layout
 
@@ -220,4 +224,4 @@ The tank cell (core, bank and varactors) is drawn by `layout/bt_tank.tcl` in Mag
 
 ![Drawn tank cell](plots/bt_tank.png)
 
-The plots are generated by `make plots` (scripts/plots.tcl with gnuplot and KLayout) from the CI run of commit b1c1358.
+The plots are generated by `make plots` (scripts/plots.tcl with gnuplot and KLayout) from the CI run of commit b03aa2e.

@@ -49,7 +49,7 @@ These are from the enable bench at each corner, from the same runs as the table 
 
 ## Results
 
-The enable bench runs the whole circuit with the extracted tank from the operating point with EN low (code 4, VCTRL 0.6 V, trap at 5 ps) and reads each level as a mean over 48 to 54 ns after each rise of EN. Figures in mV against the settled level, clean-clone CI run of commit b1c1358 (with the start-up kick), with the clamp revision's figures before the kick (signoff run of commit 98be7ee) in brackets:
+The enable bench runs the circuit with the extracted tank from the operating point with EN low (code 4, VCTRL 0.6 V, trap at 5 ps) and reads each level as a mean over 48 to 54 ns after each rise of EN. Figures in mV against the settled level, clean-clone CI run of commit b1c1358 (with the start-up kick, whole circuit), with the clamp revision's figures before the kick (signoff run of commit 98be7ee) in brackets. The bench now simulates the analog top without the divide-by-4, and the CI run of commit b03aa2e gave every figure of the table to 0.01 mV:
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -124,13 +124,15 @@ Before is the same bench on commit 8d84f25, now signoff run of commit 98be7ee. V
 
 The band bench read 10 periods from 10 ns after the bypass opens and printed the gates' mean over that read less VB's settled level, for every code at 0.2, 0.6 and 1.0 V. Before the clamp revision is the CI run of commit 8d84f25, the clamp revision alone the signoff run of commit 98be7ee, and with the kick the clean-clone CI run of commit b1c1358:
 
-| Corner | Before (mV) | Clamp revision (mV) | With the kick (mV) |
-|---|---|---|---|
-| tt | -3.5 to +19.8 | -12.6 to -3.2 | -13.3 to -2.9 |
-| ss_cold | +39.5 to +67.2 | -3.5 to +11.5 | -3.6 to +8.2 |
-| ff_hot | -40.2 to -13.5 | -28.4 to -7.0 | -28.4 to -6.8 |
-| ss_hot | +27.7 to +57.3 | +1.2 to +14.0 | -2.6 to +6.9 |
-| ff_cold | -34.0 to -4.0 | -26.0 to -8.3 | -26.0 to -7.7 |
+| Corner | Before (mV) | Clamp revision (mV) | With the kick (mV) | Read at 4 ns (mV) |
+|---|---|---|---|---|
+| tt | -3.5 to +19.8 | -12.6 to -3.2 | -13.3 to -2.9 | -13.1 to -2.1 |
+| ss_cold | +39.5 to +67.2 | -3.5 to +11.5 | -3.6 to +8.2 | -3.4 to +8.4 |
+| ff_hot | -40.2 to -13.5 | -28.4 to -7.0 | -28.4 to -6.8 | -28.3 to -6.3 |
+| ss_hot | +27.7 to +57.3 | +1.2 to +14.0 | -2.6 to +6.9 | -1.9 to +8.1 |
+| ff_cold | -34.0 to -4.0 | -26.0 to -8.3 | -26.0 to -7.7 | -25.7 to -7.2 |
+
+The band bench now runs every code at 0.2 and 1.0 V and reads from 4 ns after the bypass opens, and the model bench runs every code at 0.6 V with the same read. The last column takes both benches' reads in the clean-clone CI run of commit b03aa2e.
 
 After the clamp revision alone the offset grew with the code at the slow corners, because the tank started later with more capacitance, and it passed 10 mV at codes 6 and 7 at ss_cold and codes 5 to 7 at ss_hot (up to +14.0 mV). With the kick the tank swings before the clamps open at every code, and the offsets at the slow corners lie within 10 mV. At code 7 at ss_hot the gates read +5.0, +2.0 and -2.6 mV at 0.2, 0.6 and 1.0 V.
 
@@ -140,7 +142,7 @@ The negative offsets at tt and the fast corners, largest at 1.0 V, are VB's filt
 
 `make enable-drift` runs the drift bench (`benches/drift.sp`, configured in `sweeps/drift.toml`) at tt, ss_cold, ff_hot and ff_cold side by side on the extracted tank. The bench starts as the band bench does, from the operating point with EN low at code 4 and VCTRL 0.6 V, and makes one transient to 3.01 us after EN with trap at 10 ps and reltol 1e-4. It repeats the band bench's read and its gate offset, and at 0.2, 1 and 3 us after EN it reads the tank frequency over ten periods, VB and the gates' mean. Each level is also given less VB's settled level (the mean of `vb_raw` over the same periods plus VB less `vb_raw` at the EN-high operating point). The worst VB excursion is the largest difference, from 50 ns to 3 us after EN, between VB's 1 ns means and the mean of `vb_raw` over the 11 ns around each plus that offset.
 
-Results of `make enable-drift` on the circuits of commit 365b5b4 (with the start-up kick), the four corners side by side, 41 minutes and 135 core-minutes in all. Frequencies in MHz, levels in mV against the settled level:
+Results of `make enable-drift` on the circuits of commit 365b5b4 (with the start-up kick), the four corners side by side, 41 minutes and 135 core-minutes in all, with the whole circuit and the band's read at 10 ns after the one-shot as the benches then ran. The drift bench now simulates the analog top and reads at 4 ns, as the band bench does (see the CI budget note), and was not run again. Frequencies in MHz, levels in mV against the settled level:
 
 | Figure | tt | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|
