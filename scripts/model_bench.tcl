@@ -275,8 +275,8 @@ alterparam icm = $cmv
 reset}
 
 # The run pauses once the one-shot has fired, again when it ends, and stops
-# 9.5 ns later, or later where the amplitude still moves. The read takes 10 periods from 4 ns after the bypass opens,
-# as in the band bench.
+# 9.5 ns later, or later where the amplitude still moves. The read takes 10
+# periods from 4 ns after the bypass opens, as in the band bench.
 set start {stop when time > 5n
 tran 10p 200n 0 10p
 delete all
@@ -305,7 +305,7 @@ foreach name {analog whole} {
 }
 
 # TRANSISTOR RUNS
-# The whole circuit's runs append to the files that the analog top's runs begin.
+# The analog top's deck runs first and clears the run files.
 foreach name {analog whole} {
     cd $folder
     set log [file join $folder model_$name.log]

@@ -204,3 +204,5 @@ Levers measured and not taken in this round:
 - Trial runs side by side on a loaded machine (load 12 on eight cores) met the benches' wall-clock limits (band at ss_cold after 25 minutes, model at 20, pushing at 9) with half their CPU time used. The limits are set for CI, where signoff keeps the runs at or below the cores, so they were not raised beyond twice a run alone.
 - The headroom rows' `out_of_reach` first held the attempts as text, and signoff read each entry as a file and failed the row ("there is no file"). The attempts are now records of their own in `doc/headroom-attempts/`.
 - A clean-clone CI run beside four long drift runs timed out in many benches and took twice its usual CPU, and the machine itself ran about 2.5 times slower than the one that set the limits. CI runs must have the machine to themselves, and the configurations now triple their time-outs.
+- The first analog top kept DIV and DIVG as ports, loaded only by the bench's capacitors, so they had no DC path. Its operating point failed through gmin and source stepping, and ngspice ran a transient operating point for over ten minutes before the run was stopped. The tops now drop the divide-by-4's ports.
+- The model bench's first merge of the whole circuit's currents read the table's header line as a run and stopped with a Tcl error at tt and ss_hot. Header lines are now passed through.
