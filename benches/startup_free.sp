@@ -30,6 +30,9 @@ campn ampn 0 1p
 
 .ic v(xdut.tp)={icm+start_sign*0.0005} v(xdut.tn)={icm-start_sign*0.0005}
 
+* Newton tolerance as in the band bench
+.options reltol=1e-3
+
 .control
 * START FROM EN LOW
 reset
