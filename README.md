@@ -28,7 +28,7 @@ Every block is built from the kit's devices (sg13_lv MOS, cap_cmim, rppd, rhigh 
 
 ## Results
 
-Figures from the clean-clone CI run of commit b03aa2e (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-26), which passed: berg_tank SIGNOFF OPEN with only `signoff/pending` open, bt_tank SIGNOFF PASS and crossings SIGNOFF PASS, in 29 min 57 s and 177.3 core-minutes. The bias-and-block benches (varactor, amplitude output, still dividers) ran in the same run. Every bench of `signoff/berg_tank.toml` simulates the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads, or the block named. The benches that read the tank, VB and the gates simulate every analog block with the divide-by-4 replaced by its clock pin (`benches/bt_vco_analog.spice`, written by `scripts/bench_tops.tcl`), and those that read DIV, the count or the supply current the whole circuit. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. The frequency benches (band, model, pushing, test mode, the crossings' edges) start as the product does, from the operating point with EN low and EN rising at 1 ns, and read 10 periods from 4 ns after the enable one-shot ends, with trap at a 10 ps ceiling (`doc/ci-budget.md`). The before column is the clean-clone CI run of commit b1c1358, with the whole circuit in every bench, the band bench at 0.2, 0.6 and 1.0 V and the read at 10 ns. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figures of the same run.
+Figures from the clean-clone CI run of commit 332e534 (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-26), which passed: berg_tank SIGNOFF OPEN with only `signoff/pending` open, bt_tank SIGNOFF PASS and crossings SIGNOFF PASS, in 26 min 04 s and 152.0 core-minutes. The bias-and-block benches (varactor, amplitude output, still dividers) ran in the same run. Every bench of `signoff/berg_tank.toml` simulates the tank cell (core, bank and varactors) from its extraction (Magic's netlist with its fingers merged, see the layout note) and every other block as a schematic with estimated wire loads, or the block named. The benches that read the tank, VB and the gates simulate every analog block with the divide-by-4 replaced by its clock pin (`benches/bt_vco_analog.spice`, written by `scripts/bench_tops.tcl`), and those that read DIV, the count or the supply current the whole circuit. signoff's own table says "on the schematic" for this kind of configuration; the tank in these runs is the extracted one. Five corners run: tt, ss_cold, ff_hot, ss_hot and ff_cold. The frequency benches (band, model, pushing, test mode, the crossings' edges) start as the product does, from the operating point with EN low and EN rising at 1 ns, and read 10 periods from 4 ns after the enable one-shot ends, with trap at a 10 ps ceiling (`doc/ci-budget.md`). The before column is the clean-clone CI run of commit b1c1358, with the whole circuit in every bench, the band bench at 0.2, 0.6 and 1.0 V and the read at 10 ns. The datasheet (`doc/datasheet.md`) gives the least, typical and greatest figures of the same run.
 
 | Row | Limit | Worst | Where | Before | Status |
 |---|---|---|---|---|---|
@@ -56,6 +56,7 @@ The bench changes of this run moved these figures:
 - The analog top changes no figure that it was compared on: at tt it read the same frequency and amplitude to 0.003%, and the start-up, enable, mismatch, pushing and crossing rows came out as before (pushing 77.25 against 77.17 MHz/V, with the 4 ns read).
 - The amplitude limits now hold over the band bench's 16 runs a corner and over the model bench's 17 (two own rows), which both gave 0.4004 to 0.8605 V. The varactor gates at the reads lie within -3.4 to +8.4 mV of their settled level at ss_cold and -1.9 to +8.1 mV at ss_hot.
 - The model's current now comes from the whole circuit started with EN high (6.364 mA at code 0 at tt against 6.361 mA read 80 to 100 ns after EN), and `model/bt_vco_tt.params` was refitted.
+- The amplitude and start-up benches now run at reltol 1e-3, as the frequency benches do. The mismatch amplitudes moved by 0.2% or less and the start-up times by 0.2 ns or less.
 
 Own rows met in the same run: start-up without the kick (27.1 ns at worst), the model's error at 0.4 V (0.075% or less at every corner) and at tt alone (0.029%, the row that the planted bank fault fails), the committed model parameters against a fresh tt fit (0% difference), the amplitude over the model bench's runs (0.4004 to 0.8605 V), the dead tank (count 0, PASS 0 at every corner), the stale test after a good one (count 0, PASS 0 at tt and ss_cold), the still dividers (no edge at every corner and in 10 mismatch samples at ss_cold), the amplitude output (rise 59.9 mV or more, slope 0.34 V/V or more), the varactor (every 0.1 V step rising, C-V minimum at VCTRL 0.1 V or lower), the varactor gates 50 ns after the first enable (-9.1 to +7.2 mV) and VB 50 ns after both enables (-9.0 to -0.3 mV), the inductor (Q 9.994, self-resonance 19.7 GHz) and the drawn tank (`signoff/bt_tank.toml`, SIGNOFF PASS: no DRC error, LVS match, code-0 capacitance rows, layout fault caught). The planted faults were each caught: the tail ratio slip by power (18.54 mW), the bank unit on the wrong bit line by the model at tt (2.60%), the counter window one cycle long by the counter bench (24 failed checks), and the missing bank feed via by LVS. The crossings' configuration met its band edges (lowest edge 2312.1 MHz at ss_fast_passives) and divide ratio.
 
@@ -65,37 +66,37 @@ Rows that miss are listed with their figures in `signoff/pending`: the core tail
 
 ## CI time
 
-CI's budget is 150 core-minutes, and this run took 177.3, so the budget is not met on this machine. The benches and faults add up to 187.3 core-minutes (`scripts/run_times.tcl`). The benches that this revision did not change (test mode, main, dead tank, flow, varactor, still dividers, power, amplitude output, the crossings' main and the tail fault) ran 1.29 times as long as in the CI run of commit b1c1358 (59.2 against 45.8 core-minutes), and that run's machine was itself 1.4 to 1.5 times slower than the one that set the budget. Scaled to the speed of that run, this run's work is about 145 core-minutes of benches and 137 of `.ci/run`, against 218 and 207 measured then: the analog top, the band's 0.6 V runs left to the model bench, the 4 ns read and the model's current runs took about a third off. The run of commit 30a4bd8, before the model's current runs changed, took 173.4 core-minutes (`doc/ci-budget.md`). The run times below are those of this run.
+CI's budget is 150 core-minutes, and this run took 152.0, so the budget is not met. Its benches and faults add up to 159.4 core-minutes (`scripts/run_times.tcl`). Four clean-clone runs of this revision's benches gave 173.4 (commit 30a4bd8), 177.3 (b03aa2e), 150.3 (a12388d, comments only after b03aa2e) and 152.0 core-minutes (this run, with the amplitude and start-up benches at reltol 1e-3). The benches that this revision did not change (test mode, main, dead tank, flow, varactor, still dividers, power, amplitude output, the crossings' main and the tail fault) took 59.2, 48.3 and 53.2 core-minutes in the last three, against 45.8 in the CI run of commit b1c1358, so the machine's speed moved by about a quarter within the afternoon. Scaled by those figures to the speed of the run of commit b1c1358, the work that took 207 core-minutes of `.ci/run` then takes 131 to 143 now (the last three runs): the tank benches on the analog top, the band's 0.6 V runs left to the model bench, the 4 ns read, the model's current runs and the looser Newton tolerance of the amplitude and start-up benches (`doc/ci-budget.md`). It still misses the budget when the machine runs slow. The run times below are those of this run.
 
 | Configuration and bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|
-| berg_tank model | 5 | 38.9 | 9.4 (ss_cold) |
-| berg_tank band | 5 | 37.1 | 8.7 (ss_cold) |
-| berg_tank testmode | 2 | 26.0 | 13.8 (ss_cold) |
-| berg_tank main | 5 | 13.1 | 3.1 (ff_cold) |
-| berg_tank enable | 5 | 12.3 | 2.7 (tt) |
-| berg_tank amplitude | 10 | 10.7 | 1.5 (tt_sample_1) |
-| berg_tank fault bank_unit_bit_slip | 1 | 7.2 | 7.2 |
-| berg_tank startup | 5 | 6.7 | 1.6 (ff_cold) |
-| crossings edges | 4 | 6.2 | 1.8 (ss_cold_high_supply) |
-| berg_tank startup_free | 5 | 4.9 | 1.2 (ff_cold) |
-| berg_tank varactor | 5 | 4.4 | 1.0 (ss_hot) |
-| crossings main | 1 | 3.9 | 3.9 (ss_fast_passives) |
-| berg_tank deadtank | 5 | 3.2 | 0.7 (ss_cold) |
-| berg_tank pushing | 1 | 3.0 | 3.0 (tt) |
-| berg_tank flow | 1 | 3.0 | 3.0 (tt) |
-| berg_tank ampout | 5 | 1.8 | 0.4 (ss_cold) |
-| berg_tank fault tail_ratio_slip | 1 | 1.4 | 1.4 |
-| berg_tank power | 1 | 1.2 | 1.2 (tt) |
-| berg_tank divdead | 15 | 1.2 | 0.1 (ff_hot) |
-| berg_tank phasenoise | 1 | 0.9 | 0.9 (tt) |
-| bt_tank fault bank_feed_via | 1 | 0.4 | 0.4 |
+| berg_tank model | 5 | 34.4 | 8.7 (ss_cold) |
+| berg_tank band | 5 | 28.9 | 7.0 (ss_cold) |
+| berg_tank testmode | 2 | 23.7 | 12.4 (ss_cold) |
+| berg_tank enable | 5 | 12.0 | 2.6 (ss_hot) |
+| berg_tank main | 5 | 11.9 | 2.8 (ff_cold) |
+| berg_tank amplitude | 10 | 6.8 | 1.0 (tt_sample_2) |
+| berg_tank fault bank_unit_bit_slip | 1 | 6.5 | 6.5 |
+| berg_tank startup | 5 | 4.5 | 1.0 (tt) |
+| crossings edges | 4 | 4.5 | 1.3 (ss_cold_high_supply) |
+| berg_tank varactor | 5 | 4.2 | 0.9 (ss_cold) |
+| berg_tank startup_free | 5 | 4.2 | 1.0 (ss_cold) |
+| berg_tank pushing | 1 | 3.2 | 3.2 (tt) |
+| berg_tank deadtank | 5 | 3.0 | 0.6 (ff_hot) |
+| crossings main | 1 | 2.8 | 2.8 (ss_fast_passives) |
+| berg_tank flow | 1 | 2.7 | 2.7 (tt) |
+| berg_tank ampout | 5 | 1.7 | 0.4 (ff_hot) |
+| berg_tank fault tail_ratio_slip | 1 | 1.2 | 1.2 |
+| berg_tank divdead | 15 | 1.1 | 0.1 (ss_cold_sample_3) |
+| berg_tank power | 1 | 0.9 | 0.9 (tt) |
+| berg_tank phasenoise | 1 | 0.8 | 0.8 (tt) |
+| bt_tank fault bank_feed_via | 1 | 0.2 | 0.2 |
+| bt_tank tank_cap | 4 | 0.1 | 0.1 (tt) |
 | berg_tank headroom | 1 | 0.1 | 0.1 (ss_cold) |
 | berg_tank inductor | 5 | 0.0 | 0.0 (ff_hot) |
 | berg_tank fault counter_window_slip | 1 | 0.0 | 0.0 |
-| bt_tank tank_cap | 4 | 0.0 | 0.0 (ss_hot) |
 | berg_tank counter | 1 | 0.0 | 0.0 (tt) |
-| all | 96 | 187.3 | |
+| all | 96 | 159.4 | |
 
 ## Commands
 
@@ -124,7 +125,7 @@ The configurations are `signoff/berg_tank.toml` (every locked row and the projec
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | in | 100 uA reference current sunk into the IP |
-| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, CI run of commit b03aa2e) |
+| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, CI run of commit 332e534) |
 | VCTRL | in | fine tuning, 0.2 to 1.0 V |
 | B2, B1, B0 | in | bank code; 7 is the most capacitance and the most tail current |
 | LOP, LON | out | CML buffer output |

@@ -191,6 +191,10 @@ Those two runs therefore went too. The current that the fit takes now comes from
 
 The clean-clone CI run of commit b03aa2e passed in 29 min 57 s and took 177.3 core-minutes (user 10586 s, system 55 s), 187.3 in its benches and faults (run times in the README). The unchanged benches ran 1.29 times as long as in the run of commit b1c1358 (59.2 against 45.8 core-minutes), slower still than in the run of commit 30a4bd8, and the band bench, which did not change between those two runs, took 37.1 core-minutes against 33.4. The model bench took 38.9 core-minutes against 40.0. Scaled to the speed of the run of commit b1c1358 the work is about 145 core-minutes of benches and 137 of `.ci/run`, against 218 and 207 measured then, so it now fits the budget on that machine but not on this one as it ran today. Every figure was that of the run of commit 30a4bd8, except the model's start-up times and currents, which come from the new reads, and the model errors, which moved by 0.001% or less.
 
+A third clean-clone run, of commit a12388d (comments and notes changed), gave the same figures in 25 min 21 s and 150.3 core-minutes (user 8973 s, system 46 s), 158.9 in its benches and faults, with the unchanged benches at 1.05 times their time in the run of commit b1c1358. The same work thus took 150.3 to 177.3 core-minutes on this machine in one afternoon. The amplitude and the two start-up benches then moved to reltol 1e-3, as the frequency benches run. In a nominal amplitude run at tt that took a fifth off (25.7 against 32.2 s) and moved the amplitudes by 0.05% or less, and the start-up times at ss_hot and tt moved by under 1 ps (22.876, 27.072 and 12.114 ns).
+
+The clean-clone CI run of commit 332e534, with those three benches at 1e-3, passed in 26 min 04 s and took 152.0 core-minutes (user 9068 s, system 50 s), 159.4 in its benches and faults. The amplitude bench took 6.8 core-minutes against 9.3 in the run before and the start-up benches 8.7 against 10.5, but the unchanged benches took 53.2 against 48.3, so the machine ran a tenth slower. Scaled to the speed of the run of commit b1c1358, the last three runs give 137, 143 and 131 core-minutes of `.ci/run`, against 207 then. The budget is met when the machine runs at that speed, and missed by up to 18% when it runs as slowly as it did in the run of commit b03aa2e.
+
 Levers measured and not taken in this round:
 - A larger ceiling for the test-mode bench. Its step sits at the 10 ps ceiling through both frames, the dead one included (124083 points over 1234 ns at tt, scratch copy with the time points written out). At a 50 ps ceiling it took 86534 points but as many iterations less 15%, and 608 s against 624 s, and the tank read 0.15% lower (2374.3 against 2377.9 MHz), because trap then takes about 13 ps steps on the swinging tank.
 - `bypass=1`. It gave the same figures to every printed digit, so it bypasses none of the kit's OSDI devices, and its time was within the machine's spread.

@@ -2,7 +2,7 @@
 
 Berg-Tank is a 2.4 GHz LC voltage-controlled oscillator for the local-oscillator path of a short-range transceiver on IHP SG13G2. A complementary cross-coupled pair drives a 2 nH spiral tank. A 3-bit MIM bank tunes it coarsely and inversion-mode PMOS varactors, AC-coupled to the tank, tune it finely on VCTRL (0.2 to 1.0 V, frequency falls as VCTRL rises). The core tail is switched with the bank code, which keeps the amplitude flat across codes. A CML buffer drives a divide-by-16 that loads the tank as the radio's prescaler would, a peak rectifier reports the amplitude, and in test mode a counter measures the divided clock over eight 40 MHz reference cycles and shifts the count and a PASS bit out.
 
-The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from the clean-clone CI run of commit b03aa2e (`bash .ci/run`, 2026-12-26), in which `signoff run` of each configuration ran whole, unless a figure names another run.
+The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 27 C with code 7. Its figures below come from the clean-clone CI run of commit 332e534 (`bash .ci/run`, 2026-12-26), in which `signoff run` of each configuration ran whole, unless a figure names another run.
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ The IP runs from 1.08 to 1.32 V and -40 to 105 C and takes 8.9 mW at 1.2 V and 2
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | in | 100 uA reference current sunk into the IP |
-| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, CI run of commit b03aa2e) |
+| EN | in | enable, CMOS; low turns every tail and bias off, leaving leakage, the core's well divider and the VB precharge: 2.6 uA at ss_cold, 4.4 uA at tt, 4.8 uA at ss_hot, 5.4 uA at ff_cold and 25.3 uA at ff_hot (model bench, CI run of commit 332e534) |
 | VCTRL | in | fine tuning, 0.2 to 1.0 V |
 | B2, B1, B0 | in | bank code; 7 is the most capacitance and the most tail current |
 | LOP, LON | out | CML buffer output |
@@ -73,10 +73,10 @@ The table was typed out by `tclsh scripts/datasheet_table.tcl` from that run's `
 | Differential tank amplitude (peak), greatest over codes and control | at most 0.9 | 0.51439 (ss_hot) | 0.69973 | 0.86053 (ff_cold) | V | 5 | transistors, tank extracted |
 | Differential tank amplitude (peak), least over the model bench's runs (every code at 0.6 V, codes 0 and 7 at 0.2 to 1.0 V, code 3 at 0.4 V) | at least 0.35 | 0.40041 (ss_hot) | 0.65982 | 0.78022 (ff_cold) | V | 5 | transistors, tank extracted |
 | Differential tank amplitude (peak), greatest over the model bench's runs (every code at 0.6 V, codes 0 and 7 at 0.2 to 1.0 V, code 3 at 0.4 V) | at most 0.9 | 0.51439 (ss_hot) | 0.69973 | 0.86053 (ff_cold) | V | 5 | transistors, tank extracted |
-| Differential tank amplitude (peak), least, mismatch samples | at least 0.35 | 0.66254 (tt sample 10) | - | 0.69738 (tt sample 5) | V | 10 | transistors, tank extracted, 10 samples |
-| Differential tank amplitude (peak), greatest, mismatch samples | at most 0.9 | 0.67864 (tt sample 10) | - | 0.70921 (tt sample 4) | V | 10 | transistors, tank extracted, 10 samples |
-| Enable to 90% of final amplitude, from a 1 mV differential start | at most 150 | 8.2862 (ff_cold) | 12.113 | 22.876 (ss_hot) | ns | 5 | transistors, tank extracted |
-| Enable to 90% of final amplitude without the start-up kick, as when EN is high while the supply ramps, from a 1 mV differential start | at most 150 | 8.321 (ff_cold) | 11.824 | 27.072 (ss_hot) | ns | 5 | transistors, tank extracted, without bt_kick |
+| Differential tank amplitude (peak), least, mismatch samples | at least 0.35 | 0.66252 (tt sample 10) | - | 0.69733 (tt sample 5) | V | 10 | transistors, tank extracted, 10 samples |
+| Differential tank amplitude (peak), greatest, mismatch samples | at most 0.9 | 0.6786 (tt sample 10) | - | 0.70931 (tt sample 4) | V | 10 | transistors, tank extracted, 10 samples |
+| Enable to 90% of final amplitude, from a 1 mV differential start | at most 150 | 8.2859 (ff_cold) | 12.114 | 22.876 (ss_hot) | ns | 5 | transistors, tank extracted |
+| Enable to 90% of final amplitude without the start-up kick, as when EN is high while the supply ramps, from a 1 mV differential start | at most 150 | 8.3215 (ff_cold) | 11.824 | 27.072 (ss_hot) | ns | 5 | transistors, tank extracted, without bt_kick |
 | Supply pushing, magnitude, worst over the control range | at most 120 | 77.25 (tt) | 77.25 | 77.25 (tt) | MHz/V | 1 | transistors, tank extracted |
 | Total supply power, enabled, test mode off | at most 10.5 | 8.8854 (tt) | 8.8854 | 8.8854 (tt) | mW | 1 | transistors, tank extracted, code 7 |
 | Varactor gates' mean level 50 ns after EN, from an operating point with EN low, less its settled level | at least -10, at most 10 | -9.0936 (ff_cold) | -2.9205 | 7.1836 (ss_cold) | mV | 5 | transistors, tank extracted |
@@ -184,7 +184,7 @@ With TEST high, DIVG (DIV through the kit's clock gate) clocks the counter. The 
 
 DIVG must run faster than REFCLK. The counter's DIV domain sees the window's end two DIVG rising edges late, and the count is captured two REFCLK cycles after the window closes, so two DIVG edges must fall within those 50 ns. A DIVG below 40 MHz undercounts. The product's DIV is 133 MHz or more (the lowest band edge, 2138.5 MHz at ss_hot, over 16).
 
-The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted (CI run of commit b03aa2e). The run starts from an operating point with EN low, as the product does. At tt the tank ran at 2377.9 MHz, 29.72 counts were expected and 29 were framed (error 0.72, PASS 1). At ss_cold it ran at 2336.5 MHz, 29.21 counts were expected and 29 framed (error 0.21). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
+The test-mode bench runs the whole circuit with the counter in d_cosim (Verilator) at tt and ss_cold, tank extracted (CI run of commit 332e534). The run starts from an operating point with EN low, as the product does. At tt the tank ran at 2377.9 MHz, 29.72 counts were expected and 29 were framed (error 0.72, PASS 1). At ss_cold it ran at 2336.5 MHz, 29.21 counts were expected and 29 framed (error 0.21). A second test on a dead tank without RST_N framed count 0 and PASS 0 at both corners.
 
 The counter's own verification runs in Icarus (`iverilog -g2012`) around the model (`doc/counter-test-glitch.md`): the self-checking bench (both limits at two frequencies in both orders, one count inside and outside each, overflow at 255 with a sticky fail, TEST falling mid-window and mid-frame, TEST low pulses of 20 ns and 2 ns, a dead DIV after a good test) and the reset test, which counts every output that is X or Z after RST_N rises. The counter goes through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, REFCLK at 40 MHz and DIVG at 5.4 ns, as asynchronous clock groups (`doc/flow.md`). Its routed block is 140 x 140 um with 244 cells (38 flip-flops, 3790 um2 of cell area) in that run.
 
@@ -224,4 +224,4 @@ The tank cell (core, bank and varactors) is drawn by `layout/bt_tank.tcl` in Mag
 
 ![Drawn tank cell](plots/bt_tank.png)
 
-The plots are generated by `make plots` (scripts/plots.tcl with gnuplot and KLayout) from the CI run of commit b03aa2e.
+The plots are generated by `make plots` (scripts/plots.tcl with gnuplot and KLayout) from the CI run of commit 332e534.
