@@ -77,8 +77,9 @@ foreach v 0.2 1.0
     * when the frequency is within 0.04% of its value 50 ns later at every
     * corner. The amplitude of the slow corners can still ring there by up to 1%.
     save v(xdut.tp) v(xdut.tn) v(xdut.clamp) v(xdut.xbias.vb_raw) v(xdut.xtank.xvaractor_gate_p) v(xdut.xtank.xvaractor_gate_n)
+    * The end time leaves room for six amplitude steps after a release at 70 ns.
     stop when time > 5n
-    tran 10p 80n 0 10p
+    tran 10p 140n 0 10p
     delete all
     let clamp_on = v(xdut.clamp)[length(time)-1]
     if clamp_on < $half_text

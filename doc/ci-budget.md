@@ -208,5 +208,6 @@ Levers measured and not taken in this round:
 - Trial runs side by side on a loaded machine (load 12 on eight cores) met the benches' wall-clock limits (band at ss_cold after 25 minutes, model at 20, pushing at 9) with half their CPU time used. The limits are set for CI, where signoff keeps the runs at or below the cores, so they were not raised beyond twice a run alone.
 - The headroom rows' `out_of_reach` first held the attempts as text, and signoff read each entry as a file and failed the row ("there is no file"). The attempts are now records of their own in `doc/headroom-attempts/`.
 - A clean-clone CI run beside four long drift runs timed out in many benches and took twice its usual CPU, and the machine itself ran about 2.5 times slower than the one that set the limits. CI runs must have the machine to themselves, and the configurations now triple their time-outs.
+- The band bench's transient ended at 80 ns, so after a release near 43 ns (ss_hot) only two or three of the six amplitude steps that its comment promises fit, and a further step would have resumed a finished run. The CI runs needed two steps at most (the last read ended at 72.6 ns at ss_cold). The transient now ends at 140 ns, room for six steps after a release at 70 ns, the latest the bench accepts; the stop conditions end each run as before.
 - The first analog top kept DIV and DIVG as ports, loaded only by the bench's capacitors, so they had no DC path. Its operating point failed through gmin and source stepping, and ngspice ran a transient operating point for over ten minutes before the run was stopped. The tops now drop the divide-by-4's ports.
 - The model bench's first merge of the whole circuit's currents read the table's header line as a run and stopped with a Tcl error at tt and ss_hot. Header lines are now passed through.
