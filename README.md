@@ -66,7 +66,7 @@ Rows that miss are listed with their figures in `signoff/pending`: the core tail
 
 ## CI time
 
-CI's budget is 150 core-minutes, and this run took 152.0, so the budget is not met. Its benches and faults add up to 159.4 core-minutes (`scripts/run_times.tcl`). Four clean-clone runs of this revision's benches gave 173.4 (commit 30a4bd8), 177.3 (b03aa2e), 150.3 (a12388d, comments only after b03aa2e) and 152.0 core-minutes (this run, with the amplitude and start-up benches at reltol 1e-3). The benches that this revision did not change (test mode, main, dead tank, flow, varactor, still dividers, power, amplitude output, the crossings' main and the tail fault) took 59.2, 48.3 and 53.2 core-minutes in the last three, against 45.8 in the CI run of commit b1c1358, so the machine's speed moved by about a quarter within the afternoon. Scaled by those figures to the speed of the run of commit b1c1358, the work that took 207 core-minutes of `.ci/run` then takes 131 to 143 now (the last three runs): the tank benches on the analog top, the band's 0.6 V runs left to the model bench, the 4 ns read, the model's current runs and the looser Newton tolerance of the amplitude and start-up benches (`doc/ci-budget.md`). It still misses the budget when the machine runs slow. The run times below are those of this run.
+CI's budget is 150 core-minutes, and this run took 152.0, so the budget is not met. Its benches and faults add up to 159.4 core-minutes (`scripts/run_times.tcl`). Four clean-clone runs of this revision's benches gave 173.4 (commit 30a4bd8), 177.3 (b03aa2e), 150.3 (a12388d, comments only after b03aa2e) and 152.0 core-minutes (this run, with the amplitude and start-up benches at reltol 1e-3). The benches that this revision did not change (test mode, main, dead tank, flow, varactor, still dividers, power, amplitude output, the crossings' main and the tail fault) took 59.2, 48.3 and 53.2 core-minutes in the last three, against 45.8 in the CI run of commit b1c1358, so the machine's speed moved by about a quarter within the afternoon. Scaled by those figures to the speed of the run of commit b1c1358, the work that took 207 core-minutes of `.ci/run` then takes 131 to 143 now (the last three runs): the tank benches on the analog top, the band's 0.6 V runs left to the model bench, the 4 ns read, the model's current runs and the looser Newton tolerance of the amplitude and start-up benches (`doc/ci-budget.md`). It still misses the budget when the machine runs slow. A last clean-clone run, of commit 4075e7c (the band bench's transient lengthened, no figure changed), passed with the same figures in 25 min 55 s and 151.1 core-minutes. The run times below are those of the run of commit 332e534.
 
 | Configuration and bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|

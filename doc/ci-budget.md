@@ -195,6 +195,8 @@ A third clean-clone run, of commit a12388d (comments and notes changed), gave th
 
 The clean-clone CI run of commit 332e534, with those three benches at 1e-3, passed in 26 min 04 s and took 152.0 core-minutes (user 9068 s, system 50 s), 159.4 in its benches and faults. The amplitude bench took 6.8 core-minutes against 9.3 in the run before and the start-up benches 8.7 against 10.5, but the unchanged benches took 53.2 against 48.3, so the machine ran a tenth slower. Scaled to the speed of the run of commit b1c1358, the last three runs give 137, 143 and 131 core-minutes of `.ci/run`, against 207 then. The budget is met when the machine runs at that speed, and missed by up to 18% when it runs as slowly as it did in the run of commit b03aa2e.
 
+A last clean-clone run, of commit 4075e7c (the band bench's longer end time, which changes no figure), passed in 25 min 55 s and took 151.1 core-minutes (user 9015 s, system 51 s), 157.9 in its benches and faults, with the same figures.
+
 Levers measured and not taken in this round:
 - A larger ceiling for the test-mode bench. Its step sits at the 10 ps ceiling through both frames, the dead one included (124083 points over 1234 ns at tt, scratch copy with the time points written out). At a 50 ps ceiling it took 86534 points but as many iterations less 15%, and 608 s against 624 s, and the tank read 0.15% lower (2374.3 against 2377.9 MHz), because trap then takes about 13 ps steps on the swinging tank.
 - `bypass=1`. It gave the same figures to every printed digit, so it bypasses none of the kit's OSDI devices, and its time was within the machine's spread.
