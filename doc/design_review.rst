@@ -337,6 +337,12 @@ row still misses, the case stands in ``signoff/pending``.
      - Datasheet gives Kvco at DC and its fast part.
      - ``make kvco``; ``doc/kvco.md`` and the datasheet
    * - lesser
+     - The datasheet's Kvco predated the clamp revision and named no VCTRL
+       source, and a dead tank frames PASS 0 only with LO of 1 or more.
+     - low
+     - Rerun on the present circuits, source named, LO stated.
+     - ``make kvco``; the datasheet
+   * - lesser
      - The kick is about 2 mV a side at code 7 and 1.08 V, not 3, and kick_p
        rises one inverter after kick_n falls. Measured afterwards, that skew
        is 60 to 160 ps, which leaves about 40% of the kick at ss_cold.

@@ -99,12 +99,12 @@ The tank's frequency against VCTRL at tt (band bench at 0.2 and 1.0 V, model ben
 
 Kvco is negative: the frequency falls as VCTRL rises. Because the varactor gates are AC-coupled and return to VB through 270 kOhm, a fast VCTRL step couples partly onto the gates, and above the gate-return corner (near 150 kHz) Kvco is lower than at DC. A PLL whose loop bandwidth sits near that corner sees its VCO gain change within the bandwidth.
 
-| Figure (tt, code 4, VCTRL 0.55 to 0.65 V) | Value |
+| Figure (tt, code 4, VCTRL 0.55 to 0.65 V through 1 kOhm, no pin capacitor) | Value |
 |---|---|
-| Kvco at DC, two runs from EN low | -174.2 MHz/V |
-| Kvco 30 ns after a 0.1 V step | -146.6 MHz/V (84% of DC) |
+| Kvco at DC, two runs from EN low | -153.1 MHz/V |
+| Kvco 30 ns after a 0.1 V step | -130.8 MHz/V (85% of DC) |
 
-These come from `make kvco` (transistors, tank extracted, trap at 10 ps, run at commit 94fdc82, `doc/kvco.md`). Read after a start from the EN-high operating point, as before, Kvco at DC was -211.5 MHz/V. The fitted model gives -205 MHz/V at code 0 and -119 MHz/V at code 7 at 0.6 V (tt).
+These come from `make kvco` on commit d48d296 (transistors, tank extracted, trap at 10 ps, `doc/kvco.md`), which drives VCTRL through 1 kOhm with no capacitor at the pin, as every bench here does. A stiffer VCTRL source gives a smaller slope: with 1 mOhm in place of the 1 kOhm, a copy of the bench on the same commit gave -134.6 MHz/V at DC and -112.8 MHz/V after the step. The model with `model/bt_vco_tt.params` (in Icarus) gives -182.9, -131.0 and -106.3 MHz/V at codes 0, 4 and 7 over the same 0.1 V.
 
 ### Phase noise
 
@@ -172,7 +172,7 @@ At tt and the fast corners VB is still 6 to 18 mV below its level at 3 us and ap
 
 ## Test mode
 
-With TEST high, DIVG (DIV through the kit's clock gate) clocks the counter. The window opens once TEST has passed a two-flop synchroniser on REFCLK and lasts 8 REFCLK cycles (0.2 us at 40 MHz), so a 2.4 GHz tank gives about 30 counts. The count saturates at 255 with a sticky fail. The frame starts 13 REFCLK cycles after the first edge that sees TEST high: SOUT carries the 8 count bits, MSB first, then PASS (LO <= count <= HI, no overflow), while SVALID is high for nine cycles. TEST low clears the synchroniser at once and holds the DIV domain in reset, so TEST falling at any time, even for less than a REFCLK period, aborts the test, and a dead tank after a good test frames count 0 and PASS 0.
+With TEST high, DIVG (DIV through the kit's clock gate) clocks the counter. The window opens once TEST has passed a two-flop synchroniser on REFCLK and lasts 8 REFCLK cycles (0.2 us at 40 MHz), so a 2.4 GHz tank gives about 30 counts. The count saturates at 255 with a sticky fail. The frame starts 13 REFCLK cycles after the first edge that sees TEST high: SOUT carries the 8 count bits, MSB first, then PASS (LO <= count <= HI, no overflow), while SVALID is high for nine cycles. TEST low clears the synchroniser at once and holds the DIV domain in reset, so TEST falling at any time, even for less than a REFCLK period, aborts the test, and a dead tank after a good test frames count 0 and, with LO of 1 or more, PASS 0.
 
 | Pin | Timing |
 |---|---|
