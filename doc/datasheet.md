@@ -104,7 +104,7 @@ Kvco is negative: the frequency falls as VCTRL rises. Because the varactor gates
 | Kvco at DC, two runs from EN low | -153.1 MHz/V |
 | Kvco 30 ns after a 0.1 V step | -130.8 MHz/V (85% of DC) |
 
-These come from `make kvco` on commit d48d296 (transistors, tank extracted, trap at 10 ps, `doc/kvco.md`), which drives VCTRL through 1 kOhm with no capacitor at the pin, as every bench here does. A stiffer VCTRL source gives a smaller slope: with 1 mOhm in place of the 1 kOhm, a copy of the bench on the same commit gave -134.6 MHz/V at DC and -112.8 MHz/V after the step. The model with `model/bt_vco_tt.params` (in Icarus) gives -182.9, -131.0 and -106.3 MHz/V at codes 0, 4 and 7 over the same 0.1 V.
+These come from `make kvco` on commit d48d296 (transistors, tank extracted, trap at 10 ps, `doc/kvco.md`), whose 1 kOhm source is the one every bench here uses. A stiffer VCTRL source gives a smaller slope: with 1 mOhm in place of the 1 kOhm, a copy of the bench on the same commit gave -134.6 MHz/V at DC and -112.8 MHz/V after the step. The model with `model/bt_vco_tt.params` (in Icarus) gives -182.9, -131.0 and -106.3 MHz/V at codes 0, 4 and 7 over the same 0.1 V.
 
 ### Phase noise
 

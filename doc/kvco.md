@@ -15,6 +15,6 @@ The varactor gates are AC-coupled to the tank and return to VB through 270 kOhm,
 
 These figures come from `make kvco` on commit d48d296 (extracted tank, trap at 10 ps, reltol 1e-3), run once. The step couples onto the floating gates, which then sit 18 mV higher than in the settled run at 0.65 V, and this is the fast part's shortfall. The gates' own slow relaxation after enable is not removed from the fast figure.
 
-The slope depends on VCTRL's source. A copy of the bench with the 1 kOhm replaced by 1 mOhm, run the same way on the same commit, read 2384.1 and 2370.6 MHz, so Kvco at DC is -134.6 MHz/V and the fast part -112.8 MHz/V (84% of DC). A stiffer source gives the smaller slope, so a loop whose filter drives VCTRL more stiffly than 1 kOhm gets less gain than the table gives, down to the 1 mOhm figure.
+The slope depends on VCTRL's source. A copy of the bench with the 1 kOhm replaced by 1 mOhm, run the same way on the same commit, read 2384.1 and 2370.6 MHz, so Kvco at DC is -134.6 MHz/V and the fast part -112.8 MHz/V (84% of DC). A loop whose filter drives VCTRL more stiffly than 1 kOhm gets less gain than the table gives, down to the 1 mOhm figure.
 
 The model with `model/bt_vco_tt.params` (f_tank of `model/bt_vco.sv` in Icarus at 0.55 and 0.65 V, same commit) gives -182.9, -131.0 and -106.3 MHz/V at codes 0, 4 and 7. Its tanh is fitted to runs 0.2 V apart, and at code 4 it reads 14% below the transistors through 1 kOhm.
